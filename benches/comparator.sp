@@ -6,8 +6,8 @@ OLAN-doubler comparator thresholds and rail decisions with the bias block
 
 * ------------------------------------------------------------ timing
 .param vth_nom       = 0.2
-.param span          = 0.09
-.param step          = 1m
+.param span          = 0.06
+.param step          = 2m
 .param period        = 250n
 .param tramp_vdd     = 1u
 .param tfirst        = 1.6u
@@ -31,6 +31,7 @@ OLAN-doubler comparator thresholds and rail decisions with the bias block
 .csparam tend_rail = {tend_rail}
 .csparam period    = {period}
 .csparam step      = {step}
+.csparam beyond    = {floor(10m/step + 0.5)}
 .csparam vth_nom   = {vth_nom}
 .csparam supply    = {vdd}
 
@@ -162,7 +163,10 @@ foreach name $measures
   let $name = 1e99
 end
 
-tran 0.2n $&tend_rail 0 2n
+* The step is left to the simulator between strobes. Keep reltol at the
+* configuration's 1e-4, because at 1e-3 the latch resolved small inputs
+* on numerical error and both thresholds moved by about 40 mV.
+tran 10n $&tend_rail
 
 * ------------------------------------------------------------ thresholds
 let half   = supply/2
@@ -188,11 +192,11 @@ if ramp_ok
   meas tran raw_pos find vid_pos at=flip_pos
   meas tran raw_neg find vid_neg at=flip_neg
 
-* Ten strobes past the flip the input is 10 mV beyond the threshold, and
-* LATCH to the buffered StrongARM output is taken there. The SR latch
+* LATCH to the buffered StrongARM output is taken where the input is
+* 10 mV beyond the threshold, some strobes past the flip. The SR latch
 * delay is taken at the flip, the only strobe where the output moves.
-  let late_pos  = flip_pos + 10*period - 30n
-  let late_neg  = flip_neg + 10*period - 30n
+  let late_pos  = flip_pos + beyond*period - 30n
+  let late_neg  = flip_neg + beyond*period - 30n
   let early_pos = flip_pos - 30n
   let early_neg = flip_neg - 30n
   meas tran strongarm_pos trig v(latch) val=$&half rise=1 td=$&late_pos targ v(xcmpp.sets) val=$&half fall=1 td=$&late_pos

@@ -125,8 +125,9 @@ Xw   LINE VSSA wire
 .ends strobeload
 
 * ================================================================== device under test
-* The same phase generator twice: enables 2 ns after their CLK edge,
-* and 10 ns late.
+* The same phase generator twice, with the enables at the two ends of
+* the controller's output delay. d_cosim cannot run at zero delay, so
+* 0.1 ns stands for an immediate controller.
 .subckt loaded_phasegen CLK DECP DECN MID VDDA VSSA params: delay=2n
 Xenables enacq enp2 enp4 enlat enp13 enp1 enable_source delay={delay}
 Xdecisions latch DECP DECN dp dn VSSA decision_source
@@ -166,7 +167,7 @@ Xlcfcmb   cfcmb   MID VDDA VSSA gateload_p
 Xllatch   latch   VDDA VSSA     strobeload
 .ends loaded_phasegen
 
-Xprompt clock decp decn vmid vdda_p 0 loaded_phasegen delay=2n
+Xprompt clock decp decn vmid vdda_p 0 loaded_phasegen delay=0.1n
 Xlate   clock decp decn vmid vdda_l 0 loaded_phasegen delay=10n
 
 * ================================================================== measurement
@@ -177,8 +178,11 @@ foreach unit prompt late
   foreach line shrst shrstb shin shinb shloop shloopb shfb shfbb mxrst mxrstb csin csinb csrefp csrefpb csrefn csrefnb csrefz csrefzb csout csoutb cfx cfout cfoutb cfcm cfcmb latch
     save x{$unit}.{$line}
   end
+  save x{$unit}.xdut.phi1e x{$unit}.xdut.phi2e
 end
-tran 20p 3220n 0 100p
+
+* Only edges matter, so the step is left to the simulator between them.
+tran 0.1n 3220n 0 2n
 
 * thresholds and sample pairs
 let supply = mean(v(vdda_p))
@@ -214,7 +218,7 @@ compose want_shrst  values 0 1 0 1 0 0 0 1 0 0 0 1 0 0 0 1 0 0 0 1 0 1 0 1 0 1
 compose want_shin   values 0 1 0 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 1 0 1
 compose want_shloop values 0 0 0 0 0 0 0 1 0 0 0 1 0 0 0 1 0 0 0 1 0 0 0 0 0 0
 compose want_shfb   values 1 0 1 0 1 1 1 0 1 1 1 0 1 1 1 0 1 1 1 0 1 0 1 0 1 0
-compose want_mxrst  values 0 0 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 0 0 0
+compose want_mxrst  values 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1
 compose want_csin   values 0 0 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 0 0 0
 compose want_csrefp values 0 0 0 0 0 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 compose want_csrefn values 0 0 0 0 0 0 0 0 0 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -225,14 +229,34 @@ compose want_cfout  values 0 0 0 0 0 1 0 0 0 1 0 0 0 1 0 0 0 1 0 0 0 0 0 0 0 0
 compose want_cfcm   values 0 0 0 0 1 0 1 1 1 0 1 1 1 0 1 1 1 0 1 1 1 0 0 0 0 0
 compose want_latch  values 0 0 0 0 0 1 0 0 0 1 0 0 0 1 0 0 0 1 0 0 0 1 0 0 0 0
 
-* Line table. Polarity 1 marks a PMOS gate line (on when low). Group 1
-* is phi1 early, group 2 phi2 early, group 3 the comparator strobe.
+* Line table. Polarity 1 marks a PMOS gate line (on when low). Early1
+* and early2 mark lines that follow phi1 early and phi2 early, strobe
+* the comparator strobe, and gapped the lines that change phase while
+* on, whose break at that edge is the non-overlap and not a pulse.
 set lines = ( shrst shrstb shin shinb shloop shloopb shfb shfbb mxrst mxrstb csin csinb csrefp csrefpb csrefn csrefnb csrefz csrefzb csout csoutb cfx cfout cfoutb cfcm cfcmb latch )
 set bases = ( shrst shrst shin shin shloop shloop shfb shfb mxrst mxrst csin csin csrefp csrefp csrefn csrefn csrefz csrefz csout csout cfx cfout cfout cfcm cfcm latch )
 compose polarity values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0
-compose group    values 2 2 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 2 0 0 0 0 3
+compose early1   values 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose early2   values 1 1 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 1 0 0 0 0 0
+compose strobe   values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1
+compose gapped   values 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 1 0 0 1 1 0
 compose decoded  values 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 0 0 0 0 0 0 0 0
 let nlines = 26
+
+* Each sampling switch against its own early switch, both halves of a
+* gate taken at their worst: the early line's last turn-off and the
+* main line's first.
+set pair_early  = ( mxrst  shrst  shrst   cfx )
+set pair_earlyb = ( mxrstb shrstb shrstb  cfx )
+set pair_main   = ( csin   shin   shloop  cfout )
+set pair_mainb  = ( csinb  shinb  shloopb cfoutb )
+set pair_names  = ( mxrst_csin shrst_shin shrst_shloop cfx_cfout )
+let npairs = 4
+
+* A pulse counts from 130 ns, after the start-up of the latches. A break
+* shorter than 20 ns on a gapped line is its non-overlap.
+let pulse_from = 130e-9
+let gap_max = 20e-9
 
 let nonoverlap = big
 let early = big
@@ -242,15 +266,51 @@ let latch_lead = big
 let edge = 0
 let decode_errors = 0
 let logic_errors = 0
+let short_pulses = 0
 let found_gaps = 0
 let found_leads = 0
 let found_latches = 0
+let found_phases = 0
+let phase_min = big
+let p = 0
+while p < npairs
+  let lead_pair{$&p} = big
+  let found_pair{$&p} = 0
+  let p = p + 1
+end
 
 foreach unit prompt late
+
+  * ---------------------------------------------------------- phase widths
+  * The shortest early-phase pulse, less 1 ns of driver skew, is the
+  * shortest pulse that a switch line may make.
+  let shortest_phase = big
+  foreach phase phi1e phi2e
+    let y0 = v(x{$unit}.xdut.{$phase})[0,npoints-2]
+    let y1 = v(x{$unit}.xdut.{$phase})[1,npoints-1]
+    let flat = y1 eq y0
+    let tx = t0 + (half - y0)*(t1 - t0)/(y1 - y0 + flat)
+    let up = (y0 lt half) and (y1 ge half) and (t1 gt pulse_from)
+    let dn = (y0 ge half) and (y1 lt half) and (t1 gt pulse_from)
+    let t_up = tx*up + big*(1 - up)
+    let t_dn = tx*dn + big*(1 - dn)
+    let rise_at = vecmin(t_up)
+    while rise_at lt big
+      let fall_at = vecmin(t_dn + big*(t_dn le rise_at))
+      if fall_at lt big
+        let shortest_phase = min(shortest_phase, fall_at - rise_at)
+        let phase_min = min(phase_min, fall_at - rise_at)
+        let found_phases = found_phases + 1
+      end
+      let rise_at = vecmin(t_up + big*(t_up le fall_at))
+    end
+  end
+  let pulse_min = shortest_phase - 1e-9
 
   * latest off and earliest on per edge, split into early and main
   let off_early = vector(nedges)*0 - big
   let off_main  = vector(nedges)*0 - big
+  let off_main_first = vector(nedges)*0 + big
   let on_early  = vector(nedges)*0 + big
   let on_main   = vector(nedges)*0 + big
   let strobe_on = vector(nedges)*0 + big
@@ -261,7 +321,6 @@ foreach unit prompt late
     set line = $lines[$&index]
     set base = $bases[$&index]
     let pol = polarity[i]
-    let grp = group[i]
     let dec = decoded[i]
 
     * crossings at half, 10 % and 90 % of the supply
@@ -291,12 +350,14 @@ foreach unit prompt late
       let t_off = t_dn
     end
 
+    let toff_{$line} = vector(nedges)*0 + big
     let e = 0
     while e < nedges
       let outside = big*(1 - w{$&e})
       let first_on = vecmin(t_on + outside)
       let first_off = vecmin(t_off + outside)
       let falling_clock = (e % 2) eq 0
+      let toff_{$line}[$&e] = first_off
 
       * 10-90 edges
       let rise_a = vecmin(t_up_low + outside)
@@ -310,19 +371,20 @@ foreach unit prompt late
         let edge = max(edge, fall_b - fall_a)
       end
 
-      if grp = 3
+      if strobe[i] = 1
         if first_on lt big
           let strobe_on[$&e] = first_on
         end
       else
         * which lines lead at this edge
-        let off_is_early = ((grp eq 1) and falling_clock) or ((grp eq 2) and not falling_clock)
-        let on_is_early = ((grp eq 2) and falling_clock) or ((grp eq 1) and not falling_clock)
+        let off_is_early = ((early1[i] eq 1) and falling_clock) or ((early2[i] eq 1) and not falling_clock)
+        let on_is_early = ((early2[i] eq 1) and falling_clock) or ((early1[i] eq 1) and not falling_clock)
         if first_off lt big
           if off_is_early
             let off_early[$&e] = max(off_early[$&e], first_off)
           else
             let off_main[$&e] = max(off_main[$&e], first_off)
+            let off_main_first[$&e] = min(off_main_first[$&e], first_off)
           end
         end
         if first_on lt big
@@ -352,6 +414,30 @@ foreach unit prompt late
       end
       let h = h + 1
     end
+
+    * ---------------------------------------------------------- short pulses
+    * Every interval between two crossings, on or off, is a pulse unless
+    * it lasts a phase or is the non-overlap break of a gapped line.
+    let t_on = t_on + big*(t_on lt pulse_from)
+    let t_off = t_off + big*(t_off lt pulse_from)
+    let next_on = vecmin(t_on)
+    let next_off = vecmin(t_off)
+    let last_at = min(next_on, next_off)
+    let was_on = next_on lt next_off
+    while last_at lt big
+      let next_on = vecmin(t_on + big*(t_on le last_at))
+      let next_off = vecmin(t_off + big*(t_off le last_at))
+      let next_at = min(next_on, next_off)
+      if next_at lt big
+        let span = next_at - last_at
+        let gap_break = (was_on eq 0) and (gapped[i] eq 1) and (span lt gap_max)
+        if (span lt pulse_min) and not gap_break
+          let short_pulses = short_pulses + 1
+        end
+      end
+      let was_on = next_on lt next_off
+      let last_at = next_at
+    end
     let i = i + 1
   end
 
@@ -364,8 +450,8 @@ foreach unit prompt late
       let nonoverlap = min(nonoverlap, first_on - last_off)
       let found_gaps = found_gaps + 1
     end
-    if (off_early[$&e] gt 0) and (off_main[$&e] gt 0)
-      let early = min(early, off_main[$&e] - off_early[$&e])
+    if (off_early[$&e] gt 0) and (off_main_first[$&e] lt big)
+      let early = min(early, off_main_first[$&e] - off_early[$&e])
       let found_leads = found_leads + 1
     end
     if (on_early[$&e] lt big) and (on_main[$&e] lt big)
@@ -377,6 +463,28 @@ foreach unit prompt late
       let found_latches = found_latches + 1
     end
     let e = e + 1
+  end
+
+  * each sampling switch against its own early switch
+  let p = 0
+  while p < npairs
+    let index = p + 1
+    set name_e = $pair_early[$&index]
+    set name_eb = $pair_earlyb[$&index]
+    set name_m = $pair_main[$&index]
+    set name_mb = $pair_mainb[$&index]
+    let e = 0
+    while e < nedges
+      let off_e = toff_{$name_e}[$&e]
+      let off_eb = toff_{$name_eb}[$&e]
+      let off_m = min(toff_{$name_m}[$&e], toff_{$name_mb}[$&e])
+      if (off_e lt big) and (off_eb lt big) and (off_m lt big)
+        let lead_pair{$&p} = min(lead_pair{$&p}, off_m - max(off_e, off_eb))
+        let found_pair{$&p} = found_pair{$&p} + 1
+      end
+      let e = e + 1
+    end
+    let p = p + 1
   end
 end
 
@@ -391,21 +499,39 @@ let power = charge*supply/2e-6
 * ================================================================== figures
 * Every figure needs its edges to exist. A design that loses a line
 * prints no timing figure, so the run fails.
-if (found_gaps gt 40) and (found_leads gt 20) and (found_latches ge 10) and (edge gt 0)
+let found_pairs = 1
+let p = 0
+while p < npairs
+  let found_pairs = found_pairs and (found_pair{$&p} ge 2)
+  let p = p + 1
+end
+if (found_gaps gt 40) and (found_leads gt 20) and (found_latches ge 10) and (edge gt 0) and found_pairs and (found_phases ge 40)
+  let p = 0
+  while p < npairs
+    let index = p + 1
+    set pair = $pair_names[$&index]
+    let lead_ns = lead_pair{$&p}*1e9
+    echo "lead_{$pair}_ns = $&lead_ns"
+    let early = min(early, lead_pair{$&p})
+    let p = p + 1
+  end
   let nonoverlap_ns = nonoverlap*1e9
   let early_ns = early*1e9
   let early_rise_ns = early_rise*1e9
   let latch_delay_ns = latch_delay*1e9
   let latch_lead_ns = latch_lead*1e9
   let edge_ns = edge*1e9
+  let shortest_phase_ns = phase_min*1e9
   echo "nonoverlap_ns = $&nonoverlap_ns"
   echo "early_ns = $&early_ns"
   echo "early_rise_ns = $&early_rise_ns"
   echo "latch_delay_ns = $&latch_delay_ns"
   echo "latch_lead_ns = $&latch_lead_ns"
   echo "edge_ns = $&edge_ns"
+  echo "shortest_phase_ns = $&shortest_phase_ns"
+  echo "short_pulses = $&short_pulses"
 else
-  echo "phase edges missing: $&found_gaps gaps, $&found_leads leads, $&found_latches strobes"
+  echo "phase edges missing: $&found_gaps gaps, $&found_leads leads, $&found_latches strobes, $&found_phases phases"
 end
 let power_mw = power*1e3
 echo "power_mw = $&power_mw"

@@ -163,7 +163,9 @@ Xgshfb  phi1n sample shfbon VDDA VSSA phasegen_nand2 wn=1 wp=1
 Xdshfb  shfbon SHFBB SHFB VDDA VSSA phasegen_driver
 
 * multiply-by-two stage
-Xgmxrst phi1e p13 mxrstn VDDA VSSA phasegen_nand2 wn=1 wp=1
+* MX_RST also holds OTA2 in reset on phi2 in acquisition, where it has
+* no feedback network and would otherwise swing Y2 to the rails.
+Xgmxrst phi1e p13 phi2e acq mxrstn VDDA VSSA phasegen_aoi22 wn=1 wp=2
 Xdmxrst mxrstn MXRST MXRSTB VDDA VSSA phasegen_driver
 Xgcsin  phi1 p13 csinn VDDA VSSA phasegen_nand2 wn=1 wp=1
 Xdcsin  csinn CSIN CSINB VDDA VSSA phasegen_driver

@@ -82,11 +82,12 @@ module controller (
     end
 
     // ---------------------------------------------------------- phi1 enables
-    // Launched on the falling edge for the phi1 of the next clock.
+    // Launched on the falling edge for the phi1 of the next clock. Reset
+    // leaves them as in acquisition, so OTA2 stays in reset on both phases.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            en_p13 <= 1'b0;
-            en_p1  <= 1'b0;
+            en_p13 <= 1'b1;
+            en_p1  <= 1'b1;
         end else begin
             en_p13 <= 1'b1;
             en_p1  <= !in_redistribution(next_index);
@@ -119,21 +120,22 @@ module controller (
     end
 
     // ---------------------------------------------------------- test-bus select
-    // SEL is asynchronous. The bus moves only in acquisition, but neither in
-    // clock 62, whose phi1 still holds the tenth decision on Y1, nor in the
-    // last acquisition clock, so no residue or sample in use is disturbed.
+    // SEL is asynchronous. The synchronizer is not reset, so a select set
+    // during reset reaches the bus in the first frame's acquisition.
+    always_ff @(posedge clk) begin
+        sel_meta <= sel;
+        sel_sync <= sel_meta;
+    end
+
+    // The bus moves only in acquisition, but neither in clock 62, whose phi1
+    // still holds the tenth decision on Y1, nor in the last acquisition
+    // clock, so no residue or sample in use is disturbed.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            sel_meta <= 2'b00;
-            sel_sync <= 2'b00;
-            sela     <= 2'b00;
-        end else begin
-            sel_meta <= sel;
-            sel_sync <= sel_meta;
-            if (in_acquisition(next_index) && next_index != LAST_ACQ
-                    && next_index != TENTH_DECISION)
-                sela <= sel_sync;
-        end
+        if (!rst_n)
+            sela <= 2'b00;
+        else if (in_acquisition(next_index) && next_index != LAST_ACQ
+                && next_index != TENTH_DECISION)
+            sela <= sel_sync;
     end
 
 endmodule
