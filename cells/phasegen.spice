@@ -105,8 +105,8 @@ Xstart1 clkb back2 phi1e VDDA VSSA phasegen_nor2 wn=0.84 wp=3 $ four gate loads
 Xstart2 clk  back1 phi2e VDDA VSSA phasegen_nor2 wn=0.84 wp=3 $ four gate loads
 
 * early-to-main delay
-Xlead1 phi1e lead1 VDDA VSSA phasegen_rcdelay rlength=32 cside=6 $ lead over 1.5 ns at every corner
-Xlead2 phi2e lead2 VDDA VSSA phasegen_rcdelay rlength=32 cside=6 $ lead over 1.5 ns at every corner
+Xlead1 phi1e lead1 VDDA VSSA phasegen_rcdelay rlength=36 cside=6 $ lead over 1.5 ns at every corner
+Xlead2 phi2e lead2 VDDA VSSA phasegen_rcdelay rlength=36 cside=6 $ lead over 1.5 ns at every corner
 
 * main phases
 * The main phase is the OR of the early one and its delayed copy, so it
