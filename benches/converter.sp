@@ -90,7 +90,9 @@ acode [d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid]
 * the ideal code, floor((vin + 0.8 V) / 1.5625 mV), clamped to the range
 Vvin vin_value 0 {vin}
 
-.tran 10n {tstop}
+.csparam tstop     = {tstop}
+.csparam ctl_delay = {ctl_delay}
+
 .save v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 + v(vin_value) v(vdda) v(vrefp) v(vrefn) v(ibias) v(xdut.y2p) v(xdut.y2n)
 + i(Vdda) i(Vmrp) i(Vmrn) i(Vminp) i(Iibias)
@@ -98,11 +100,18 @@ Vvin vin_value 0 {vin}
 .control
 option num_threads=1
 
-* The configuration's reltol of 1e-4 is relaxed to 5e-3 here, because a
-* code needs far less. At tt that moved the sampled input by under 1 uV.
-option reltol=5e-3
-option klu
-run
+* The configuration's reltol of 1e-4 is relaxed to 5e-3 and the step is
+* left to the simulator, because a code needs far less. At tt that moved
+* the sampled input by under 1 uV. A controller delay under 1 ns keeps the
+* fine settings: d_cosim cannot rewind, and the larger rejected steps fell
+* back behind its last event at 0.1 ns and stopped the run.
+if ctl_delay lt 1e-9
+  tran 0.2n $&tstop 0 2n
+else
+  option reltol=5e-3
+  option klu
+  tran 10n $&tstop
+end
 
 * A failed measure keeps its old value, so each one starts from a value
 * that no measure can return and is tested before any figure is printed.
