@@ -181,8 +181,8 @@ foreach unit prompt late
   save x{$unit}.xdut.phi1e x{$unit}.xdut.phi2e
 end
 
-* Only edges matter, so the step is left to the simulator between them
-* and reltol is relaxed from the configuration's 1e-4. At tt that moved
+* Only edges matter, so the step may grow to 2 ns between them and
+* reltol is relaxed from the configuration's 1e-4. At tt that moved
 * every timing figure by under 5 ps.
 option reltol=1e-3
 option klu
