@@ -6,7 +6,7 @@ CONFIG  := signoff/olan_doubler.toml
 VIN     ?= -0.599219,0.013281,0.700781
 CORNER  ?= tt
 
-.PHONY: all rtl convert ron test clean
+.PHONY: all rtl convert ron crossings test clean
 
 all: rtl
 
@@ -25,6 +25,14 @@ convert: rtl
 # switch on-resistance over the signal range at ss_cold and 1.62 V
 ron:
 	$(SIGNOFF) sim $(CONFIG) switch_ron --corner ss_cold
+
+# block benches once at the crossing corners, outside CI
+CROSSINGS := ota_loop ota_startup mx2_gain comparator phasegen converter
+
+crossings: rtl
+	mkdir -p build
+	$(SIGNOFF) sim crossings/olan_doubler.toml $(CROSSINGS) --out build/crossings \
+		> build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 # ---------------------------------------------------------- tests
 # own tests and every sign-off configuration

@@ -12,7 +12,9 @@ OLAN-doubler multiply-by-two gain error on the 4 MHz phases
 .include $ROOT/cells/sha.spice
 .include $ROOT/cells/mx2.spice
 
-.option reltol=1e-5 vntol=1e-7 abstol=1e-13
+* 3e-5 with a 2 ns step reads the gain error within 0.0001 % of 1e-5
+* with 1 ns at tt, in two thirds of the time
+.option reltol=3e-5 vntol=3e-7 abstol=1e-13
 
 * tclk = 500n doubles every phase, for the settling term
 .param tclk   = 250n
@@ -124,7 +126,7 @@ XW4 y2n vssa wire
 XW5 vcmi vssa wire
 XW6 vcmo vssa wire
 
-.tran 0.2n {tstop} 0 1n
+.tran 0.2n {tstop} 0 2n
 .save v(y1p) v(y1n) v(y2p) v(y2n) v(vinp) v(vinn)
 
 .control

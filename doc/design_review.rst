@@ -113,3 +113,57 @@ run" belongs to later work and stands in ``signoff/pending``.
      - medium
      - The tolerance is stated as 100 mV, 60 mV beyond the 40 mV limit.
      - model threshold sweep, not yet run
+
+2 Second reading of the plan
+============================
+
+A later reading of the plan and the specification, without simulation, gave
+two more cases. Both held for the plan and were fixed as below.
+
+.. list-table:: Second-reading findings
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R13
+     - Nothing loaded the test-bus pins. A pin drives routing, a pad, its
+       protection and a probe, about 10 pF, and with the residue selected
+       OTA2 would slew into it and its output pole would fall, so the codes
+       would go wrong exactly while the residue is watched.
+     - high
+     - The bus is specified for 10 pF per pin and isolated from the
+       residue so that selecting it changes no code.
+     - ``mx2_gain`` runs with the residue selected into 10 pF per pin;
+       ``ota_loop`` with the bus selected; one ``converter`` case with
+       SEL = 01 through the conversion (own row)
+   * - R14
+     - The doubling pairs stopped short of the swing ends, so a gain that
+       collapses at plus and minus 0.4 V per side would pass the gain row
+       while the linearity fails.
+     - high
+     - The pairs sit at the edges of each d region, with the d = +1 and
+       d = -1 residues within 10 mV of plus and minus Vref, and ``ota_loop``
+       keeps the lowest A0 over that swing.
+     - ``mx2_gain`` and ``ota_loop`` at every corner
+
+3 Review of the first landing
+=============================
+
+The landed netlists, benches and logs were read again, and the converter
+was run at inputs near both ends of the range and beyond them. Every one of
+those inputs converted correctly; the findings below are in the benches,
+the OTA and the CI cost.
+
+.. list-table:: First-landing findings
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Finding
+     - Severity
+     - Repair
+     - Test or run

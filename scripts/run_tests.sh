@@ -24,4 +24,12 @@ python3 scripts/bench_times.py || status=1
 
 echo "=== open items (signoff/pending)"
 cat signoff/pending || status=1
+
+# Every simulation, extraction and check is a waited-for child, so the
+# children's line of `times` is the CPU time of the whole run.
+echo "=== CPU time of the tests and sign-off"
+times | awk 'NR == 2 {
+    split($1, user, /[ms]/); split($2, sys, /[ms]/)
+    printf "cpu_minutes = %.1f\n", user[1] + user[2] / 60 + sys[1] + sys[2] / 60
+}'
 exit $status
