@@ -6,9 +6,9 @@ CONFIG  := signoff/olan_doubler.toml
 VIN     ?= -0.599219,0.013281,0.700781
 CORNER  ?= tt
 
-.PHONY: all rtl convert ron test clean
+.PHONY: all rtl gds png convert ron test clean
 
-all: rtl
+all: rtl gds
 
 # ---------------------------------------------------------- controller
 rtl: build/controller.vvp
@@ -16,6 +16,22 @@ rtl: build/controller.vvp
 build/controller.vvp: rtl/controller.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ $<
+
+# ---------------------------------------------------------- layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON  ?= $(or $(PYTHON_EXE),python3)
+
+gds: build/mx2.gds
+
+build/mx2.gds: layout/mx2.tcl
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mx2.tcl > build/mx2_magic.log 2>&1 \
+		|| { tail -20 build/mx2_magic.log; exit 1; }
+	test -s $@
+
+# picture of the drawn stage for the documents
+png: build/mx2.gds
+	$(PYTHON) scripts/layout_png.py build/mx2.gds doc/mx2_layout.png 900
 
 # ---------------------------------------------------------- converter
 # DC conversions on transistors at code centres 128, 520 and 960
@@ -32,7 +48,7 @@ build/venv/bin/pytest:
 	python3 -m venv build/venv
 	build/venv/bin/pip install -q --no-cache-dir pytest
 
-test: rtl build/venv/bin/pytest
+test: rtl gds build/venv/bin/pytest
 	PATH="$(CURDIR)/build/venv/bin:$$PATH" scripts/run_tests.sh
 
 clean:

@@ -9,14 +9,25 @@
 
 * amplifier
 XOTA XP XN OUTP OUTN VCMO IBIAS MXRST MXRSTB VDDA VSSA ota
-XWXP XP VSSA wire
-XWXN XN VSSA wire
 
-* Cs and Cf, 1 pF a side; the gain does not rest on their ratio
-XCSA XN SA sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCSB XP SB sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCFA FA GA sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCFB FB GB sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* Cs and Cf, 1 pF a side; the gain does not rest on their ratio.
+* Four 11 um units each, as drawn in the common-centroid array.
+XCSA1 XN SA sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCSA2 XN SA sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCSA3 XN SA sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCSA4 XN SA sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCSB1 XP SB sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCSB2 XP SB sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCSB3 XP SB sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCSB4 XP SB sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCFA1 FA GA sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCFA2 FA GA sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCFA3 FA GA sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCFA4 FA GA sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCFB1 FB GB sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCFB2 FB GB sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCFB3 FB GB sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCFB4 FB GB sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * CS_IN: Cs samples the S/H output
 XMINA  INP CSIN  SA VSSA sky130_fd_pr__nfet_01v8_lvt w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58

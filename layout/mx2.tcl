@@ -1,0 +1,714 @@
+# ------------------------------------------------------------------
+# mx2.tcl  doubler stage drawn from the kit generators
+# ------------------------------------------------------------------
+# Run from the project root with the sky130A magicrc; writes build/mx2.gds.
+
+# ================================================================== sizes
+# One line a device: name, generator, w, l, fingers, then its nets.  MOS
+# nets are S G D B, with S on the even stripes; a resistor has its two
+# ends and body; a capacitor its top and bottom plate.  Fingers stand in
+# for the schematic's m, and w is the width of one finger.
+
+# OTA, feedback side
+set ota {
+    M1P_1  plvt 6    0.5  1  TAIL XP   FP   VDDA
+    M1P_2  plvt 6    0.5  1  TAIL XP   FP   VDDA
+    M1P_3  plvt 6    0.5  1  TAIL XP   FP   VDDA
+    M1P_4  plvt 6    0.5  1  TAIL XP   FP   VDDA
+    M1N_1  plvt 6    0.5  1  TAIL XN   FN   VDDA
+    M1N_2  plvt 6    0.5  1  TAIL XN   FN   VDDA
+    M1N_3  plvt 6    0.5  1  TAIL XN   FN   VDDA
+    M1N_4  plvt 6    0.5  1  TAIL XN   FN   VDDA
+    MRP    plvt 3    0.5  1  RT   XP   RF   VDDA
+    MRN    plvt 3    0.5  1  RT   XN   RF   VDDA
+    MPB    p    8    1.9  4  VDDA IBIAS IBIAS VDDA
+    MPF    p    8    1.9  2  VDDA IBIAS VBN  VDDA
+    MPR    p    8    1.9  2  VDDA IBIAS RT   VDDA
+    MPQ    p    8    1.9  4  VDDA IBIAS VBQ  VDDA
+    MPB2   p    8    1.9  2  VDDA IBIAS VBNC VDDA
+    MPT    p    8    1.9  16 VDDA IBIAS TAIL VDDA
+    MNR1   n    6    0.9  1  RF   VBNC VBN  VSSA
+    MNR2   n    3.2  2    2  VSSA VBN  RF   VSSA
+    MNQ1   n    6    0.9  1  QF   VBNC VBQ  VSSA
+    MNQ2   n    3.2  2    2  VSSA VBQ  QF   VSSA
+    MNR3   n    6    0.9  1  NCS  VBNC VBNC VSSA
+    MNB3   n    3.2  2    1  VSSA VBQ  VBPC VSSA
+    MPR3   plvt 16   1    1  PCS  VBPC VBPC VDDA
+    MNB4   n    3.2  2    1  VSSA VBQ  VBL  VSSA
+    MPB4   p    7    1    1  VDDA VBL  VBL  VDDA
+    MSINKP n    3.2  2    8  VSSA VBN  FP   VSSA
+    MSINKN n    3.2  2    8  VSSA VBN  FN   VSSA
+    MCNP   n    6    0.9  2  FP   VBNC O1P  VSSA
+    MCNN   n    6    0.9  2  FN   VBNC O1N  VSSA
+    MCPP   plvt 16   1    2  TP   VBPC O1P  VDDA
+    MCPN   plvt 16   1    2  TN   VBPC O1N  VDDA
+    MTP    p    6    0.5  2  VDDA DO   TP   VDDA
+    MTN    p    6    0.5  2  VDDA DO   TN   VDDA
+    MSWN   nlvt 2    0.15 1  O1P  MXRST O1N VSSA
+    MSWP   plvt 4    0.35 1  O1P  MXRSTB O1N VDDA
+    M2P    n    5.75 0.5  4  VSSA O1P  OUTP VSSA
+    M2N    n    5.75 0.5  4  VSSA O1N  OUTN VSSA
+    MLP    p    7    1    24 VDDA VBL  OUTP VDDA
+    MLN    p    7    1    24 VDDA VBL  OUTN VDDA
+    MCA1_1 nlvt 1    0.7  1  SA1  AP   DO   VSSA
+    MCA1_2 nlvt 1    0.7  1  SA1  AP   DO   VSSA
+    MCA2_1 nlvt 1    0.7  1  SA2  VCMO DR   VSSA
+    MCA2_2 nlvt 1    0.7  1  SA2  VCMO DR   VSSA
+    MCB1_1 nlvt 1    0.7  1  SB1  AN   DO   VSSA
+    MCB1_2 nlvt 1    0.7  1  SB1  AN   DO   VSSA
+    MCB2_1 nlvt 1    0.7  1  SB2  VCMO DR   VSSA
+    MCB2_2 nlvt 1    0.7  1  SB2  VCMO DR   VSSA
+    MTA1   n    3.2  2    1  VSSA VBQ  SA1  VSSA
+    MTA2   n    3.2  2    1  VSSA VBQ  SA2  VSSA
+    MTB1   n    3.2  2    1  VSSA VBQ  SB1  VSSA
+    MTB2   n    3.2  2    1  VSSA VBQ  SB2  VSSA
+    MDOC   plvt 16   1    1  XDO  VBPC DO   VDDA
+    MDOM   p    6    0.5  1  VDDA DO   XDO  VDDA
+    MDRC   plvt 16   1    1  XDR  VBPC DR   VDDA
+    MDRM   p    6    0.5  1  VDDA DR   XDR  VDDA
+    RNCS   r    0.35 70   1  NCS  VSSA VSSA -
+    RPCS   r    0.35 60   1  VDDA PCS  VSSA -
+    RZP    r    1    8    1  O1P  ZP   VSSA -
+    RZN    r    1    8    1  O1N  ZN   VSSA -
+    R1P    r    0.35 30   18 OUTP AP   VSSA -
+    R2P    r    0.35 60   1  AP   VM   VSSA -
+    R2N    r    0.35 60   1  VM   AN   VSSA -
+    R1N    r    0.35 30   18 AN   OUTN VSSA -
+    RSA    r    0.35 10   1  SA1  SA2  VSSA -
+    RSB    r    0.35 10   1  SB1  SB2  VSSA -
+    CCP    c    17.2 17.2 1  ZP   OUTP -    -
+    CCN    c    17.2 17.2 1  ZN   OUTN -    -
+    C1P    c    3.7  3.7  1  OUTP AP   -    -
+    C2P    c    11   11   1  AP   VM   -    -
+    C2N    c    11   11   1  VM   AN   -    -
+    C1N    c    3.7  3.7  1  OUTN AN   -    -
+}
+
+# doubler switches
+set switches {
+    MINA   nlvt 5    0.15 1  INP   CSIN    SA   VSSA
+    MIPA   plvt 10   0.35 1  INP   CSINB   SA   VDDA
+    MINB   nlvt 5    0.15 1  INN   CSIN    SB   VSSA
+    MIPB   plvt 10   0.35 1  INN   CSINB   SB   VDDA
+    MRPA   plvt 10   0.35 1  VREFP CSREFPB SA   VDDA
+    MRPB   nlvt 5    0.15 1  VREFN CSREFP  SB   VSSA
+    MRNA   nlvt 5    0.15 1  VREFN CSREFN  SA   VSSA
+    MRNB   plvt 10   0.35 1  VREFP CSREFNB SB   VDDA
+    MRZN   nlvt 5    0.15 1  SA    CSREFZ  SB   VSSA
+    MRZP   plvt 10   0.35 1  SA    CSREFZB SB   VDDA
+    MONA   nlvt 10   0.15 1  OUTP  CSOUT   SA   VSSA
+    MOPA   plvt 20   0.35 1  OUTP  CSOUTB  SA   VDDA
+    MONB   nlvt 10   0.15 1  OUTN  CSOUT   SB   VSSA
+    MOPB   plvt 20   0.35 1  OUTN  CSOUTB  SB   VDDA
+    MXA    nlvt 1    0.15 1  XN    CFX     FA   VSSA
+    MXB    nlvt 1    0.15 1  XP    CFX     FB   VSSA
+    MFNA   nlvt 10   0.15 1  OUTP  CFOUT   GA   VSSA
+    MFPA   plvt 20   0.35 1  OUTP  CFOUTB  GA   VDDA
+    MFNB   nlvt 10   0.15 1  OUTN  CFOUT   GB   VSSA
+    MFPB   plvt 20   0.35 1  OUTN  CFOUTB  GB   VDDA
+    MCNA   nlvt 5    0.15 1  VCMO  CFCM    GA   VSSA
+    MCPA   plvt 10   0.35 1  VCMO  CFCMB   GA   VDDA
+    MCNB   nlvt 5    0.15 1  VCMO  CFCM    GB   VSSA
+    MCPB   plvt 10   0.35 1  VCMO  CFCMB   GB   VDDA
+    MRA    nlvt 1    0.15 1  VCMI  MXRST   XN   VSSA
+    MRB    nlvt 1    0.15 1  VCMI  MXRST   XP   VSSA
+    MSN    nlvt 5    0.15 1  OUTP  MXRST   OUTN VSSA
+    MSP    plvt 10   0.35 1  OUTP  MXRSTB  OUTN VDDA
+}
+
+# Cs and Cf units; the sides are a (top on XN) and b (top on XP)
+set unit_size 11
+set unit_nets {
+    A {XN SA}
+    B {XP SB}
+    C {FA GA}
+    D {FB GB}
+}
+set unit_rows {
+    {A C B D C A D B}
+    {B D A C D B C A}
+}
+
+# ================================================================== rows
+# Bottom to top.  Each row is {centre} {left half} {right half}; both
+# halves are listed from the axis outward, so twins stand mirrored.
+set rows {
+    {{MRN MRP}      {M1P_1 M1N_1 M1N_2 M1P_2 MXA MRA}  {M1P_3 M1N_3 M1N_4 M1P_4 MXB MRB}}
+    {{MPT}          {MPR MPB MPB2}                     {MPF MPQ}}
+    {{}             {MSINKP MNR2 MNB3}                 {MSINKN MNQ2 MNB4}}
+    {{MNR3 MSWN}    {MCNP MNR1}                        {MCNN MNQ1}}
+    {{MCA1_1 MCB2_1 MCB1_1 MCA2_1 MCA2_2 MCB1_2 MCB2_2 MCA1_2} {M2P MTA1 MTB1} {M2N MTA2 MTB2}}
+    {{MPR3 MSWP}    {MCPP MDOC}                        {MCPN MDRC}}
+    {{MPB4}         {MTP MDOM}                         {MTN MDRM}}
+    {{}             {MLP}                              {MLN}}
+    {{RNCS RPCS}    {RZP R2P R1P RSA}                  {RZN R2N R1N RSB}}
+    {{}             {CCP C2P C1P}                      {CCN C2N C1N}}
+    {{MRZN MSN}     {MONA MFNA MINA MRNA MCNA}         {MONB MFNB MINB MRPB MCNB}}
+    {{MRZP MSP}     {MOPA MFPA MIPA MRPA MCPA}         {MOPB MFPB MIPB MRNB MCPB}}
+}
+
+# nets joined on the right-hand side
+set right_nets {XP SB FB GB}
+
+set ports {INP INN OUTP OUTN VREFP VREFN VCMI VCMO IBIAS
+    MXRST MXRSTB CSIN CSINB CSREFP CSREFPB CSREFN CSREFNB CSREFZ CSREFZB
+    CSOUT CSOUTB CFX CFOUT CFOUTB CFCM CFCMB VDDA VSSA}
+
+# ================================================================== pitches
+# Wires are 0.4 um on a 0.8 um pitch on every layer used for routing.
+set pitch      0.8
+set half_wire  0.2
+set strip_gap  0.6
+set row_gap    1.5
+
+# ================================================================== drawing
+drc off
+snap internal
+cellname rename (UNNAMED) mx2
+load mx2
+
+proc u {um} { return [expr {round($um * 200.0)}] }
+proc um {internal} { return [expr {$internal / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] \
+        [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# via stacks, centred
+proc via1 {x y} {
+    square m2c $x $y 0.26
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+}
+proc via2 {x y} {
+    square m3c $x $y 0.28
+    square m2 $x $y 0.4
+    square m3 $x $y 0.5
+}
+proc via3 {x y} {
+    square via3 $x $y 0.32
+    square m3 $x $y 0.5
+    square m4 $x $y 0.5
+}
+
+# bounding box of one layer's paint under a window, in um
+proc measure {layer x1 y1 x2 y2} {
+    select clear
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    select area $layer
+    set found [select bbox]
+    select clear
+    # an empty selection reports the unit box at the origin
+    if {$found eq {0 0 1 1} || [lindex $found 0] >= [lindex $found 2]} {
+        error "no $layer under $x1 $y1 $x2 $y2"
+    }
+    return [lmap value $found {um $value}]
+}
+
+proc cell_box {name} {
+    select clear
+    select cell $name
+    set found [lmap value [select bbox] {um $value}]
+    select clear
+    return $found
+}
+
+array set generator {
+    n    sky130_fd_pr__nfet_01v8
+    nlvt sky130_fd_pr__nfet_01v8_lvt
+    p    sky130_fd_pr__pfet_01v8
+    plvt sky130_fd_pr__pfet_01v8_lvt
+    c    sky130_fd_pr__cap_mim_m3_1
+}
+
+# ------------------------------------------------------------------ taps
+# A tap is {net x y layer}: a vertical wire on layer (m3 or m4) starts
+# at (x, y) and runs up to its net's track in the channel above the row.
+set taps {}
+
+proc add_tap {net x y layer} {
+    global taps
+    lappend taps [list $net $x $y $layer]
+}
+
+# strip positions beside a device, outward from it
+proc strip_x {box flip index} {
+    global strip_gap pitch
+    if {$flip} {
+        return [expr {[lindex $box 0] - $strip_gap - $index * $pitch}]
+    }
+    return [expr {[lindex $box 2] + $strip_gap + $index * $pitch}]
+}
+
+# ------------------------------------------------------------------ generators
+proc generate {name kind w l nf x y} {
+    global generator
+    box values [u $x] [u $y] [u $x] [u $y]
+    switch $kind {
+        r {
+            if {$w == 0.35} {
+                set device sky130_fd_pr__res_high_po_0p35
+            } else {
+                set device sky130_fd_pr__res_high_po_0p69
+            }
+            magic::gencell sky130::$device $name w $w wmax $w l $l nx $nf \
+                snake [expr {$nf > 1}] guard 1 viagb 100
+        }
+        c {
+            magic::gencell sky130::$generator(c) $name w $w l $l nx 1 ny 1
+        }
+        default {
+            magic::gencell sky130::$generator($kind) $name w $w l $l nf $nf \
+                guard 1 topc 1 botc 0 viagb 100
+        }
+    }
+}
+
+# columns a device needs beside it
+proc columns {kind} {
+    switch $kind {
+        c       { return 0 }
+        r       { return 3 }
+        default { return 4 }
+    }
+}
+
+# offset of the cell's box from the point it was placed at, and its size
+proc footprint {kind w l nf} {
+    global footprints
+    set key [list $kind $w $l $nf]
+    if {![info exists footprints($key)]} {
+        generate probe $kind $w $l $nf 0 -1000
+        lassign [cell_box probe] x0 y0 x1 y1
+        select cell probe
+        delete
+        set footprints($key) [list $x0 [expr {$y0 + 1000}] \
+            [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+    }
+    return $footprints($key)
+}
+
+proc width_of {kind w l nf} {
+    global strip_gap pitch
+    set size [lindex [footprint $kind $w $l $nf] 2]
+    set count [columns $kind]
+    if {$count == 0} {
+        return $size
+    }
+    return [expr {$size + $strip_gap + ($count - 1) * $pitch + 0.5}]
+}
+
+# ------------------------------------------------------------------ MOS
+proc draw_mos {name kind w l nf nets x0 y0 flip} {
+    lassign $nets source gate drain bulk
+    lassign [footprint $kind $w $l $nf] ox oy width height
+    generate $name $kind $w $l $nf [expr {$x0 - $ox}] [expr {$y0 - $oy}]
+    set cell [cell_box $name]
+    lassign $cell x0 y0 x1 y1
+    set contact [expr {[string index $kind 0] eq "n" ? "ndc" : "pdc"}]
+    set ring    [expr {[string index $kind 0] eq "n" ? "psc" : "nsc"}]
+
+    # stripes and gate contacts
+    lassign [measure $contact $x0 $y0 $x1 $y1] sx0 sy0 sx1 sy1
+    set stripe_pitch [expr {($sx1 - $sx0 - 0.17) / $nf}]
+    lassign [measure pc $x0 $sy1 $x1 $y1] gx0 gy0 gx1 gy1
+    lassign [measure $ring $x0 $y0 $x1 [expr {$y0 + 0.7}]] bx0 by0 bx1 by1
+    set gate_y [expr {($gy0 + $gy1) / 2.0}]
+    set ring_y [expr {($by0 + $by1) / 2.0}]
+
+    # source and drain straps on metal 2
+    foreach terminal {0 1} net [list $source $drain] \
+            strap_y [list [expr {$sy0 + 0.16}] [expr {$sy1 - 0.16}]] {
+        set column [strip_x $cell $flip $terminal]
+        set reach $column
+        for {set i $terminal} {$i <= $nf} {incr i 2} {
+            set stripe [expr {$sx0 + 0.085 + $i * $stripe_pitch}]
+            via1 $stripe $strap_y
+            set reach [expr {$flip ? max($reach, $stripe) : min($reach, $stripe)}]
+        }
+        set far [expr {$flip ? $reach + 0.16 : $reach - 0.16}]
+        rect m2 $far [expr {$strap_y - 0.15}] $column [expr {$strap_y + 0.15}]
+        via2 $column $strap_y
+        add_tap $net $column $strap_y m3
+    }
+
+    # gate bar and ring on metal 1, out to their columns
+    foreach index {2 3} net [list $gate $bulk] wire_y [list $gate_y $ring_y] \
+            edge [list [list $gx0 $gx1] [list $bx0 $bx1]] {
+        set column [strip_x $cell $flip $index]
+        set start [expr {$flip ? [lindex $edge 1] + 0.06 : [lindex $edge 0] - 0.06}]
+        rect m1 $start [expr {$wire_y - 0.115}] $column [expr {$wire_y + 0.115}]
+        via1 $column $wire_y
+        via2 $column $wire_y
+        add_tap $net $column $wire_y m3
+    }
+    return $y1
+}
+
+# ------------------------------------------------------------------ resistor
+proc draw_res {name w l nf nets x0 y0 flip} {
+    lassign [footprint r $w $l $nf] ox oy width height
+    generate $name r $w $l $nf [expr {$x0 - $ox}] [expr {$y0 - $oy}]
+    set cell [cell_box $name]
+    lassign $cell x0 y0 x1 y1
+
+    # the two heads, both at the foot for an even count of segments
+    lassign [measure xpc $x0 $y0 $x1 [expr {$y0 + 4}]] hx0 hy0 hx1 hy1
+    set heads [list [list $hx0 $hy0 [expr {$hx0 + $w}] $hy1]]
+    if {$nf % 2 == 0} {
+        lappend heads [list [expr {$hx1 - $w}] $hy0 $hx1 $hy1]
+    } else {
+        lappend heads [measure xpc $x0 [expr {$y1 - 4}] $x1 $y1]
+    }
+    lassign [measure psc $x0 $y0 $x1 [expr {$y0 + 0.7}]] bx0 by0 bx1 by1
+    set ring_y [expr {($by0 + $by1) / 2.0}]
+
+    foreach index {0 1} net [lrange $nets 0 1] head $heads side {0.5 -0.5} {
+        lassign $head hx0 hy0 hx1 hy1
+        set centre [expr {($hx0 + $hx1) / 2.0}]
+        set strap_y [expr {$side > 0 ? $hy0 + 0.5 : $hy1 - 0.5}]
+        # the snake generator leaves its heads without contacts to metal 1
+        if {[catch {measure m1 $hx0 $hy0 $hx1 $hy1}]} {
+            rect mcon [expr {$centre - 0.085}] [expr {$hy0 + 0.1}] \
+                [expr {$centre + 0.085}] [expr {$hy1 - 0.1}]
+            rect m1 [expr {$centre - 0.145}] [expr {$hy0 + 0.04}] \
+                [expr {$centre + 0.145}] [expr {$hy1 - 0.04}]
+        }
+        via1 $centre $strap_y
+        set column [strip_x $cell $flip $index]
+        set far [expr {$flip ? $centre + 0.16 : $centre - 0.16}]
+        rect m2 $far [expr {$strap_y - 0.15}] $column [expr {$strap_y + 0.15}]
+        via2 $column $strap_y
+        add_tap $net $column $strap_y m3
+    }
+
+    set column [strip_x $cell $flip 2]
+    set start [expr {$flip ? $bx1 + 0.06 : $bx0 - 0.06}]
+    rect m1 $start [expr {$ring_y - 0.115}] $column [expr {$ring_y + 0.115}]
+    via1 $column $ring_y
+    via2 $column $ring_y
+    add_tap [lindex $nets 2] $column $ring_y m3
+    return $y1
+}
+
+# ------------------------------------------------------------------ capacitor
+# Both plates come out on metal 4: the top plate over the MIM, the
+# bottom plate on the strip that the generator draws at its right side.
+proc cap_plates {name} {
+    lassign [cell_box $name] x0 y0 x1 y1
+    set top [measure mimcap $x0 $y0 $x1 $y1]
+    set strip [measure m4 [expr {[lindex $top 2] + 0.2}] $y0 $x1 $y1]
+    return [list $top $strip]
+}
+
+proc draw_cap {name w l nets x0 y0} {
+    lassign [footprint c $w $l 1] ox oy width height
+    generate $name c $w $l 1 [expr {$x0 - $ox}] [expr {$y0 - $oy}]
+    lassign [cap_plates $name] top strip
+    add_tap [lindex $nets 0] [expr {([lindex $top 0] + [lindex $top 2]) / 2.0}] \
+        [expr {[lindex $top 3] - 0.5}] m4
+    add_tap [lindex $nets 1] [expr {([lindex $strip 0] + [lindex $strip 2]) / 2.0}] \
+        [expr {[lindex $strip 3] - 0.5}] m4
+    return [lindex [cell_box $name] 3]
+}
+
+# ------------------------------------------------------------------ tracks
+# Each channel gives every net of the row below it one metal 2 track.
+# tracks(net) collects {y x0 x1} for the trunks.
+proc channel {base} {
+    global taps tracks pitch half_wire
+    set nets {}
+    foreach tap $taps {
+        set net [lindex $tap 0]
+        if {[lsearch -exact $nets $net] < 0} {
+            lappend nets $net
+        }
+    }
+    set nets [lsort $nets]
+    set y [expr {$base + $pitch}]
+    foreach net $nets {
+        set x0 1e9
+        set x1 -1e9
+        foreach tap $taps {
+            lassign $tap name x start layer
+            if {$name ne $net} {
+                continue
+            }
+            rect $layer [expr {$x - $half_wire}] $start [expr {$x + $half_wire}] $y
+            if {$layer eq "m4"} {
+                via3 $x $y
+            }
+            via2 $x $y
+            set x0 [expr {min($x0, $x)}]
+            set x1 [expr {max($x1, $x)}]
+        }
+        rect m2 [expr {$x0 - 0.25}] [expr {$y - $half_wire}] \
+            [expr {$x1 + 0.25}] [expr {$y + $half_wire}]
+        lappend tracks($net) [list $y $x0 $x1]
+        set y [expr {$y + $pitch}]
+    }
+    set taps {}
+    return $y
+}
+
+# ------------------------------------------------------------------ rows
+proc device_record {name} {
+    global ota switches
+    foreach table [list $ota $switches] {
+        set at [lsearch -exact $table $name]
+        if {$at >= 0 && $at % 9 == 0} {
+            return [lrange $table $at [expr {$at + 8}]]
+        }
+    }
+    error "no device $name"
+}
+
+proc place {name x0 y0 flip} {
+    lassign [device_record $name] name kind w l nf n1 n2 n3 n4
+    switch $kind {
+        r       { return [draw_res $name $w $l $nf [list $n1 $n2 $n3] $x0 $y0 $flip] }
+        c       { return [draw_cap $name $w $l [list $n1 $n2] $x0 $y0] }
+        default { return [draw_mos $name $kind $w $l $nf [list $n1 $n2 $n3 $n4] $x0 $y0 $flip] }
+    }
+}
+
+proc device_width {name} {
+    lassign [device_record $name] name kind w l nf
+    return [width_of $kind $w $l $nf]
+}
+
+proc draw_row {row base} {
+    global row_gap
+    lassign $row centre left right
+    set top $base
+    # n-wells of neighbours keep 1.27 um apart
+    set spacing 1.5
+
+    set total [expr {-$spacing}]
+    foreach name $centre {
+        set total [expr {$total + [device_width $name] + $spacing}]
+    }
+    set x [expr {-$total / 2.0}]
+    foreach name $centre {
+        set top [expr {max($top, [place $name $x $base 0])}]
+        set x [expr {$x + [device_width $name] + $spacing}]
+    }
+
+    # halves from the axis outward; strips on the outer side
+    set start [expr {max($total / 2.0, 0) + $spacing / 2.0 + ([llength $centre] > 0 ? $spacing / 2.0 : 0)}]
+    set x [expr {-$start}]
+    foreach name $left {
+        set width [device_width $name]
+        set x [expr {$x - $width}]
+        lassign [device_record $name] name kind
+        set offset [expr {$kind eq "c" ? 0 : $width - [lindex [footprint {*}[lrange [device_record $name] 1 4]] 2]}]
+        set top [expr {max($top, [place $name [expr {$x + $offset}] $base 1])}]
+        set x [expr {$x - $spacing}]
+    }
+    set x $start
+    foreach name $right {
+        set width [device_width $name]
+        set top [expr {max($top, [place $name $x $base 0])}]
+        set x [expr {$x + $width + $spacing}]
+    }
+    return [channel [expr {$top + 0.3}]]
+}
+
+# ------------------------------------------------------------------ array
+# Two rows of eight units inside a ring of dummies.  Bottom plates leave
+# through the outer gaps and top plates through the middle gap, so the
+# summing nodes stay on short metal 4 stubs between the active rows.
+proc unit_net {letter plate} {
+    global unit_nets
+    return [lindex [dict get $unit_nets $letter] $plate]
+}
+
+# Vias keep 1.34 um of metal 3 spacing from the MIM layer.
+proc gap_tracks {nets bottom} {
+    global pitch track_y
+    set y [expr {$bottom + 1.8}]
+    foreach net $nets {
+        set track_y($net,$bottom) $y
+        set y [expr {$y + $pitch}]
+    }
+    return [expr {$y - $pitch + 1.8}]
+}
+
+proc draw_array {base} {
+    global unit_size unit_rows tracks pitch half_wire track_y
+    lassign [footprint c $unit_size $unit_size 1] ox oy width height
+    set columns [expr {[llength [lindex $unit_rows 0]] + 2}]
+    set step [expr {$width + 1.5}]
+    set left [expr {-$columns * $step / 2.0 + 0.75}]
+
+    # rows of units from the bottom, with the gaps between them
+    set low_nets  [lsort -unique [concat VSSA [lmap letter [lindex $unit_rows 1] {unit_net $letter 1}]]]
+    set mid_nets  [lsort -unique [lmap letter [concat {*}$unit_rows] {unit_net $letter 0}]]
+    set high_nets [lsort -unique [lmap letter [lindex $unit_rows 0] {unit_net $letter 1}]]
+    set row_y(3) $base
+    set low [expr {$base + $height}]
+    set row_y(2) [gap_tracks $low_nets $low]
+    set middle [expr {$row_y(2) + $height}]
+    set row_y(1) [gap_tracks $mid_nets $middle]
+    set high [expr {$row_y(1) + $height}]
+    set row_y(0) [gap_tracks $high_nets $high]
+
+    set stubs {}
+    for {set row 0} {$row < 4} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set name U${row}_$column
+            set x [expr {$left + $column * $step}]
+            generate $name c $unit_size $unit_size 1 [expr {$x - $ox}] [expr {$row_y($row) - $oy}]
+            lassign [cap_plates $name] top strip
+            set plate($row,$column) [list $top $strip]
+            set active [expr {$row == 1 || $row == 2}]
+            if {$active && $column > 0 && $column < $columns - 1} {
+                set letter [lindex $unit_rows [expr {$row - 1}] [expr {$column - 1}]]
+                set top_net [unit_net $letter 0]
+                set bottom_net [unit_net $letter 1]
+            } else {
+                set top_net VSSA
+                set bottom_net VSSA
+            }
+            lassign $top tx0 ty0 tx1 ty1
+            lassign $strip sx0 sy0 sx1 sy1
+            set strip_x [expr {($sx0 + $sx1) / 2.0}]
+
+            if {$top_net eq "VSSA"} {
+                # dummy: plates shorted on metal 4
+                rect m4 [expr {$tx1 - 0.3}] [expr {$ty0 + 1}] [expr {$sx0 + 0.1}] [expr {$ty1 - 1}]
+                if {$row == 2} {
+                    lappend stubs [list VSSA $strip_x [expr {$sy0 + 0.5}] $low]
+                }
+                continue
+            }
+            if {$row == 1} {
+                lappend stubs [list $top_net [expr {$tx0 + 2}] [expr {$ty0 + 0.5}] $middle]
+                lappend stubs [list $bottom_net $strip_x [expr {$sy1 - 0.5}] $high]
+            } else {
+                lappend stubs [list $top_net [expr {$tx0 + 6}] [expr {$ty1 - 0.5}] $middle]
+                lappend stubs [list $bottom_net $strip_x [expr {$sy0 + 0.5}] $low]
+            }
+        }
+    }
+
+    # dummy ring joined on metal 4
+    for {set column 0} {$column < $columns - 1} {incr column} {
+        foreach row {0 3} {
+            lassign $plate($row,$column) top strip
+            set next [lindex $plate($row,[expr {$column + 1}]) 0]
+            set y [expr {([lindex $top 1] + [lindex $top 3]) / 2.0}]
+            rect m4 [expr {[lindex $strip 2] - 0.1}] [expr {$y - 1}] \
+                [expr {[lindex $next 0] + 0.5}] [expr {$y + 1}]
+        }
+    }
+    for {set row 0} {$row < 3} {incr row} {
+        foreach column [list 0 [expr {$columns - 1}]] {
+            set upper [lindex $plate($row,$column) 0]
+            set lower [lindex $plate([expr {$row + 1}],$column) 0]
+            set x [expr {([lindex $upper 0] + [lindex $upper 2]) / 2.0}]
+            rect m4 [expr {$x - 1}] [expr {[lindex $upper 1] + 0.5}] \
+                [expr {$x + 1}] [expr {[lindex $lower 3] - 0.5}]
+        }
+    }
+
+    # stubs down or up to their tracks, and the tracks
+    set extent [dict create]
+    foreach stub $stubs {
+        lassign $stub net x start gap
+        set y $track_y($net,$gap)
+        rect m4 [expr {$x - $half_wire}] $start [expr {$x + $half_wire}] $y
+        via3 $x $y
+        via2 $x $y
+        set key [list $net $y]
+        if {[dict exists $extent $key]} {
+            lassign [dict get $extent $key] x0 x1
+            dict set extent $key [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
+        } else {
+            dict set extent $key [list $x $x]
+        }
+    }
+    dict for {key span} $extent {
+        lassign $key net y
+        lassign $span x0 x1
+        rect m2 [expr {$x0 - 0.25}] [expr {$y - $half_wire}] \
+            [expr {$x1 + 0.25}] [expr {$y + $half_wire}]
+        lappend tracks($net) [list $y $x0 $x1]
+    }
+    return [expr {$row_y(0) + $height}]
+}
+
+# ------------------------------------------------------------------ trunks
+# A net on more than one track gets a metal 3 trunk at the side.
+proc trunks {} {
+    global tracks right_nets pitch half_wire trunk_x
+    select top cell
+    lassign [lmap value [select bbox] {um $value}] low bottom high top
+    select clear
+    set left_x [expr {$low - 1}]
+    set right_x [expr {$high + 1}]
+    foreach net [lsort [array names tracks]] {
+        if {[llength $tracks($net)] < 2} {
+            continue
+        }
+        if {[lsearch -exact $right_nets $net] >= 0} {
+            set x $right_x
+            set right_x [expr {$right_x + $pitch}]
+        } else {
+            set x $left_x
+            set left_x [expr {$left_x - $pitch}]
+        }
+        set trunk_x($net) $x
+        set y0 1e9
+        set y1 -1e9
+        foreach track $tracks($net) {
+            lassign $track y tx0 tx1
+            rect m2 [expr {min($x, $tx0) - 0.25}] [expr {$y - $half_wire}] \
+                [expr {max($x, $tx1) + 0.25}] [expr {$y + $half_wire}]
+            via2 $x $y
+            set y0 [expr {min($y0, $y)}]
+            set y1 [expr {max($y1, $y)}]
+        }
+        rect m3 [expr {$x - $half_wire}] [expr {$y0 - 0.25}] [expr {$x + $half_wire}] [expr {$y1 + 0.25}]
+    }
+}
+
+# ------------------------------------------------------------------ ports
+proc label_ports {} {
+    global ports tracks trunk_x half_wire
+    foreach net $ports {
+        if {![info exists tracks($net)]} {
+            error "port $net has no wire"
+        }
+        lassign [lindex $tracks($net) 0] y x0 x1
+        if {[info exists trunk_x($net)]} {
+            set x $trunk_x($net)
+            set layer m3
+        } else {
+            set x $x0
+            set layer m2
+        }
+        box values [u [expr {$x - 0.1}]] [u [expr {$y - 0.1}]] [u [expr {$x + 0.1}]] [u [expr {$y + 0.1}]]
+        label $net c $layer
+    }
+}
+
+# ================================================================== stage
+set base [expr {[draw_array 0] + $row_gap}]
+foreach row $rows {
+    set base [expr {[draw_row $row $base] + $row_gap}]
+}
+trunks
+label_ports
+
+select top cell
+file mkdir build
+gds write build/mx2.gds
+quit -noprompt
