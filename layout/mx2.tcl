@@ -1,15 +1,13 @@
 # ------------------------------------------------------------------
 # mx2.tcl  doubler stage drawn from the kit generators
 # ------------------------------------------------------------------
-# Run from the project root with the sky130A magicrc; writes build/mx2.gds.
-
 # ================================================================== sizes
 # One line a device: name, generator, w, l, fingers, then its nets.  MOS
 # nets are S G D B, with S on the even stripes; a resistor has its two
 # ends and body; a capacitor its top and bottom plate.  Fingers stand in
 # for the schematic's m, and w is the width of one finger.
 
-# OTA, feedback side
+# OTA2
 set ota {
     M1P_1  plvt 6    0.5  1  TAIL XP   FP   VDDA
     M1P_2  plvt 6    0.5  1  TAIL XP   FP   VDDA
@@ -147,19 +145,21 @@ set rows {
     {{MRZP MSP}     {MOPA MFPA MIPA MRPA MCPA}         {MOPB MFPB MIPB MRNB MCPB}}
 }
 
-# nets joined on the right-hand side
-set right_nets {XP SB FB GB}
+# Nets of the b side and of the OTA's N half are joined on the right, so
+# no differential pair runs side by side along the trunks.
+set right_nets {XP SB FB GB INN OUTN O1N FN TN ZN AN SA2 SB2 DR XDR}
 
 set ports {INP INN OUTP OUTN VREFP VREFN VCMI VCMO IBIAS
     MXRST MXRSTB CSIN CSINB CSREFP CSREFPB CSREFN CSREFNB CSREFZ CSREFZB
     CSOUT CSOUTB CFX CFOUT CFOUTB CFCM CFCMB VDDA VSSA}
 
 # ================================================================== pitches
-# Wires are 0.4 um on a 0.8 um pitch on every layer used for routing.
-set pitch      0.8
-set half_wire  0.2
-set strip_gap  0.6
-set row_gap    1.5
+# Wires are 0.4 um wide, on a 0.8 um pitch in channels and 1.2 um on trunks.
+set pitch       0.8
+set trunk_pitch 1.2
+set half_wire   0.2
+set strip_gap   0.6
+set row_gap     1.5
 
 # ================================================================== drawing
 drc off
@@ -549,16 +549,16 @@ proc draw_array {base} {
     set left [expr {-$columns * $step / 2.0 + 0.75}]
 
     # rows of units from the bottom, with the gaps between them
-    set low_nets  [lsort -unique [concat VSSA [lmap letter [lindex $unit_rows 1] {unit_net $letter 1}]]]
-    set mid_nets  [lsort -unique [lmap letter [concat {*}$unit_rows] {unit_net $letter 0}]]
-    set high_nets [lsort -unique [lmap letter [lindex $unit_rows 0] {unit_net $letter 1}]]
+    # each gap: side a, a ground track, side b
+    set top_nets    [list [unit_net A 0] [unit_net C 0] VSSA [unit_net D 0] [unit_net B 0]]
+    set bottom_nets [list [unit_net A 1] [unit_net C 1] VSSA [unit_net D 1] [unit_net B 1]]
     set row_y(3) $base
     set low [expr {$base + $height}]
-    set row_y(2) [gap_tracks $low_nets $low]
+    set row_y(2) [gap_tracks $bottom_nets $low]
     set middle [expr {$row_y(2) + $height}]
-    set row_y(1) [gap_tracks $mid_nets $middle]
+    set row_y(1) [gap_tracks $top_nets $middle]
     set high [expr {$row_y(1) + $height}]
-    set row_y(0) [gap_tracks $high_nets $high]
+    set row_y(0) [gap_tracks $bottom_nets $high]
 
     set stubs {}
     for {set row 0} {$row < 4} {incr row} {
@@ -635,6 +635,17 @@ proc draw_array {base} {
             dict set extent $key [list $x $x]
         }
     }
+    foreach gap [list $low $middle $high] {
+        set shield [list VSSA $track_y(VSSA,$gap)]
+        set x0 [expr {$left + 1}]
+        set x1 [expr {$left + ($columns - 1) * $step - 1}]
+        if {[dict exists $extent $shield]} {
+            lassign [dict get $extent $shield] stub0 stub1
+            set x0 [expr {min($x0, $stub0)}]
+            set x1 [expr {max($x1, $stub1)}]
+        }
+        dict set extent $shield [list $x0 $x1]
+    }
     dict for {key span} $extent {
         lassign $key net y
         lassign $span x0 x1
@@ -648,7 +659,7 @@ proc draw_array {base} {
 # ------------------------------------------------------------------ trunks
 # A net on more than one track gets a metal 3 trunk at the side.
 proc trunks {} {
-    global tracks right_nets pitch half_wire trunk_x
+    global tracks right_nets trunk_pitch half_wire trunk_x
     select top cell
     lassign [lmap value [select bbox] {um $value}] low bottom high top
     select clear
@@ -660,10 +671,10 @@ proc trunks {} {
         }
         if {[lsearch -exact $right_nets $net] >= 0} {
             set x $right_x
-            set right_x [expr {$right_x + $pitch}]
+            set right_x [expr {$right_x + $trunk_pitch}]
         } else {
             set x $left_x
-            set left_x [expr {$left_x - $pitch}]
+            set left_x [expr {$left_x - $trunk_pitch}]
         }
         set trunk_x($net) $x
         set y0 1e9
