@@ -323,12 +323,14 @@ proc draw_mos {name kind w l nf nets x0 y0 flip} {
     set gate_y [expr {($gy0 + $gy1) / 2.0}]
     set ring_y [expr {($by0 + $by1) / 2.0}]
 
-    # source and drain straps on metal 2
-    foreach terminal {0 1} net [list $source $drain] \
+    # Source and drain straps on metal 2.  The columns beside the device
+    # run source, bulk, drain, gate, so a supply wire lies between the
+    # source and drain wires of each switch.
+    foreach parity {0 1} index {0 2} net [list $source $drain] \
             strap_y [list [expr {$sy0 + 0.16}] [expr {$sy1 - 0.16}]] {
-        set column [strip_x $cell $flip $terminal]
+        set column [strip_x $cell $flip $index]
         set reach $column
-        for {set i $terminal} {$i <= $nf} {incr i 2} {
+        for {set i $parity} {$i <= $nf} {incr i 2} {
             set stripe [expr {$sx0 + 0.085 + $i * $stripe_pitch}]
             via1 $stripe $strap_y
             set reach [expr {$flip ? max($reach, $stripe) : min($reach, $stripe)}]
@@ -340,7 +342,7 @@ proc draw_mos {name kind w l nf nets x0 y0 flip} {
     }
 
     # gate bar and ring on metal 1, out to their columns
-    foreach index {2 3} net [list $gate $bulk] wire_y [list $gate_y $ring_y] \
+    foreach index {3 1} net [list $gate $bulk] wire_y [list $gate_y $ring_y] \
             edge [list [list $gx0 $gx1] [list $bx0 $bx1]] {
         set column [strip_x $cell $flip $index]
         set start [expr {$flip ? [lindex $edge 1] + 0.06 : [lindex $edge 0] - 0.06}]
@@ -420,6 +422,28 @@ proc draw_cap {name w l nets x0 y0} {
 }
 
 # ------------------------------------------------------------------ tracks
+# The summing nodes and the floating Cf plates go last, each pair behind
+# a supply track.  Their coupling to any switched node does not cancel in
+# the four-phase sequence.
+set floating_nets {FA FB}
+set summing_nets  {XN XP}
+
+proc track_order {nets} {
+    global floating_nets summing_nets
+    set order {}
+    foreach net [lsort $nets] {
+        if {[lsearch -exact [concat VDDA VSSA $floating_nets $summing_nets] $net] < 0} {
+            lappend order $net
+        }
+    }
+    foreach net [concat VDDA $floating_nets VSSA $summing_nets] {
+        if {[lsearch -exact $nets $net] >= 0} {
+            lappend order $net
+        }
+    }
+    return $order
+}
+
 # Each channel gives every net of the row below it one metal 2 track.
 # tracks(net) collects {y x0 x1} for the trunks.
 proc channel {base} {
@@ -431,9 +455,8 @@ proc channel {base} {
             lappend nets $net
         }
     }
-    set nets [lsort $nets]
     set y [expr {$base + $pitch}]
-    foreach net $nets {
+    foreach net [track_order $nets] {
         set x0 1e9
         set x1 -1e9
         foreach tap $taps {
@@ -532,33 +555,46 @@ proc unit_net {letter plate} {
 
 # Vias keep 1.34 um of metal 3 spacing from the MIM layer.
 proc gap_tracks {nets bottom} {
-    global pitch track_y
+    global pitch gap_list
     set y [expr {$bottom + 1.8}]
+    set gap_list($bottom) {}
     foreach net $nets {
-        set track_y($net,$bottom) $y
+        lappend gap_list($bottom) [list $net $y]
         set y [expr {$y + $pitch}]
     }
     return [expr {$y - $pitch + 1.8}]
 }
 
+proc track_in_gap {net gap} {
+    global gap_list
+    foreach track $gap_list($gap) {
+        if {[lindex $track 0] eq $net} {
+            return [lindex $track 1]
+        }
+    }
+    error "no track for $net"
+}
+
 proc draw_array {base} {
-    global unit_size unit_rows tracks pitch half_wire track_y
+    global unit_size unit_rows tracks pitch half_wire gap_list
     lassign [footprint c $unit_size $unit_size 1] ox oy width height
     set columns [expr {[llength [lindex $unit_rows 0]] + 2}]
     set step [expr {$width + 1.5}]
     set left [expr {-$columns * $step / 2.0 + 0.75}]
 
     # rows of units from the bottom, with the gaps between them
-    # each gap: side a, a ground track, side b
-    set top_nets    [list [unit_net A 0] [unit_net C 0] VSSA [unit_net D 0] [unit_net B 0]]
-    set bottom_nets [list [unit_net A 1] [unit_net C 1] VSSA [unit_net D 1] [unit_net B 1]]
+    # Ground tracks face the active rows and part the Cf top plates from
+    # the summing nodes.
+    set bottom_nets [list [unit_net A 1] [unit_net B 1] [unit_net C 1] [unit_net D 1]]
+    set floating    [list [unit_net C 0] [unit_net D 0]]
+    set summing     [list [unit_net A 0] [unit_net B 0]]
     set row_y(3) $base
     set low [expr {$base + $height}]
-    set row_y(2) [gap_tracks $bottom_nets $low]
+    set row_y(2) [gap_tracks [concat $bottom_nets VSSA] $low]
     set middle [expr {$row_y(2) + $height}]
-    set row_y(1) [gap_tracks $top_nets $middle]
+    set row_y(1) [gap_tracks [concat VSSA $floating VSSA $summing VSSA] $middle]
     set high [expr {$row_y(1) + $height}]
-    set row_y(0) [gap_tracks $bottom_nets $high]
+    set row_y(0) [gap_tracks [concat VSSA $bottom_nets] $high]
 
     set stubs {}
     for {set row 0} {$row < 4} {incr row} {
@@ -619,11 +655,20 @@ proc draw_array {base} {
         }
     }
 
+    # ground shields on metal 4 between the columns, tied to the ring
+    for {set column 0} {$column < $columns - 1} {incr column} {
+        set x [expr {$left + $column * $step + $width + 0.75}]
+        set upper [lindex $plate(0,$column) 0]
+        set lower [lindex $plate(3,$column) 0]
+        rect m4 [expr {$x - $half_wire}] [expr {([lindex $lower 1] + [lindex $lower 3]) / 2.0}] \
+            [expr {$x + $half_wire}] [expr {([lindex $upper 1] + [lindex $upper 3]) / 2.0}]
+    }
+
     # stubs down or up to their tracks, and the tracks
     set extent [dict create]
     foreach stub $stubs {
         lassign $stub net x start gap
-        set y $track_y($net,$gap)
+        set y [track_in_gap $net $gap]
         rect m4 [expr {$x - $half_wire}] $start [expr {$x + $half_wire}] $y
         via3 $x $y
         via2 $x $y
@@ -636,15 +681,20 @@ proc draw_array {base} {
         }
     }
     foreach gap [list $low $middle $high] {
-        set shield [list VSSA $track_y(VSSA,$gap)]
-        set x0 [expr {$left + 1}]
-        set x1 [expr {$left + ($columns - 1) * $step - 1}]
-        if {[dict exists $extent $shield]} {
-            lassign [dict get $extent $shield] stub0 stub1
-            set x0 [expr {min($x0, $stub0)}]
-            set x1 [expr {max($x1, $stub1)}]
+        foreach track $gap_list($gap) {
+            lassign $track net y
+            if {$net ne "VSSA"} {
+                continue
+            }
+            set x0 [expr {$left + 1}]
+            set x1 [expr {$left + ($columns - 1) * $step + $width - 1}]
+            if {[dict exists $extent [list VSSA $y]]} {
+                lassign [dict get $extent [list VSSA $y]] stub0 stub1
+                set x0 [expr {min($x0, $stub0)}]
+                set x1 [expr {max($x1, $stub1)}]
+            }
+            dict set extent [list VSSA $y] [list $x0 $x1]
         }
-        dict set extent $shield [list $x0 $x1]
     }
     dict for {key span} $extent {
         lassign $key net y
@@ -657,37 +707,51 @@ proc draw_array {base} {
 }
 
 # ------------------------------------------------------------------ trunks
-# A net on more than one track gets a metal 3 trunk at the side.
+# A net on more than one track gets a metal 3 trunk at its side; the
+# supplies get one at each side, to stand beside the critical trunks.
 proc trunks {} {
     global tracks right_nets trunk_pitch half_wire trunk_x
     select top cell
     lassign [lmap value [select bbox] {um $value}] low bottom high top
     select clear
-    set left_x [expr {$low - 1}]
-    set right_x [expr {$high + 1}]
-    foreach net [lsort [array names tracks]] {
+
+    set left {}
+    set right {}
+    foreach net [array names tracks] {
         if {[llength $tracks($net)] < 2} {
             continue
         }
-        if {[lsearch -exact $right_nets $net] >= 0} {
-            set x $right_x
-            set right_x [expr {$right_x + $trunk_pitch}]
-        } else {
-            set x $left_x
-            set left_x [expr {$left_x - $trunk_pitch}]
+        if {$net in {VDDA VSSA} || $net ni $right_nets} {
+            lappend left $net
         }
-        set trunk_x($net) $x
-        set y0 1e9
-        set y1 -1e9
-        foreach track $tracks($net) {
-            lassign $track y tx0 tx1
-            rect m2 [expr {min($x, $tx0) - 0.25}] [expr {$y - $half_wire}] \
-                [expr {max($x, $tx1) + 0.25}] [expr {$y + $half_wire}]
-            via2 $x $y
-            set y0 [expr {min($y0, $y)}]
-            set y1 [expr {max($y1, $y)}]
+        if {$net in {VDDA VSSA} || $net in $right_nets} {
+            lappend right $net
         }
-        rect m3 [expr {$x - $half_wire}] [expr {$y0 - 0.25}] [expr {$x + $half_wire}] [expr {$y1 + 0.25}]
+    }
+    foreach side {left right} start [list [expr {$low - 1}] [expr {$high + 1}]] \
+            step [list -$trunk_pitch $trunk_pitch] {
+        set x $start
+        foreach net [track_order [set $side]] {
+            lappend trunk_x($net) $x
+            set x [expr {$x + $step}]
+        }
+    }
+
+    foreach net [array names trunk_x] {
+        foreach x $trunk_x($net) {
+            set y0 1e9
+            set y1 -1e9
+            foreach track $tracks($net) {
+                lassign $track y tx0 tx1
+                rect m2 [expr {min($x, $tx0) - 0.25}] [expr {$y - $half_wire}] \
+                    [expr {max($x, $tx1) + 0.25}] [expr {$y + $half_wire}]
+                via2 $x $y
+                set y0 [expr {min($y0, $y)}]
+                set y1 [expr {max($y1, $y)}]
+            }
+            rect m3 [expr {$x - $half_wire}] [expr {$y0 - 0.25}] \
+                [expr {$x + $half_wire}] [expr {$y1 + 0.25}]
+        }
     }
 }
 
@@ -700,7 +764,7 @@ proc label_ports {} {
         }
         lassign [lindex $tracks($net) 0] y x0 x1
         if {[info exists trunk_x($net)]} {
-            set x $trunk_x($net)
+            set x [lindex $trunk_x($net) 0]
             set layer m3
         } else {
             set x $x0
