@@ -238,13 +238,17 @@ proc add_tap {net x y layer} {
     lappend taps [list $net $x $y $layer]
 }
 
-# strip positions beside a device, outward from it
-proc strip_x {box flip index} {
+# column positions beside a device, outward from it
+proc column_x {box side index} {
     global strip_gap pitch
-    if {$flip} {
+    if {$side eq "left"} {
         return [expr {[lindex $box 0] - $strip_gap - $index * $pitch}]
     }
     return [expr {[lindex $box 2] + $strip_gap + $index * $pitch}]
+}
+
+proc other_side {side} {
+    return [expr {$side eq "left" ? "right" : "left"}]
 }
 
 # ------------------------------------------------------------------ generators
@@ -271,13 +275,33 @@ proc generate {name kind w l nf x y} {
     }
 }
 
-# columns a device needs beside it
+# Columns a device needs at its left and right, unflipped.  A MOS has
+# source and bulk on one side, drain and gate on the other, so the two
+# channel terminals of a switch never run side by side.
 proc columns {kind} {
     switch $kind {
-        c       { return 0 }
-        r       { return 3 }
-        default { return 4 }
+        c       { return {0 0} }
+        r       { return {0 3} }
+        default { return {2 2} }
     }
+}
+
+proc margin {count} {
+    global strip_gap pitch
+    if {$count == 0} {
+        return 0
+    }
+    return [expr {$strip_gap + ($count - 1) * $pitch + 0.5}]
+}
+
+# width of the cell and its margins, and the cell's offset inside
+proc span_of {kind w l nf flip} {
+    set size [lindex [footprint $kind $w $l $nf] 2]
+    lassign [columns $kind] left right
+    if {$flip} {
+        lassign [list $right $left] left right
+    }
+    return [list [expr {$size + [margin $left] + [margin $right]}] [margin $left]]
 }
 
 # offset of the cell's box from the point it was placed at, and its size
@@ -293,16 +317,6 @@ proc footprint {kind w l nf} {
             [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
     }
     return $footprints($key)
-}
-
-proc width_of {kind w l nf} {
-    global strip_gap pitch
-    set size [lindex [footprint $kind $w $l $nf] 2]
-    set count [columns $kind]
-    if {$count == 0} {
-        return $size
-    }
-    return [expr {$size + $strip_gap + ($count - 1) * $pitch + 0.5}]
 }
 
 # ------------------------------------------------------------------ MOS
@@ -323,29 +337,40 @@ proc draw_mos {name kind w l nf nets x0 y0 flip} {
     set gate_y [expr {($gy0 + $gy1) / 2.0}]
     set ring_y [expr {($by0 + $by1) / 2.0}]
 
-    # Source and drain straps on metal 2.  The columns beside the device
-    # run source, bulk, drain, gate, so a supply wire lies between the
-    # source and drain wires of each switch.
-    foreach parity {0 1} index {0 2} net [list $source $drain] \
+    # Source and drain straps on metal 2.  With an odd count of fingers a
+    # flipped device takes its drain on the even stripes, so each strap
+    # leaves on the side of its own outer stripe and crosses no other.
+    set source_side [expr {$flip ? "right" : "left"}]
+    set drain_side [other_side $source_side]
+    set even [list $source $source_side]
+    set odd  [list $drain $drain_side]
+    if {$nf % 2 == 1 && $flip} {
+        set even [list $drain $drain_side]
+        set odd  [list $source $source_side]
+    }
+    foreach parity {0 1} side [list [lindex $even 1] [lindex $odd 1]] \
+            net [list [lindex $even 0] [lindex $odd 0]] \
             strap_y [list [expr {$sy0 + 0.16}] [expr {$sy1 - 0.16}]] {
-        set column [strip_x $cell $flip $index]
-        set reach $column
+        set column [column_x $cell $side 0]
+        set x0 $column
+        set x1 $column
         for {set i $parity} {$i <= $nf} {incr i 2} {
             set stripe [expr {$sx0 + 0.085 + $i * $stripe_pitch}]
             via1 $stripe $strap_y
-            set reach [expr {$flip ? max($reach, $stripe) : min($reach, $stripe)}]
+            set x0 [expr {min($x0, $stripe)}]
+            set x1 [expr {max($x1, $stripe)}]
         }
-        set far [expr {$flip ? $reach + 0.16 : $reach - 0.16}]
-        rect m2 $far [expr {$strap_y - 0.15}] $column [expr {$strap_y + 0.15}]
+        rect m2 [expr {$x0 - 0.16}] [expr {$strap_y - 0.15}] \
+            [expr {$x1 + 0.16}] [expr {$strap_y + 0.15}]
         via2 $column $strap_y
         add_tap $net $column $strap_y m3
     }
 
     # gate bar and ring on metal 1, out to their columns
-    foreach index {3 1} net [list $gate $bulk] wire_y [list $gate_y $ring_y] \
-            edge [list [list $gx0 $gx1] [list $bx0 $bx1]] {
-        set column [strip_x $cell $flip $index]
-        set start [expr {$flip ? [lindex $edge 1] + 0.06 : [lindex $edge 0] - 0.06}]
+    foreach side [list $drain_side $source_side] net [list $gate $bulk] \
+            wire_y [list $gate_y $ring_y] edge [list [list $gx0 $gx1] [list $bx0 $bx1]] {
+        set column [column_x $cell $side 1]
+        set start [expr {$side eq "right" ? [lindex $edge 0] - 0.06 : [lindex $edge 1] + 0.06}]
         rect m1 $start [expr {$wire_y - 0.115}] $column [expr {$wire_y + 0.115}]
         via1 $column $wire_y
         via2 $column $wire_y
@@ -384,14 +409,14 @@ proc draw_res {name w l nf nets x0 y0 flip} {
                 [expr {$centre + 0.145}] [expr {$hy1 - 0.04}]
         }
         via1 $centre $strap_y
-        set column [strip_x $cell $flip $index]
+        set column [column_x $cell [expr {$flip ? "left" : "right"}] $index]
         set far [expr {$flip ? $centre + 0.16 : $centre - 0.16}]
         rect m2 $far [expr {$strap_y - 0.15}] $column [expr {$strap_y + 0.15}]
         via2 $column $strap_y
         add_tap $net $column $strap_y m3
     }
 
-    set column [strip_x $cell $flip 2]
+    set column [column_x $cell [expr {$flip ? "left" : "right"}] 2]
     set start [expr {$flip ? $bx1 + 0.06 : $bx0 - 0.06}]
     rect m1 $start [expr {$ring_y - 0.115}] $column [expr {$ring_y + 0.115}]
     via1 $column $ring_y
@@ -402,11 +427,13 @@ proc draw_res {name w l nf nets x0 y0 flip} {
 
 # ------------------------------------------------------------------ capacitor
 # Both plates come out on metal 4: the top plate over the MIM, the
-# bottom plate on the strip that the generator draws at its right side.
+# bottom plate on the strip that the generator draws at one side.
 proc cap_plates {name} {
     lassign [cell_box $name] x0 y0 x1 y1
     set top [measure mimcap $x0 $y0 $x1 $y1]
-    set strip [measure m4 [expr {[lindex $top 2] + 0.2}] $y0 $x1 $y1]
+    if {[catch {measure m4 [expr {[lindex $top 2] + 0.2}] $y0 $x1 $y1} strip]} {
+        set strip [measure m4 $x0 $y0 [expr {[lindex $top 0] - 0.2}] $y1]
+    }
     return [list $top $strip]
 }
 
@@ -493,8 +520,9 @@ proc device_record {name} {
     error "no device $name"
 }
 
-proc place {name x0 y0 flip} {
+proc place {name x y0 flip} {
     lassign [device_record $name] name kind w l nf n1 n2 n3 n4
+    set x0 [expr {$x + [lindex [span_of $kind $w $l $nf $flip] 1]}]
     switch $kind {
         r       { return [draw_res $name $w $l $nf [list $n1 $n2 $n3] $x0 $y0 $flip] }
         c       { return [draw_cap $name $w $l [list $n1 $n2] $x0 $y0] }
@@ -504,7 +532,7 @@ proc place {name x0 y0 flip} {
 
 proc device_width {name} {
     lassign [device_record $name] name kind w l nf
-    return [width_of $kind $w $l $nf]
+    return [lindex [span_of $kind $w $l $nf 0] 0]
 }
 
 proc draw_row {row base} {
@@ -524,15 +552,13 @@ proc draw_row {row base} {
         set x [expr {$x + [device_width $name] + $spacing}]
     }
 
-    # halves from the axis outward; strips on the outer side
+    # halves from the axis outward, the left one flipped
     set start [expr {max($total / 2.0, 0) + $spacing / 2.0 + ([llength $centre] > 0 ? $spacing / 2.0 : 0)}]
     set x [expr {-$start}]
     foreach name $left {
         set width [device_width $name]
         set x [expr {$x - $width}]
-        lassign [device_record $name] name kind
-        set offset [expr {$kind eq "c" ? 0 : $width - [lindex [footprint {*}[lrange [device_record $name] 1 4]] 2]}]
-        set top [expr {max($top, [place $name [expr {$x + $offset}] $base 1])}]
+        set top [expr {max($top, [place $name $x $base 1])}]
         set x [expr {$x - $spacing}]
     }
     set x $start
@@ -579,8 +605,10 @@ proc draw_array {base} {
     global unit_size unit_rows tracks pitch half_wire gap_list
     lassign [footprint c $unit_size $unit_size 1] ox oy width height
     set columns [expr {[llength [lindex $unit_rows 0]] + 2}]
-    set step [expr {$width + 1.5}]
-    set left [expr {-$columns * $step / 2.0 + 0.75}]
+    # Columns stand 3.5 um apart, so a metal 3 shield fits between them
+    # at the 1.34 um that the MIM layer needs.
+    set step [expr {$width + 3.5}]
+    set left [expr {-(($columns - 1) * $step + $width) / 2.0}]
 
     # rows of units from the bottom, with the gaps between them
     # Ground tracks face the active rows and part the Cf top plates from
@@ -592,7 +620,7 @@ proc draw_array {base} {
     set low [expr {$base + $height}]
     set row_y(2) [gap_tracks [concat $bottom_nets VSSA] $low]
     set middle [expr {$row_y(2) + $height}]
-    set row_y(1) [gap_tracks [concat VSSA $floating VSSA $summing VSSA] $middle]
+    set row_y(1) [gap_tracks [concat VSSA $summing VSSA $floating VSSA] $middle]
     set high [expr {$row_y(1) + $height}]
     set row_y(0) [gap_tracks [concat VSSA $bottom_nets] $high]
 
@@ -602,6 +630,13 @@ proc draw_array {base} {
             set name U${row}_$column
             set x [expr {$left + $column * $step}]
             generate $name c $unit_size $unit_size 1 [expr {$x - $ox}] [expr {$row_y($row) - $oy}]
+            # the right half is the mirror image of the left
+            set mirrored [expr {2 * $column >= $columns}]
+            if {$mirrored} {
+                select cell $name
+                sideways
+                select clear
+            }
             lassign [cap_plates $name] top strip
             set plate($row,$column) [list $top $strip]
             set active [expr {$row == 1 || $row == 2}]
@@ -619,17 +654,23 @@ proc draw_array {base} {
 
             if {$top_net eq "VSSA"} {
                 # dummy: plates shorted on metal 4
-                rect m4 [expr {$tx1 - 0.3}] [expr {$ty0 + 1}] [expr {$sx0 + 0.1}] [expr {$ty1 - 1}]
+                if {$mirrored} {
+                    rect m4 [expr {$sx1 - 0.1}] [expr {$ty0 + 1}] [expr {$tx0 + 0.3}] [expr {$ty1 - 1}]
+                } else {
+                    rect m4 [expr {$tx1 - 0.3}] [expr {$ty0 + 1}] [expr {$sx0 + 0.1}] [expr {$ty1 - 1}]
+                }
                 if {$row == 2} {
                     lappend stubs [list VSSA $strip_x [expr {$sy0 + 0.5}] $low]
                 }
                 continue
             }
+            set inset [expr {$row == 1 ? 2 : 6}]
+            set stub_x [expr {$mirrored ? $tx1 - $inset : $tx0 + $inset}]
             if {$row == 1} {
-                lappend stubs [list $top_net [expr {$tx0 + 2}] [expr {$ty0 + 0.5}] $middle]
+                lappend stubs [list $top_net $stub_x [expr {$ty0 + 0.5}] $middle]
                 lappend stubs [list $bottom_net $strip_x [expr {$sy1 - 0.5}] $high]
             } else {
-                lappend stubs [list $top_net [expr {$tx0 + 6}] [expr {$ty1 - 0.5}] $middle]
+                lappend stubs [list $top_net $stub_x [expr {$ty1 - 0.5}] $middle]
                 lappend stubs [list $bottom_net $strip_x [expr {$sy0 + 0.5}] $low]
             }
         }
@@ -639,10 +680,11 @@ proc draw_array {base} {
     for {set column 0} {$column < $columns - 1} {incr column} {
         foreach row {0 3} {
             lassign $plate($row,$column) top strip
-            set next [lindex $plate($row,[expr {$column + 1}]) 0]
+            lassign $plate($row,[expr {$column + 1}]) next_top next_strip
             set y [expr {([lindex $top 1] + [lindex $top 3]) / 2.0}]
-            rect m4 [expr {[lindex $strip 2] - 0.1}] [expr {$y - 1}] \
-                [expr {[lindex $next 0] + 0.5}] [expr {$y + 1}]
+            set from [expr {max([lindex $top 2], [lindex $strip 2])}]
+            set to [expr {min([lindex $next_top 0], [lindex $next_strip 0])}]
+            rect m4 [expr {$from - 0.5}] [expr {$y - 1}] [expr {$to + 0.5}] [expr {$y + 1}]
         }
     }
     for {set row 0} {$row < 3} {incr row} {
@@ -655,13 +697,20 @@ proc draw_array {base} {
         }
     }
 
-    # ground shields on metal 4 between the columns, tied to the ring
+    # Ground shields on metal 3 and 4 between the columns, tied to the
+    # ring.  Each top plate otherwise sees the bottom plate of the unit
+    # to its left.
     for {set column 0} {$column < $columns - 1} {incr column} {
-        set x [expr {$left + $column * $step + $width + 0.75}]
+        set x [expr {$left + $column * $step + $width + 1.75}]
         set upper [lindex $plate(0,$column) 0]
         set lower [lindex $plate(3,$column) 0]
-        rect m4 [expr {$x - $half_wire}] [expr {([lindex $lower 1] + [lindex $lower 3]) / 2.0}] \
-            [expr {$x + $half_wire}] [expr {([lindex $upper 1] + [lindex $upper 3]) / 2.0}]
+        set y0 [expr {([lindex $lower 1] + [lindex $lower 3]) / 2.0}]
+        set y1 [expr {([lindex $upper 1] + [lindex $upper 3]) / 2.0}]
+        rect m4 [expr {$x - $half_wire}] $y0 [expr {$x + $half_wire}] $y1
+        rect m3 [expr {$x - $half_wire}] [expr {$y0 + 1}] [expr {$x + $half_wire}] [expr {$y1 - 1}]
+        for {set y [expr {$y0 + 1}]} {$y < $y1 - 1} {set y [expr {$y + 4}]} {
+            square via3 $x [expr {$y + 0.2}] 0.32
+        }
     }
 
     # stubs down or up to their tracks, and the tracks
@@ -707,10 +756,33 @@ proc draw_array {base} {
 }
 
 # ------------------------------------------------------------------ trunks
-# A net on more than one track gets a metal 3 trunk at its side; the
-# supplies get one at each side, to stand beside the critical trunks.
+# A net on more than one track gets a trunk at its side; the supplies
+# get one at each side.  Next to the array each side has a wide ground
+# trunk on metal 3 with the Cf top plate and the summing node above it
+# on metal 4, parted by a ground line.  Every other track passes under
+# that ground, since a coupling of a fraction of a femtofarad between a
+# switched net and either critical net gives a gain error of 0.01 %.
+set shield_width 3.6
+
+proc trunk_line {net x layer} {
+    global tracks half_wire
+    set y0 1e9
+    set y1 -1e9
+    foreach track $tracks($net) {
+        lassign $track y tx0 tx1
+        rect m2 [expr {min($x, $tx0) - 0.25}] [expr {$y - $half_wire}] \
+            [expr {max($x, $tx1) + 0.25}] [expr {$y + $half_wire}]
+        set y0 [expr {min($y0, $y)}]
+        set y1 [expr {max($y1, $y)}]
+    }
+    rect $layer [expr {$x - $half_wire}] [expr {$y0 - 0.25}] \
+        [expr {$x + $half_wire}] [expr {$y1 + 0.25}]
+    return [list $y0 $y1]
+}
+
 proc trunks {} {
-    global tracks right_nets trunk_pitch half_wire trunk_x
+    global tracks right_nets trunk_pitch half_wire trunk_x shield_width
+    global floating_nets summing_nets
     select top cell
     lassign [lmap value [select bbox] {um $value}] low bottom high top
     select clear
@@ -718,40 +790,100 @@ proc trunks {} {
     set left {}
     set right {}
     foreach net [array names tracks] {
-        if {[llength $tracks($net)] < 2} {
+        if {[llength $tracks($net)] < 2 || $net eq "VSSA"} {
             continue
         }
-        if {$net in {VDDA VSSA} || $net ni $right_nets} {
+        if {$net eq "VDDA" || $net ni $right_nets} {
             lappend left $net
         }
-        if {$net in {VDDA VSSA} || $net in $right_nets} {
+        if {$net eq "VDDA" || $net in $right_nets} {
             lappend right $net
         }
     }
-    foreach side {left right} start [list [expr {$low - 1}] [expr {$high + 1}]] \
-            step [list -$trunk_pitch $trunk_pitch] {
-        set x $start
-        foreach net [track_order [set $side]] {
+
+    # ground trunk; its ends reach every ground track
+    set y0 1e9
+    set y1 -1e9
+    foreach track $tracks(VSSA) {
+        set y0 [expr {min($y0, [lindex $track 0])}]
+        set y1 [expr {max($y1, [lindex $track 0])}]
+    }
+    foreach side {left right} edge [list [expr {$low - 1.6}] [expr {$high + 1.6}]] \
+            sign {-1 1} {
+        set outer [expr {$edge + $sign * $shield_width}]
+        rect m3 $edge [expr {$y0 - 0.25}] $outer [expr {$y1 + 0.25}]
+        set middle [expr {$edge + $sign * $shield_width / 2.0}]
+        foreach track $tracks(VSSA) {
+            lassign $track y tx0 tx1
+            rect m2 [expr {min($middle, $tx0) - 0.25}] [expr {$y - $half_wire}] \
+                [expr {max($middle, $tx1) + 0.25}] [expr {$y + $half_wire}]
+            via2 $middle $y
+        }
+        rect m4 [expr {$middle - $half_wire}] [expr {$y0 - 0.25}] \
+            [expr {$middle + $half_wire}] [expr {$y1 + 0.25}]
+        foreach track $tracks(VSSA) {
+            via3 $middle [lindex $track 0]
+        }
+        lappend trunk_x(VSSA) $middle
+
+        # the two critical nets of this side on metal 4 over the ground
+        set place 0
+        foreach net [concat $floating_nets $summing_nets] {
+            if {[lsearch -exact [set $side] $net] < 0} {
+                continue
+            }
+            # A hole in the ground around each via keeps the 0.4 um that
+            # wide metal 3 needs, and reaches the edge to leave no sliver.
+            set x [expr {$edge + $sign * (0.7 + 2.3 * $place)}]
+            set lines($net) [list $x m4]
+            foreach track $tracks($net) {
+                set y [lindex $track 0]
+                box values [u [expr {$x - 0.7}]] [u [expr {$y - 0.7}]] \
+                    [u [expr {$x + 0.7}]] [u [expr {$y + 0.7}]]
+                erase m3
+                via2 $x $y
+                via3 $x $y
+            }
             lappend trunk_x($net) $x
-            set x [expr {$x + $step}]
+            incr place
+        }
+
+        # the rest outward from the ground trunk
+        set x [expr {$outer + $sign * 1.0}]
+        foreach net [trunk_order [set $side]] {
+            if {[info exists lines($net)]} {
+                continue
+            }
+            via_column $net $x
+            lappend trunk_x($net) $x
+            set x [expr {$x + $sign * $trunk_pitch}]
         }
     }
+    foreach net [array names lines] {
+        lassign $lines($net) x layer
+        trunk_line $net $x $layer
+    }
+}
 
-    foreach net [array names trunk_x] {
-        foreach x $trunk_x($net) {
-            set y0 1e9
-            set y1 -1e9
-            foreach track $tracks($net) {
-                lassign $track y tx0 tx1
-                rect m2 [expr {min($x, $tx0) - 0.25}] [expr {$y - $half_wire}] \
-                    [expr {max($x, $tx1) + 0.25}] [expr {$y + $half_wire}]
-                via2 $x $y
-                set y0 [expr {min($y0, $y)}]
-                set y1 [expr {max($y1, $y)}]
-            }
-            rect m3 [expr {$x - $half_wire}] [expr {$y0 - 0.25}] \
-                [expr {$x + $half_wire}] [expr {$y1 + 0.25}]
+# outward from the ground trunk: the supply, then the rest by name
+proc trunk_order {nets} {
+    set order {}
+    if {"VDDA" in $nets} {
+        lappend order VDDA
+    }
+    foreach net [lsort $nets] {
+        if {$net ne "VDDA"} {
+            lappend order $net
         }
+    }
+    return $order
+}
+
+proc via_column {net x} {
+    global tracks
+    trunk_line $net $x m3
+    foreach track $tracks($net) {
+        via2 $x [lindex $track 0]
     }
 }
 
