@@ -131,7 +131,7 @@ set unit_rows {
 # Bottom to top.  Each row is {centre} {left half} {right half}; both
 # halves are listed from the axis outward, so twins stand mirrored.
 set rows {
-    {{MRN MRP}      {M1P_1 M1N_1 M1N_2 M1P_2 MXA MRA}  {M1P_3 M1N_3 M1N_4 M1P_4 MXB MRB}}
+    {{MRN MRP}      {M1P_1 M1N_1 M1N_2 M1P_2 MRA MXA}  {M1P_3 M1N_3 M1N_4 M1P_4 MRB MXB}}
     {{MPT}          {MPR MPB MPB2}                     {MPF MPQ}}
     {{}             {MSINKP MNR2 MNB3}                 {MSINKN MNQ2 MNB4}}
     {{MNR3 MSWN}    {MCNP MNR1}                        {MCNN MNQ1}}
@@ -449,30 +449,29 @@ proc draw_cap {name w l nets x0 y0} {
 }
 
 # ------------------------------------------------------------------ tracks
-# The summing nodes and the floating Cf plates go last, each pair behind
-# a supply track.  Their coupling to any switched node does not cancel in
-# the four-phase sequence.
+# The Cf top plates and the summing nodes take the lowest tracks, parted
+# by ground, so their wires from the devices stay short.  Their coupling
+# to any switched node does not cancel in the four-phase sequence.
 set floating_nets {FA FB}
 set summing_nets  {XN XP}
 
 proc track_order {nets} {
     global floating_nets summing_nets
+    set first [concat $floating_nets VSSA $summing_nets VDDA]
     set order {}
-    foreach net [lsort $nets] {
-        if {[lsearch -exact [concat VDDA VSSA $floating_nets $summing_nets] $net] < 0} {
+    foreach net $first {
+        if {$net in $nets} {
             lappend order $net
         }
     }
-    foreach net [concat VDDA $floating_nets VSSA $summing_nets] {
-        if {[lsearch -exact $nets $net] >= 0} {
+    foreach net [lsort $nets] {
+        if {$net ni $first} {
             lappend order $net
         }
     }
     return $order
 }
 
-# Each channel gives every net of the row below it one metal 2 track.
-# tracks(net) collects {y x0 x1} for the trunks.
 proc channel {base} {
     global taps tracks pitch half_wire
     set nets {}
@@ -850,7 +849,7 @@ proc trunks {} {
 
         # the rest outward from the ground trunk
         set x [expr {$outer + $sign * 1.0}]
-        foreach net [trunk_order [set $side]] {
+        foreach net [track_order [set $side]] {
             if {[info exists lines($net)]} {
                 continue
             }
@@ -863,20 +862,6 @@ proc trunks {} {
         lassign $lines($net) x layer
         trunk_line $net $x $layer
     }
-}
-
-# outward from the ground trunk: the supply, then the rest by name
-proc trunk_order {nets} {
-    set order {}
-    if {"VDDA" in $nets} {
-        lappend order VDDA
-    }
-    foreach net [lsort $nets] {
-        if {$net ne "VDDA"} {
-            lappend order $net
-        }
-    }
-    return $order
 }
 
 proc via_column {net x} {
