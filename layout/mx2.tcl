@@ -131,7 +131,8 @@ set unit_rows {
 # Bottom to top.  Each row is {centre} {left half} {right half}; both
 # halves are listed from the axis outward, so twins stand mirrored.
 set rows {
-    {{MRN MRP}      {M1P_1 M1N_1 M1N_2 M1P_2 MRA MXA}  {M1P_3 M1N_3 M1N_4 M1P_4 MRB MXB}}
+    {{}             {MRA MXA}                          {MRB MXB}}
+    {{MRN MRP}      {M1P_1 M1N_1 M1N_2 M1P_2}          {M1P_3 M1N_3 M1N_4 M1P_4}}
     {{MPT}          {MPR MPB MPB2}                     {MPF MPQ}}
     {{}             {MSINKP MNR2 MNB3}                 {MSINKN MNQ2 MNB4}}
     {{MNR3 MSWN}    {MCNP MNR1}                        {MCNN MNQ1}}
@@ -348,9 +349,12 @@ proc draw_mos {name kind w l nf nets x0 y0 flip} {
         set even [list $drain $drain_side]
         set odd  [list $source $source_side]
     }
+    set low_y [expr {$sy0 + 0.16}]
+    set high_y [expr {$sy1 - 0.16}]
     foreach parity {0 1} side [list [lindex $even 1] [lindex $odd 1]] \
-            net [list [lindex $even 0] [lindex $odd 0]] \
-            strap_y [list [expr {$sy0 + 0.16}] [expr {$sy1 - 0.16}]] {
+            net [list [lindex $even 0] [lindex $odd 0]] {
+        # the drain strap is the upper one, whichever stripes it takes
+        set strap_y [expr {$net eq $drain && $net ne $source ? $high_y : $low_y}]
         set column [column_x $cell $side 0]
         set x0 $column
         set x1 $column
