@@ -477,7 +477,7 @@ proc track_order {nets} {
 }
 
 proc channel {base} {
-    global taps tracks pitch half_wire
+    global taps tracks pitch half_wire summing_nets
     set nets {}
     foreach tap $taps {
         set net [lindex $tap 0]
@@ -485,8 +485,28 @@ proc channel {base} {
             lappend nets $net
         }
     }
+    set span [lsort -real [lmap tap $taps {lindex $tap 1}]]
+
+    # a ground track over the summing nodes, which the wires of the other
+    # nets would otherwise follow out to their trunks on one side only
+    set order [track_order $nets]
+    set last -1
+    foreach net $summing_nets {
+        set last [expr {max($last, [lsearch -exact $order $net])}]
+    }
+    if {$last >= 0} {
+        set order [linsert $order [expr {$last + 1}] shield]
+    }
+
     set y [expr {$base + $pitch}]
-    foreach net [track_order $nets] {
+    foreach net $order {
+        if {$net eq "shield"} {
+            rect m2 [expr {[lindex $span 0] - 0.25}] [expr {$y - $half_wire}] \
+                [expr {[lindex $span end] + 0.25}] [expr {$y + $half_wire}]
+            lappend tracks(VSSA) [list $y [lindex $span 0] [lindex $span end]]
+            set y [expr {$y + $pitch}]
+            continue
+        }
         set x0 1e9
         set x1 -1e9
         foreach tap $taps {
