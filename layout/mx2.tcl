@@ -3,9 +3,9 @@
 # ------------------------------------------------------------------
 # ================================================================== sizes
 # One line a device: name, generator, w, l, fingers, then its nets.  MOS
-# nets are S G D B, with S on the even stripes; a resistor has its two
-# ends and body; a capacitor its top and bottom plate.  Fingers stand in
-# for the schematic's m, and w is the width of one finger.
+# nets are S G D B; a resistor has its two ends and body; a capacitor its
+# top and bottom plate.  Fingers stand in for the schematic's m, and w is
+# the width of one finger.
 
 # OTA2
 set ota {
@@ -559,7 +559,6 @@ proc device_width {name} {
 }
 
 proc draw_row {row base} {
-    global row_gap
     lassign $row centre left right
     set top $base
     # n-wells of neighbours keep 1.27 um apart
@@ -633,9 +632,9 @@ proc draw_array {base} {
     set step [expr {$width + 3.5}]
     set left [expr {-(($columns - 1) * $step + $width) / 2.0}]
 
-    # rows of units from the bottom, with the gaps between them
-    # Ground tracks face the active rows and part the Cf top plates from
-    # the summing nodes.
+    # Rows of units from the bottom, with the gaps between them.  Ground
+    # tracks face the active rows and part the Cf top plates from the
+    # summing nodes.
     set bottom_nets [list [unit_net A 1] [unit_net B 1] [unit_net C 1] [unit_net D 1]]
     set floating    [list [unit_net C 0] [unit_net D 0]]
     set summing     [list [unit_net A 0] [unit_net B 0]]
