@@ -18,16 +18,19 @@ build/controller.vvp: rtl/controller.sv
 	iverilog -g2012 -Wall -o $@ $<
 
 # ---------------------------------------------------------- layout
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON  ?= $(or $(PYTHON_EXE),python3)
 
 gds: build/mx2.gds
 
+# Magic goes on after a script error, so the GDS is removed first and
+# must be written again.
 build/mx2.gds: layout/mx2.tcl
 	mkdir -p build
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mx2.tcl > build/mx2_magic.log 2>&1 \
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mx2.tcl < /dev/null > build/mx2_magic.log 2>&1 \
 		|| { tail -20 build/mx2_magic.log; exit 1; }
-	test -s $@
+	test -s $@ || { grep -i -A3 error build/mx2_magic.log; exit 1; }
 
 # picture of the drawn stage for the documents
 png: build/mx2.gds
