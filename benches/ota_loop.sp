@@ -2,435 +2,539 @@ OTA DC loop gain and phase margins in its feedback networks
 * ------------------------------------------------------------------
 * ota_loop.sp  OTA stability and DC loop gain in its networks
 * ------------------------------------------------------------------
-.option num_threads=1
+.include $ROOT/cells/sha.spice
+.include $ROOT/cells/mx2.spice
+.option num_threads=1 klu
 
-* ------------------------------------------------------------------ switches and loads
+* ------------------------------------------------------------------ surroundings
 * transmission gate, on with ON high and ONB low
-.subckt tg A B ON ONB VDDA VSSA wn=10 wp=20
-XN A ON  B VSSA sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XP A ONB B VDDA sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.subckt tg A B ON ONB VDDA VSSA
+XN A ON  B VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XP A ONB B VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends tg
 
-.subckt nsw A B G VSSA w=10
-XN A G B VSSA sky130_fd_pr__nfet_01v8_lvt w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
-.ends nsw
+* Bias block, both comparators, test bus with 10 pF pads and the wire loads of
+* Y1, Y2, VCMI and VCMO, as around the stages on the chip. Each copy has its
+* own references and bias current, so no AC excitation leaks between copies.
+.subckt env Y1P Y1N Y2P Y2N VCMI VCMO VREFP VREFN IB1 IB2 SELA0 SELA1 VDDA VSSA
+Vrp    RP0 VSSA 1.3
+Rrp    RP0 VREFP 10
+Crp    VREFP VSSA 1n
+Vrn    RN0 VSSA 0.5
+Rrn    RN0 VREFN 10
+Crn    VREFN VSSA 1n
+Iib    VSSA IBIAS 10u
+Xbias  IBIAS VREFP VREFN VCMI VCMO VTHP VTHN IB1 IB2 IB3 IB4 VDDA VSSA bias
+Xcmpp  Y1P Y1N VTHP VTHN VSSA DP DPB IB3 VDDA VSSA comparator
+Xcmpn  Y1P Y1N VTHN VTHP VSSA DN DNB IB4 VDDA VSSA comparator
+Xtb    SELA0 SELA1 Y2P Y2N Y1P Y1N VCMO VCMI TBP TBN VDDA VSSA testbus
+Cpadp  TBP VSSA 10p
+Cpadn  TBN VSSA 10p
+Xw1    Y1P  VSSA wire
+Xw2    Y1N  VSSA wire
+Xw3    Y2P  VSSA wire
+Xw4    Y2N  VSSA wire
+Xw5    VCMI VSSA wire
+Xw6    VCMO VSSA wire
+Xw7    TBP  VSSA wire
+Xw8    TBN  VSSA wire
+.ends env
 
-.subckt psw A B GB VDDA w=20
-XP A GB B VDDA sky130_fd_pr__pfet_01v8_lvt w={w} l=0.35 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
-.ends psw
-
-.subckt cap1p A B
-XC A B sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-.ends cap1p
-
-* comparator input, four preamplifier gates
-.subckt cmpin IN TAIL VDDA VSSA
-XM1 VDDA IN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2 VDDA IN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM3 VDDA IN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM4 VDDA IN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends cmpin
-
-* test-bus tap: select gate to the pad, one idle gate
-.subckt tbtap Y SEL SELB VDDA VSSA
-Xsel  Y PAD SEL  SELB VDDA VSSA tg wn=2 wp=4
-Xidle Y BUS VSSA VDDA VDDA VSSA tg wn=2 wp=4
-Xtie  PAD VSSA SELB VSSA nsw w=2
-Xbus  BUS VSSA VDDA VSSA nsw w=2
-Cpad  PAD VSSA 1.5p
-.ends tbtap
-
-* ------------------------------------------------------------------ bench levels
-* ladder taps as 1 kohm with 10 pF of decoupling
-.subckt levels VCMO VCMI VREFP VREFN VMID VSSA
-Vcmo  CMO0 VSSA 0.9
-Rcmo  CMO0 VCMO 1k
-Ccmo  VCMO VSSA 10p
-Vcmi  CMI0 VSSA 0.6
-Rcmi  CMI0 VCMI 1k
-Ccmi  VCMI VSSA 10p
-Vrp   RP0 VSSA 1.3
-Rrp   RP0 VREFP 10
-Crp   VREFP VSSA 1n
-Vrn   RN0 VSSA 0.5
-Rrn   RN0 VREFN 10
-Crn   VREFN VSSA 1n
-Vmid  VMID VSSA 0.9
+* plain levels for the open-loop copies, whose gain is read at 1 Hz
+.subckt levels VCMI VCMO VREFP VREFN IB VSSA
+Vcmi  VCMI VSSA 0.6
+Vcmo  VCMO VSSA 0.9
+Vrp   VREFP VSSA 1.3
+Vrn   VREFN VSSA 0.5
+Iib   IB VSSA 10u
 .ends levels
 
-* ------------------------------------------------------------------ MX2 in P2, transfer
-* OP returns to XN through Cf, and ON to XP. Cs bottoms sit on the references (d = +1).
-.subckt netp2 OP ON XP XN VCMO SEL SELB VDDA VSSA
-Xlev VCMO VCMI VREFP VREFN VMID VSSA levels
-Xwop1 OP VSSA wire
-Xwop2 OP VSSA wire
-Xwon1 ON VSSA wire
-Xwon2 ON VSSA wire
-Xwxp  XP VSSA wire
-Xwxn  XN VSSA wire
-Xcfoutp OP  CFBP VDDA VSSA VDDA VSSA tg
-Xcfoutn ON  CFBN VDDA VSSA VDDA VSSA tg
-Xcfp    CFBP CFTP cap1p
-Xcfn    CFBN CFTN cap1p
-Xcfxp   CFTP XN VDDA VSSA nsw w=1
-Xcfxn   CFTN XP VDDA VSSA nsw w=1
-Xcfcmp  CFBP VCMO VSSA VDDA VDDA VSSA tg
-Xcfcmn  CFBN VCMO VSSA VDDA VDDA VSSA tg
-Xrstp   XP VCMI VSSA VSSA nsw w=1
-Xrstn   XN VCMI VSSA VSSA nsw w=1
-Xcsp    XP CSBP cap1p
-Xcsn    XN CSBN cap1p
-Xrefpp  CSBP VREFP VSSA VDDA psw
-Xrefnp  CSBP VREFN VSSA VSSA nsw
-Xrefpn  CSBN VREFP VDDA VDDA psw
-Xrefnn  CSBN VREFN VDDA VSSA nsw
-Xzero   CSBP CSBN VSSA VDDA VDDA VSSA tg
-Xcsoutp CSBN OP VSSA VDDA VDDA VSSA tg
-Xcsoutn CSBP ON VSSA VDDA VDDA VSSA tg
-Xcsinp  CSBP VMID VSSA VDDA VDDA VSSA tg wn=5 wp=10
-Xcsinn  CSBN VMID VSSA VDDA VDDA VSSA tg wn=5 wp=10
-Xshort  OP ON VSSA VDDA VDDA VSSA tg
-Xloopp  OP VMID VSSA VDDA VDDA VSSA tg wn=5 wp=10
-Xloopn  ON VMID VSSA VDDA VDDA VSSA tg wn=5 wp=10
-Xtbp    OP SEL SELB VDDA VSSA tbtap
-Xtbn    ON SEL SELB VDDA VSSA tbtap
-.ends netp2
-
-* ------------------------------------------------------------------ MX2 in P4, redistribution
-* Cs closes the loop, Cf hangs from X2 to VCMO, Y2 drives the S/H hold capacitors.
-.subckt netp4 OP ON XP XN VCMO SEL SELB VDDA VSSA
-Xlev VCMO VCMI VREFP VREFN VMID VSSA levels
-Xwop1 OP VSSA wire
-Xwop2 OP VSSA wire
-Xwon1 ON VSSA wire
-Xwon2 ON VSSA wire
-Xwxp  XP VSSA wire
-Xwxn  XN VSSA wire
-Xcsoutp OP  CSBN VDDA VSSA VDDA VSSA tg
-Xcsoutn ON  CSBP VDDA VSSA VDDA VSSA tg
-Xcsn    XN CSBN cap1p
-Xcsp    XP CSBP cap1p
-Xrefpp  CSBP VREFP VDDA VDDA psw
-Xrefnp  CSBP VREFN VSSA VSSA nsw
-Xrefpn  CSBN VREFP VDDA VDDA psw
-Xrefnn  CSBN VREFN VSSA VSSA nsw
-Xzero   CSBP CSBN VSSA VDDA VDDA VSSA tg
-Xcsinp  CSBP VMID VSSA VDDA VDDA VSSA tg wn=5 wp=10
-Xcsinn  CSBN VMID VSSA VDDA VDDA VSSA tg wn=5 wp=10
-Xcfxp   CFTP XN VDDA VSSA nsw w=1
-Xcfxn   CFTN XP VDDA VSSA nsw w=1
-Xcfp    CFBP CFTP cap1p
-Xcfn    CFBN CFTN cap1p
-Xcfcmp  CFBP VCMO VDDA VSSA VDDA VSSA tg
-Xcfcmn  CFBN VCMO VDDA VSSA VDDA VSSA tg
-Xcfoutp OP  CFBP VSSA VDDA VDDA VSSA tg
-Xcfoutn ON  CFBN VSSA VDDA VDDA VSSA tg
-Xrstp   XP VCMI VSSA VSSA nsw w=1
-Xrstn   XN VCMI VSSA VSSA nsw w=1
-Xshort  OP ON VSSA VDDA VDDA VSSA tg
-Xloopp  OP CHBP VDDA VSSA VDDA VSSA tg wn=5 wp=10
-Xloopn  ON CHBN VDDA VSSA VDDA VSSA tg wn=5 wp=10
-Xchp    CHBP CHTP cap1p
-Xchn    CHBN CHTN cap1p
-Xshrstp CHTP VCMI VDDA VSSA nsw w=1
-Xshrstn CHTN VCMI VDDA VSSA nsw w=1
-Xshfbp  CHBP VMID VSSA VDDA VDDA VSSA tg
-Xshfbn  CHBN VMID VSSA VDDA VDDA VSSA tg
-Xshinp  CHBP VMID VSSA VDDA VDDA VSSA tg wn=5 wp=10
-Xshinn  CHBN VMID VSSA VDDA VDDA VSSA tg wn=5 wp=10
-Xtbp    OP SEL SELB VDDA VSSA tbtap
-Xtbn    ON SEL SELB VDDA VSSA tbtap
-.ends netp4
-
-* ------------------------------------------------------------------ S/H in hold
-* Ch closes the loop of OTA1; Y1 drives Cs of the MX2 (in P1) and both comparators.
-.subckt nethold OP ON XP XN VCMO SEL SELB VDDA VSSA
-Xlev VCMO VCMI VREFP VREFN VMID VSSA levels
-Vtail CTAIL VSSA 0.3
-Xwop1 OP VSSA wire
-Xwop2 OP VSSA wire
-Xwop3 OP VSSA wire
-Xwon1 ON VSSA wire
-Xwon2 ON VSSA wire
-Xwon3 ON VSSA wire
-Xwxp  XP VSSA wire
-Xwxn  XN VSSA wire
-Xshfbp  OP  CHBP VDDA VSSA VDDA VSSA tg
-Xshfbn  ON  CHBN VDDA VSSA VDDA VSSA tg
-Xchp    CHBP XN cap1p
-Xchn    CHBN XP cap1p
-Xshrstp XP VCMI VSSA VSSA nsw w=1
-Xshrstn XN VCMI VSSA VSSA nsw w=1
-Xshinp  CHBP VMID VSSA VDDA VDDA VSSA tg wn=5 wp=10
-Xshinn  CHBN VMID VSSA VDDA VDDA VSSA tg wn=5 wp=10
-Xloopp  CHBP VMID VSSA VDDA VDDA VSSA tg wn=5 wp=10
-Xloopn  CHBN VMID VSSA VDDA VDDA VSSA tg wn=5 wp=10
-Xshort  OP ON VSSA VDDA VDDA VSSA tg
-Xcsinp  OP CSBP VDDA VSSA VDDA VSSA tg wn=5 wp=10
-Xcsinn  ON CSBN VDDA VSSA VDDA VSSA tg wn=5 wp=10
-Xcsp    CSTP CSBP cap1p
-Xcsn    CSTN CSBN cap1p
-Xmxrstp CSTP VCMI VDDA VSSA nsw w=1
-Xmxrstn CSTN VCMI VDDA VSSA nsw w=1
-Xcsoutp CSBP VMID VSSA VDDA VDDA VSSA tg
-Xcsoutn CSBN VMID VSSA VDDA VDDA VSSA tg
-Xrefpp  CSBP VREFP VDDA VDDA psw
-Xrefnp  CSBP VREFN VSSA VSSA nsw
-Xcmp1p  OP CTAIL VDDA VSSA cmpin
-Xcmp1n  ON CTAIL VDDA VSSA cmpin
-Xcmp2p  OP CTAIL VDDA VSSA cmpin
-Xcmp2n  ON CTAIL VDDA VSSA cmpin
-Xtbp    OP SEL SELB VDDA VSSA tbtap
-Xtbn    ON SEL SELB VDDA VSSA tbtap
-.ends nethold
-
-* ------------------------------------------------------------------ supplies and probes
+* ------------------------------------------------------------------ supplies and excitations
 Vdda  VDDA 0 {vdd}
 Vssa  VSSA 0 0
-Vsel  SELON 0 {vdd}
 
-* injection masters, copied by the probes of every loop
+* Masters for every copy: voltage and current at the loop break (MV, MI),
+* open-loop input (MA), current into the CMFB mirror node (MD) and common-mode
+* current into both outputs (MC).
 Vmvp  MVP 0 dc 0 ac 0
 Vmvn  MVN 0 dc 0 ac 0
 Vmip  MIP 0 dc 0 ac 0
 Vmin  MIN 0 dc 0 ac 0
 Vma   MA  0 dc 0 ac 0
+Vmd   MD  0 dc 0 ac 0
 Vmc   MC  0 dc 0 ac 0
 
 * ------------------------------------------------------------------ loops in their networks
-* Suffix d is the test bus off, s the bus selected to the output under test. The
-* summing nodes have no DC path but off switches, so a servo sets them through
-* 100 Mohm from a node frozen by a 1e12 s RC. It holds the operating point in DC
-* and injects nothing in AC.
+* Each network is the sha and mx2 cells with their switch lines at the levels
+* of the phase (P2 with d = +1, P4, and S/H hold in P1). The loop is broken at
+* a switch inside it: the cell's own switch is held open and a copy outside
+* joins the same two nets through the injection sources. That switch is CF_OUT
+* in P2, CS_OUT in P4 and SH_FB in hold. Suffix d has the test bus off, s has
+* it selected to the output under test (SEL = 01 for Y2, 10 for Y1).
+*
+* The summing nodes have no DC path but off switches, so a servo sets them
+* through 100 Mohm from a node frozen by a 1e12 s RC. It holds the operating
+* point in DC and injects nothing in AC. The S/H in hold during P2 gets the
+* same servo, since its own loop is open in DC too.
 
 * MX2 in P2, test bus off
-Xota_p2d XP_p2d XN_p2d OPA_p2d ONA_p2d VCP_p2d IB_p2d VSSA VDDA VDDA VSSA ota
-Ib_p2d   IB_p2d 0 10u
-Ec_p2d   VCP_p2d VCMO_p2d MC 0 1
-Evp_p2d  OPB_p2d OPA_p2d MVP 0 1
-Evn_p2d  ONB_p2d ONA_p2d MVN 0 1
+Xenv_p2d Y1P_p2d Y1N_p2d Y2P_p2d Y2N_p2d VCMI_p2d VCMO_p2d VRP_p2d VRN_p2d IB1_p2d IB2_p2d 0 0 VDDA VSSA env
+Xsha_p2d VSSA VSSA Y2P_p2d Y2N_p2d Y1P_p2d Y1N_p2d VCMI_p2d VCMO_p2d IB1_p2d
++ 0 VDDA 0 VDDA 0 VDDA VDDA 0 VDDA VSSA sha
+Xmx2_p2d Y1P_p2d Y1N_p2d Y2P_p2d Y2N_p2d VRP_p2d VRN_p2d VCMI_p2d VCMO_p2d IB2_p2d
++ 0 VDDA 0 VDDA VDDA 0 0 VDDA 0 VDDA
++ 0 VDDA VDDA 0 VDDA 0 VDDA VDDA VSSA mx2
+Xbkp_p2d Y2P_p2d OPA_p2d VDDA 0 VDDA VSSA tg
+Xbkn_p2d Y2N_p2d ONA_p2d VDDA 0 VDDA VSSA tg
+Evp_p2d  xmx2_p2d.ga OPA_p2d MVP 0 1
+Evn_p2d  xmx2_p2d.gb ONA_p2d MVN 0 1
 Gip_p2d  0 OPA_p2d MIP 0 1
 Gin_p2d  0 ONA_p2d MIN 0 1
-Xnet_p2d OPB_p2d ONB_p2d XP_p2d XN_p2d VCMO_p2d VSSA SELON VDDA VSSA netp2
-Bs_p2d   FS_p2d 0 V = -2*tanh(500*(V(OPA_p2d)-V(ONA_p2d)))
+Gd_p2d   0 xmx2_p2d.xota.do MD 0 1
+Gcp_p2d  0 Y2P_p2d MC 0 1
+Gcn_p2d  0 Y2N_p2d MC 0 1
+Bs_p2d   FS_p2d 0 V = -2*tanh(500*(V(Y2P_p2d)-V(Y2N_p2d)))
 Rs_p2d   FS_p2d F_p2d 1
 Cs_p2d   F_p2d 0 1e12
 Bxp_p2d  SXP_p2d 0 V = 0.6 + V(F_p2d)/2
 Bxn_p2d  SXN_p2d 0 V = 0.6 - V(F_p2d)/2
-Rxp_p2d  SXP_p2d XP_p2d 100Meg
-Rxn_p2d  SXN_p2d XN_p2d 100Meg
+Rxp_p2d  SXP_p2d xmx2_p2d.xp 100Meg
+Rxn_p2d  SXN_p2d xmx2_p2d.xn 100Meg
+Bs_p2dh   FS_p2dh 0 V = -2*tanh(500*(V(Y1P_p2d)-V(Y1N_p2d)))
+Rs_p2dh   FS_p2dh F_p2dh 1
+Cs_p2dh   F_p2dh 0 1e12
+Bxp_p2dh  SXP_p2dh 0 V = 0.6 + V(F_p2dh)/2
+Bxn_p2dh  SXN_p2dh 0 V = 0.6 - V(F_p2dh)/2
+Rxp_p2dh  SXP_p2dh xsha_p2d.xp 100Meg
+Rxn_p2dh  SXN_p2dh xsha_p2d.xn 100Meg
 
-* MX2 in P2, test bus on
-Xota_p2s XP_p2s XN_p2s OPA_p2s ONA_p2s VCP_p2s IB_p2s VSSA VDDA VDDA VSSA ota
-Ib_p2s   IB_p2s 0 10u
-Ec_p2s   VCP_p2s VCMO_p2s MC 0 1
-Evp_p2s  OPB_p2s OPA_p2s MVP 0 1
-Evn_p2s  ONB_p2s ONA_p2s MVN 0 1
+* MX2 in P2, test bus on Y2
+Xenv_p2s Y1P_p2s Y1N_p2s Y2P_p2s Y2N_p2s VCMI_p2s VCMO_p2s VRP_p2s VRN_p2s IB1_p2s IB2_p2s VDDA 0 VDDA VSSA env
+Xsha_p2s VSSA VSSA Y2P_p2s Y2N_p2s Y1P_p2s Y1N_p2s VCMI_p2s VCMO_p2s IB1_p2s
++ 0 VDDA 0 VDDA 0 VDDA VDDA 0 VDDA VSSA sha
+Xmx2_p2s Y1P_p2s Y1N_p2s Y2P_p2s Y2N_p2s VRP_p2s VRN_p2s VCMI_p2s VCMO_p2s IB2_p2s
++ 0 VDDA 0 VDDA VDDA 0 0 VDDA 0 VDDA
++ 0 VDDA VDDA 0 VDDA 0 VDDA VDDA VSSA mx2
+Xbkp_p2s Y2P_p2s OPA_p2s VDDA 0 VDDA VSSA tg
+Xbkn_p2s Y2N_p2s ONA_p2s VDDA 0 VDDA VSSA tg
+Evp_p2s  xmx2_p2s.ga OPA_p2s MVP 0 1
+Evn_p2s  xmx2_p2s.gb ONA_p2s MVN 0 1
 Gip_p2s  0 OPA_p2s MIP 0 1
 Gin_p2s  0 ONA_p2s MIN 0 1
-Xnet_p2s OPB_p2s ONB_p2s XP_p2s XN_p2s VCMO_p2s SELON VSSA VDDA VSSA netp2
-Bs_p2s   FS_p2s 0 V = -2*tanh(500*(V(OPA_p2s)-V(ONA_p2s)))
+Gd_p2s   0 xmx2_p2s.xota.do MD 0 1
+Gcp_p2s  0 Y2P_p2s MC 0 1
+Gcn_p2s  0 Y2N_p2s MC 0 1
+Bs_p2s   FS_p2s 0 V = -2*tanh(500*(V(Y2P_p2s)-V(Y2N_p2s)))
 Rs_p2s   FS_p2s F_p2s 1
 Cs_p2s   F_p2s 0 1e12
 Bxp_p2s  SXP_p2s 0 V = 0.6 + V(F_p2s)/2
 Bxn_p2s  SXN_p2s 0 V = 0.6 - V(F_p2s)/2
-Rxp_p2s  SXP_p2s XP_p2s 100Meg
-Rxn_p2s  SXN_p2s XN_p2s 100Meg
+Rxp_p2s  SXP_p2s xmx2_p2s.xp 100Meg
+Rxn_p2s  SXN_p2s xmx2_p2s.xn 100Meg
+Bs_p2sh   FS_p2sh 0 V = -2*tanh(500*(V(Y1P_p2s)-V(Y1N_p2s)))
+Rs_p2sh   FS_p2sh F_p2sh 1
+Cs_p2sh   F_p2sh 0 1e12
+Bxp_p2sh  SXP_p2sh 0 V = 0.6 + V(F_p2sh)/2
+Bxn_p2sh  SXN_p2sh 0 V = 0.6 - V(F_p2sh)/2
+Rxp_p2sh  SXP_p2sh xsha_p2s.xp 100Meg
+Rxn_p2sh  SXN_p2sh xsha_p2s.xn 100Meg
 
 * MX2 in P4, test bus off
-Xota_p4d XP_p4d XN_p4d OPA_p4d ONA_p4d VCP_p4d IB_p4d VSSA VDDA VDDA VSSA ota
-Ib_p4d   IB_p4d 0 10u
-Ec_p4d   VCP_p4d VCMO_p4d MC 0 1
-Evp_p4d  OPB_p4d OPA_p4d MVP 0 1
-Evn_p4d  ONB_p4d ONA_p4d MVN 0 1
+Xenv_p4d Y1P_p4d Y1N_p4d Y2P_p4d Y2N_p4d VCMI_p4d VCMO_p4d VRP_p4d VRN_p4d IB1_p4d IB2_p4d 0 0 VDDA VSSA env
+Xsha_p4d VSSA VSSA Y2P_p4d Y2N_p4d Y1P_p4d Y1N_p4d VCMI_p4d VCMO_p4d IB1_p4d
++ VDDA 0 0 VDDA VDDA 0 0 VDDA VDDA VSSA sha
+Xmx2_p4d Y1P_p4d Y1N_p4d Y2P_p4d Y2N_p4d VRP_p4d VRN_p4d VCMI_p4d VCMO_p4d IB2_p4d
++ 0 VDDA 0 VDDA 0 VDDA 0 VDDA 0 VDDA
++ 0 VDDA VDDA 0 VDDA VDDA 0 VDDA VSSA mx2
+Xbkp_p4d Y2P_p4d OPA_p4d VDDA 0 VDDA VSSA tg
+Xbkn_p4d Y2N_p4d ONA_p4d VDDA 0 VDDA VSSA tg
+Evp_p4d  xmx2_p4d.sa OPA_p4d MVP 0 1
+Evn_p4d  xmx2_p4d.sb ONA_p4d MVN 0 1
 Gip_p4d  0 OPA_p4d MIP 0 1
 Gin_p4d  0 ONA_p4d MIN 0 1
-Xnet_p4d OPB_p4d ONB_p4d XP_p4d XN_p4d VCMO_p4d VSSA SELON VDDA VSSA netp4
-Bs_p4d   FS_p4d 0 V = -2*tanh(500*(V(OPA_p4d)-V(ONA_p4d)))
+Gd_p4d   0 xmx2_p4d.xota.do MD 0 1
+Gcp_p4d  0 Y2P_p4d MC 0 1
+Gcn_p4d  0 Y2N_p4d MC 0 1
+Bs_p4d   FS_p4d 0 V = -2*tanh(500*(V(Y2P_p4d)-V(Y2N_p4d)))
 Rs_p4d   FS_p4d F_p4d 1
 Cs_p4d   F_p4d 0 1e12
 Bxp_p4d  SXP_p4d 0 V = 0.6 + V(F_p4d)/2
 Bxn_p4d  SXN_p4d 0 V = 0.6 - V(F_p4d)/2
-Rxp_p4d  SXP_p4d XP_p4d 100Meg
-Rxn_p4d  SXN_p4d XN_p4d 100Meg
+Rxp_p4d  SXP_p4d xmx2_p4d.xp 100Meg
+Rxn_p4d  SXN_p4d xmx2_p4d.xn 100Meg
 
-* MX2 in P4, test bus on
-Xota_p4s XP_p4s XN_p4s OPA_p4s ONA_p4s VCP_p4s IB_p4s VSSA VDDA VDDA VSSA ota
-Ib_p4s   IB_p4s 0 10u
-Ec_p4s   VCP_p4s VCMO_p4s MC 0 1
-Evp_p4s  OPB_p4s OPA_p4s MVP 0 1
-Evn_p4s  ONB_p4s ONA_p4s MVN 0 1
+* MX2 in P4, test bus on Y2
+Xenv_p4s Y1P_p4s Y1N_p4s Y2P_p4s Y2N_p4s VCMI_p4s VCMO_p4s VRP_p4s VRN_p4s IB1_p4s IB2_p4s VDDA 0 VDDA VSSA env
+Xsha_p4s VSSA VSSA Y2P_p4s Y2N_p4s Y1P_p4s Y1N_p4s VCMI_p4s VCMO_p4s IB1_p4s
++ VDDA 0 0 VDDA VDDA 0 0 VDDA VDDA VSSA sha
+Xmx2_p4s Y1P_p4s Y1N_p4s Y2P_p4s Y2N_p4s VRP_p4s VRN_p4s VCMI_p4s VCMO_p4s IB2_p4s
++ 0 VDDA 0 VDDA 0 VDDA 0 VDDA 0 VDDA
++ 0 VDDA VDDA 0 VDDA VDDA 0 VDDA VSSA mx2
+Xbkp_p4s Y2P_p4s OPA_p4s VDDA 0 VDDA VSSA tg
+Xbkn_p4s Y2N_p4s ONA_p4s VDDA 0 VDDA VSSA tg
+Evp_p4s  xmx2_p4s.sa OPA_p4s MVP 0 1
+Evn_p4s  xmx2_p4s.sb ONA_p4s MVN 0 1
 Gip_p4s  0 OPA_p4s MIP 0 1
 Gin_p4s  0 ONA_p4s MIN 0 1
-Xnet_p4s OPB_p4s ONB_p4s XP_p4s XN_p4s VCMO_p4s SELON VSSA VDDA VSSA netp4
-Bs_p4s   FS_p4s 0 V = -2*tanh(500*(V(OPA_p4s)-V(ONA_p4s)))
+Gd_p4s   0 xmx2_p4s.xota.do MD 0 1
+Gcp_p4s  0 Y2P_p4s MC 0 1
+Gcn_p4s  0 Y2N_p4s MC 0 1
+Bs_p4s   FS_p4s 0 V = -2*tanh(500*(V(Y2P_p4s)-V(Y2N_p4s)))
 Rs_p4s   FS_p4s F_p4s 1
 Cs_p4s   F_p4s 0 1e12
 Bxp_p4s  SXP_p4s 0 V = 0.6 + V(F_p4s)/2
 Bxn_p4s  SXN_p4s 0 V = 0.6 - V(F_p4s)/2
-Rxp_p4s  SXP_p4s XP_p4s 100Meg
-Rxn_p4s  SXN_p4s XN_p4s 100Meg
+Rxp_p4s  SXP_p4s xmx2_p4s.xp 100Meg
+Rxn_p4s  SXN_p4s xmx2_p4s.xn 100Meg
 
-* S/H hold, test bus off
-Xota_hd XP_hd XN_hd OPA_hd ONA_hd VCP_hd IB_hd VSSA VDDA VDDA VSSA ota
-Ib_hd   IB_hd 0 10u
-Ec_hd   VCP_hd VCMO_hd MC 0 1
-Evp_hd  OPB_hd OPA_hd MVP 0 1
-Evn_hd  ONB_hd ONA_hd MVN 0 1
+* S/H in hold, MX2 sampling in P1, test bus off
+Xenv_hd Y1P_hd Y1N_hd Y2P_hd Y2N_hd VCMI_hd VCMO_hd VRP_hd VRN_hd IB1_hd IB2_hd 0 0 VDDA VSSA env
+Xsha_hd VSSA VSSA Y2P_hd Y2N_hd Y1P_hd Y1N_hd VCMI_hd VCMO_hd IB1_hd
++ 0 VDDA 0 VDDA 0 VDDA 0 VDDA VDDA VSSA sha
+Xmx2_hd Y1P_hd Y1N_hd Y2P_hd Y2N_hd VRP_hd VRN_hd VCMI_hd VCMO_hd IB2_hd
++ VDDA 0 VDDA 0 0 VDDA 0 VDDA 0 VDDA
++ 0 VDDA VDDA 0 VDDA VDDA 0 VDDA VSSA mx2
+Xbkp_hd Y1P_hd OPA_hd VDDA 0 VDDA VSSA tg
+Xbkn_hd Y1N_hd ONA_hd VDDA 0 VDDA VSSA tg
+Evp_hd  xsha_hd.ba OPA_hd MVP 0 1
+Evn_hd  xsha_hd.bb ONA_hd MVN 0 1
 Gip_hd  0 OPA_hd MIP 0 1
 Gin_hd  0 ONA_hd MIN 0 1
-Xnet_hd OPB_hd ONB_hd XP_hd XN_hd VCMO_hd VSSA SELON VDDA VSSA nethold
-Bs_hd   FS_hd 0 V = -2*tanh(500*(V(OPA_hd)-V(ONA_hd)))
+Gd_hd   0 xsha_hd.xota.do MD 0 1
+Gcp_hd  0 Y1P_hd MC 0 1
+Gcn_hd  0 Y1N_hd MC 0 1
+Bs_hd   FS_hd 0 V = -2*tanh(500*(V(Y1P_hd)-V(Y1N_hd)))
 Rs_hd   FS_hd F_hd 1
 Cs_hd   F_hd 0 1e12
 Bxp_hd  SXP_hd 0 V = 0.6 + V(F_hd)/2
 Bxn_hd  SXN_hd 0 V = 0.6 - V(F_hd)/2
-Rxp_hd  SXP_hd XP_hd 100Meg
-Rxn_hd  SXN_hd XN_hd 100Meg
+Rxp_hd  SXP_hd xsha_hd.xp 100Meg
+Rxn_hd  SXN_hd xsha_hd.xn 100Meg
 
-* S/H hold, test bus on
-Xota_hs XP_hs XN_hs OPA_hs ONA_hs VCP_hs IB_hs VSSA VDDA VDDA VSSA ota
-Ib_hs   IB_hs 0 10u
-Ec_hs   VCP_hs VCMO_hs MC 0 1
-Evp_hs  OPB_hs OPA_hs MVP 0 1
-Evn_hs  ONB_hs ONA_hs MVN 0 1
+* S/H in hold, MX2 sampling in P1, test bus on Y1
+Xenv_hs Y1P_hs Y1N_hs Y2P_hs Y2N_hs VCMI_hs VCMO_hs VRP_hs VRN_hs IB1_hs IB2_hs 0 VDDA VDDA VSSA env
+Xsha_hs VSSA VSSA Y2P_hs Y2N_hs Y1P_hs Y1N_hs VCMI_hs VCMO_hs IB1_hs
++ 0 VDDA 0 VDDA 0 VDDA 0 VDDA VDDA VSSA sha
+Xmx2_hs Y1P_hs Y1N_hs Y2P_hs Y2N_hs VRP_hs VRN_hs VCMI_hs VCMO_hs IB2_hs
++ VDDA 0 VDDA 0 0 VDDA 0 VDDA 0 VDDA
++ 0 VDDA VDDA 0 VDDA VDDA 0 VDDA VSSA mx2
+Xbkp_hs Y1P_hs OPA_hs VDDA 0 VDDA VSSA tg
+Xbkn_hs Y1N_hs ONA_hs VDDA 0 VDDA VSSA tg
+Evp_hs  xsha_hs.ba OPA_hs MVP 0 1
+Evn_hs  xsha_hs.bb ONA_hs MVN 0 1
 Gip_hs  0 OPA_hs MIP 0 1
 Gin_hs  0 ONA_hs MIN 0 1
-Xnet_hs OPB_hs ONB_hs XP_hs XN_hs VCMO_hs SELON VSSA VDDA VSSA nethold
-Bs_hs   FS_hs 0 V = -2*tanh(500*(V(OPA_hs)-V(ONA_hs)))
+Gd_hs   0 xsha_hs.xota.do MD 0 1
+Gcp_hs  0 Y1P_hs MC 0 1
+Gcn_hs  0 Y1N_hs MC 0 1
+Bs_hs   FS_hs 0 V = -2*tanh(500*(V(Y1P_hs)-V(Y1N_hs)))
 Rs_hs   FS_hs F_hs 1
 Cs_hs   F_hs 0 1e12
 Bxp_hs  SXP_hs 0 V = 0.6 + V(F_hs)/2
 Bxn_hs  SXN_hs 0 V = 0.6 - V(F_hs)/2
-Rxp_hs  SXP_hs XP_hs 100Meg
-Rxn_hs  SXN_hs XN_hs 100Meg
+Rxp_hs  SXP_hs xsha_hs.xp 100Meg
+Rxn_hs  SXN_hs xsha_hs.xn 100Meg
 
-* ------------------------------------------------------------------ open loop with the P4 load
-* Inputs driven around 0.6 V. The frozen servo holds the outputs at 0 (a0) or at
-* plus and minus 0.4 V per side (a4). Copy a0 has its own supply for the power figure.
+* ------------------------------------------------------------------ open loop over the output swing
+* MX2 in P4 with its summing nodes driven around 0.6 V, and no loads outside
+* the cell, since only the gain at 1 Hz is read here. The frozen servo holds the
+* output at one differential level per copy, from -0.81 to +0.81 V, which covers
+* residues 10 mV beyond plus and minus Vref. The MX2 of copy z has its own
+* supply for the power figure.
 Vdd0  VDD0 0 {vdd}
 
-Xota_a0 XP_a0 XN_a0 OPA_a0 ONA_a0 VCP_a0 IB_a0 VSSA VDD0 VDD0 VSSA ota
-Ib_a0   IB_a0 0 10u
-Ec_a0   VCP_a0 VCMO_a0 MC 0 1
-Evp_a0  OPB_a0 OPA_a0 MVP 0 1
-Evn_a0  ONB_a0 ONA_a0 MVN 0 1
-Gip_a0  0 OPA_a0 MIP 0 1
-Gin_a0  0 ONA_a0 MIN 0 1
-Xnet_a0 OPB_a0 ONB_a0 XP_a0 XN_a0 VCMO_a0 VSSA SELON VDDA VSSA netp4
-Bs_a0   FS_a0 0 V = -2*tanh(500*(V(OPA_a0)-V(ONA_a0)-0))
-Rs_a0   FS_a0 F_a0 1
-Cs_a0   F_a0 0 1e12
-Bxp_a0  XP_a0 0 V = 0.6 + V(F_a0)/2 + V(MA)/2
-Bxn_a0  XN_a0 0 V = 0.6 - V(F_a0)/2 - V(MA)/2
+Xlev_m8 VCMI_m8 VCMO_m8 VRP_m8 VRN_m8 IB2_m8 VSSA levels
+Xmx2_m8 Y1P_m8 Y1N_m8 Y2P_m8 Y2N_m8 VRP_m8 VRN_m8 VCMI_m8 VCMO_m8 IB2_m8
++ 0 VDDA 0 VDDA 0 VDDA 0 VDDA 0 VDDA
++ VDDA 0 VDDA 0 VDDA VDDA 0 VDDA VSSA mx2
+Ry1p_m8 Y1P_m8 VCMO_m8 1k
+Ry1n_m8 Y1N_m8 VCMO_m8 1k
+Gd_m8   0 xmx2_m8.xota.do MD 0 1
+Gcp_m8  0 Y2P_m8 MC 0 1
+Gcn_m8  0 Y2N_m8 MC 0 1
+Bs_m8   FS_m8 0 V = -2*tanh(500*(V(Y2P_m8)-V(Y2N_m8)-(-0.81)))
+Rs_m8   FS_m8 F_m8 1
+Cs_m8   F_m8 0 1e12
+Bxp_m8  xmx2_m8.xp 0 V = 0.6 + V(F_m8)/2 + V(MA)/2
+Bxn_m8  xmx2_m8.xn 0 V = 0.6 - V(F_m8)/2 - V(MA)/2
 
-Xota_a4 XP_a4 XN_a4 OPA_a4 ONA_a4 VCP_a4 IB_a4 VSSA VDDA VDDA VSSA ota
-Ib_a4   IB_a4 0 10u
-Ec_a4   VCP_a4 VCMO_a4 MC 0 1
-Evp_a4  OPB_a4 OPA_a4 MVP 0 1
-Evn_a4  ONB_a4 ONA_a4 MVN 0 1
-Gip_a4  0 OPA_a4 MIP 0 1
-Gin_a4  0 ONA_a4 MIN 0 1
-Xnet_a4 OPB_a4 ONB_a4 XP_a4 XN_a4 VCMO_a4 VSSA SELON VDDA VSSA netp4
-Bs_a4   FS_a4 0 V = -2*tanh(500*(V(OPA_a4)-V(ONA_a4)-0.8))
-Rs_a4   FS_a4 F_a4 1
-Cs_a4   F_a4 0 1e12
-Bxp_a4  XP_a4 0 V = 0.6 + V(F_a4)/2 + V(MA)/2
-Bxn_a4  XN_a4 0 V = 0.6 - V(F_a4)/2 - V(MA)/2
+Xlev_m4 VCMI_m4 VCMO_m4 VRP_m4 VRN_m4 IB2_m4 VSSA levels
+Xmx2_m4 Y1P_m4 Y1N_m4 Y2P_m4 Y2N_m4 VRP_m4 VRN_m4 VCMI_m4 VCMO_m4 IB2_m4
++ 0 VDDA 0 VDDA 0 VDDA 0 VDDA 0 VDDA
++ VDDA 0 VDDA 0 VDDA VDDA 0 VDDA VSSA mx2
+Ry1p_m4 Y1P_m4 VCMO_m4 1k
+Ry1n_m4 Y1N_m4 VCMO_m4 1k
+Gd_m4   0 xmx2_m4.xota.do MD 0 1
+Gcp_m4  0 Y2P_m4 MC 0 1
+Gcn_m4  0 Y2N_m4 MC 0 1
+Bs_m4   FS_m4 0 V = -2*tanh(500*(V(Y2P_m4)-V(Y2N_m4)-(-0.4)))
+Rs_m4   FS_m4 F_m4 1
+Cs_m4   F_m4 0 1e12
+Bxp_m4  xmx2_m4.xp 0 V = 0.6 + V(F_m4)/2 + V(MA)/2
+Bxn_m4  xmx2_m4.xn 0 V = 0.6 - V(F_m4)/2 - V(MA)/2
+
+Xlev_z VCMI_z VCMO_z VRP_z VRN_z IB2_z VSSA levels
+Xmx2_z Y1P_z Y1N_z Y2P_z Y2N_z VRP_z VRN_z VCMI_z VCMO_z IB2_z
++ 0 VDD0 0 VDD0 0 VDD0 0 VDD0 0 VDD0
++ VDDA 0 VDDA 0 VDD0 VDDA 0 VDD0 VSSA mx2
+Ry1p_z Y1P_z VCMO_z 1k
+Ry1n_z Y1N_z VCMO_z 1k
+Gd_z   0 xmx2_z.xota.do MD 0 1
+Gcp_z  0 Y2P_z MC 0 1
+Gcn_z  0 Y2N_z MC 0 1
+Bs_z   FS_z 0 V = -2*tanh(500*(V(Y2P_z)-V(Y2N_z)-(0.0)))
+Rs_z   FS_z F_z 1
+Cs_z   F_z 0 1e12
+Bxp_z  xmx2_z.xp 0 V = 0.6 + V(F_z)/2 + V(MA)/2
+Bxn_z  xmx2_z.xn 0 V = 0.6 - V(F_z)/2 - V(MA)/2
+
+Xlev_p4 VCMI_p4 VCMO_p4 VRP_p4 VRN_p4 IB2_p4 VSSA levels
+Xmx2_p4 Y1P_p4 Y1N_p4 Y2P_p4 Y2N_p4 VRP_p4 VRN_p4 VCMI_p4 VCMO_p4 IB2_p4
++ 0 VDDA 0 VDDA 0 VDDA 0 VDDA 0 VDDA
++ VDDA 0 VDDA 0 VDDA VDDA 0 VDDA VSSA mx2
+Ry1p_p4 Y1P_p4 VCMO_p4 1k
+Ry1n_p4 Y1N_p4 VCMO_p4 1k
+Gd_p4   0 xmx2_p4.xota.do MD 0 1
+Gcp_p4  0 Y2P_p4 MC 0 1
+Gcn_p4  0 Y2N_p4 MC 0 1
+Bs_p4   FS_p4 0 V = -2*tanh(500*(V(Y2P_p4)-V(Y2N_p4)-(0.4)))
+Rs_p4   FS_p4 F_p4 1
+Cs_p4   F_p4 0 1e12
+Bxp_p4  xmx2_p4.xp 0 V = 0.6 + V(F_p4)/2 + V(MA)/2
+Bxn_p4  xmx2_p4.xn 0 V = 0.6 - V(F_p4)/2 - V(MA)/2
+
+Xlev_p8 VCMI_p8 VCMO_p8 VRP_p8 VRN_p8 IB2_p8 VSSA levels
+Xmx2_p8 Y1P_p8 Y1N_p8 Y2P_p8 Y2N_p8 VRP_p8 VRN_p8 VCMI_p8 VCMO_p8 IB2_p8
++ 0 VDDA 0 VDDA 0 VDDA 0 VDDA 0 VDDA
++ VDDA 0 VDDA 0 VDDA VDDA 0 VDDA VSSA mx2
+Ry1p_p8 Y1P_p8 VCMO_p8 1k
+Ry1n_p8 Y1N_p8 VCMO_p8 1k
+Gd_p8   0 xmx2_p8.xota.do MD 0 1
+Gcp_p8  0 Y2P_p8 MC 0 1
+Gcn_p8  0 Y2N_p8 MC 0 1
+Bs_p8   FS_p8 0 V = -2*tanh(500*(V(Y2P_p8)-V(Y2N_p8)-(0.81)))
+Rs_p8   FS_p8 F_p8 1
+Cs_p8   F_p8 0 1e12
+Bxp_p8  xmx2_p8.xp 0 V = 0.6 + V(F_p8)/2 + V(MA)/2
+Bxn_p8  xmx2_p8.xn 0 V = 0.6 - V(F_p8)/2 - V(MA)/2
 
 * ------------------------------------------------------------------ operating-point guesses
-* Typical-corner levels inside each OTA; without them the operating point needs gmin
-* stepping in every AC run, which quadruples the run time.
-.nodeset V(XP_p2d)=0.6 V(XN_p2d)=0.6 V(OPA_p2d)=0.9 V(ONA_p2d)=0.9 V(F_p2d)=0
-.nodeset V(xota_p2d.o1p)=0.75 V(xota_p2d.o1n)=0.75 V(xota_p2d.do)=0.7 V(xota_p2d.dr)=0.7 V(xota_p2d.tail)=1.2 V(xota_p2d.fp)=0.33 V(xota_p2d.fn)=0.33 V(xota_p2d.tp)=1.5 V(xota_p2d.tn)=1.5 V(xota_p2d.vbn)=0.72 V(xota_p2d.vbq)=0.72 V(xota_p2d.vbnc)=1.05 V(xota_p2d.vbpc)=0.85 V(xota_p2d.vbl)=0.72 V(xota_p2d.sa1)=0.26 V(xota_p2d.sa2)=0.26 V(xota_p2d.sb1)=0.26 V(xota_p2d.sb2)=0.26
-.nodeset V(XP_p2s)=0.6 V(XN_p2s)=0.6 V(OPA_p2s)=0.9 V(ONA_p2s)=0.9 V(F_p2s)=0
-.nodeset V(xota_p2s.o1p)=0.75 V(xota_p2s.o1n)=0.75 V(xota_p2s.do)=0.7 V(xota_p2s.dr)=0.7 V(xota_p2s.tail)=1.2 V(xota_p2s.fp)=0.33 V(xota_p2s.fn)=0.33 V(xota_p2s.tp)=1.5 V(xota_p2s.tn)=1.5 V(xota_p2s.vbn)=0.72 V(xota_p2s.vbq)=0.72 V(xota_p2s.vbnc)=1.05 V(xota_p2s.vbpc)=0.85 V(xota_p2s.vbl)=0.72 V(xota_p2s.sa1)=0.26 V(xota_p2s.sa2)=0.26 V(xota_p2s.sb1)=0.26 V(xota_p2s.sb2)=0.26
-.nodeset V(XP_p4d)=0.6 V(XN_p4d)=0.6 V(OPA_p4d)=0.9 V(ONA_p4d)=0.9 V(F_p4d)=0
-.nodeset V(xota_p4d.o1p)=0.75 V(xota_p4d.o1n)=0.75 V(xota_p4d.do)=0.7 V(xota_p4d.dr)=0.7 V(xota_p4d.tail)=1.2 V(xota_p4d.fp)=0.33 V(xota_p4d.fn)=0.33 V(xota_p4d.tp)=1.5 V(xota_p4d.tn)=1.5 V(xota_p4d.vbn)=0.72 V(xota_p4d.vbq)=0.72 V(xota_p4d.vbnc)=1.05 V(xota_p4d.vbpc)=0.85 V(xota_p4d.vbl)=0.72 V(xota_p4d.sa1)=0.26 V(xota_p4d.sa2)=0.26 V(xota_p4d.sb1)=0.26 V(xota_p4d.sb2)=0.26
-.nodeset V(XP_p4s)=0.6 V(XN_p4s)=0.6 V(OPA_p4s)=0.9 V(ONA_p4s)=0.9 V(F_p4s)=0
-.nodeset V(xota_p4s.o1p)=0.75 V(xota_p4s.o1n)=0.75 V(xota_p4s.do)=0.7 V(xota_p4s.dr)=0.7 V(xota_p4s.tail)=1.2 V(xota_p4s.fp)=0.33 V(xota_p4s.fn)=0.33 V(xota_p4s.tp)=1.5 V(xota_p4s.tn)=1.5 V(xota_p4s.vbn)=0.72 V(xota_p4s.vbq)=0.72 V(xota_p4s.vbnc)=1.05 V(xota_p4s.vbpc)=0.85 V(xota_p4s.vbl)=0.72 V(xota_p4s.sa1)=0.26 V(xota_p4s.sa2)=0.26 V(xota_p4s.sb1)=0.26 V(xota_p4s.sb2)=0.26
-.nodeset V(XP_hd)=0.6 V(XN_hd)=0.6 V(OPA_hd)=0.9 V(ONA_hd)=0.9 V(F_hd)=0
-.nodeset V(xota_hd.o1p)=0.75 V(xota_hd.o1n)=0.75 V(xota_hd.do)=0.7 V(xota_hd.dr)=0.7 V(xota_hd.tail)=1.2 V(xota_hd.fp)=0.33 V(xota_hd.fn)=0.33 V(xota_hd.tp)=1.5 V(xota_hd.tn)=1.5 V(xota_hd.vbn)=0.72 V(xota_hd.vbq)=0.72 V(xota_hd.vbnc)=1.05 V(xota_hd.vbpc)=0.85 V(xota_hd.vbl)=0.72 V(xota_hd.sa1)=0.26 V(xota_hd.sa2)=0.26 V(xota_hd.sb1)=0.26 V(xota_hd.sb2)=0.26
-.nodeset V(XP_hs)=0.6 V(XN_hs)=0.6 V(OPA_hs)=0.9 V(ONA_hs)=0.9 V(F_hs)=0
-.nodeset V(xota_hs.o1p)=0.75 V(xota_hs.o1n)=0.75 V(xota_hs.do)=0.7 V(xota_hs.dr)=0.7 V(xota_hs.tail)=1.2 V(xota_hs.fp)=0.33 V(xota_hs.fn)=0.33 V(xota_hs.tp)=1.5 V(xota_hs.tn)=1.5 V(xota_hs.vbn)=0.72 V(xota_hs.vbq)=0.72 V(xota_hs.vbnc)=1.05 V(xota_hs.vbpc)=0.85 V(xota_hs.vbl)=0.72 V(xota_hs.sa1)=0.26 V(xota_hs.sa2)=0.26 V(xota_hs.sb1)=0.26 V(xota_hs.sb2)=0.26
-.nodeset V(XP_a0)=0.6 V(XN_a0)=0.6 V(OPA_a0)=0.9 V(ONA_a0)=0.9 V(F_a0)=0
-.nodeset V(xota_a0.o1p)=0.75 V(xota_a0.o1n)=0.75 V(xota_a0.do)=0.7 V(xota_a0.dr)=0.7 V(xota_a0.tail)=1.2 V(xota_a0.fp)=0.33 V(xota_a0.fn)=0.33 V(xota_a0.tp)=1.5 V(xota_a0.tn)=1.5 V(xota_a0.vbn)=0.72 V(xota_a0.vbq)=0.72 V(xota_a0.vbnc)=1.05 V(xota_a0.vbpc)=0.85 V(xota_a0.vbl)=0.72 V(xota_a0.sa1)=0.26 V(xota_a0.sa2)=0.26 V(xota_a0.sb1)=0.26 V(xota_a0.sb2)=0.26
-.nodeset V(OPA_a4)=1.3 V(ONA_a4)=0.5 V(F_a4)=0
-.nodeset V(xota_a4.o1p)=0.75 V(xota_a4.o1n)=0.75 V(xota_a4.do)=0.7 V(xota_a4.dr)=0.7 V(xota_a4.tail)=1.2 V(xota_a4.fp)=0.33 V(xota_a4.fn)=0.33 V(xota_a4.tp)=1.5 V(xota_a4.tn)=1.5 V(xota_a4.vbn)=0.72 V(xota_a4.vbq)=0.72 V(xota_a4.vbnc)=1.05 V(xota_a4.vbpc)=0.85 V(xota_a4.vbl)=0.72 V(xota_a4.sa1)=0.26 V(xota_a4.sa2)=0.26 V(xota_a4.sb1)=0.26 V(xota_a4.sb2)=0.26
+.nodeset V(Y2P_p2d)=0.9 V(Y2N_p2d)=0.9 V(Y1P_p2d)=0.9 V(Y1N_p2d)=0.9 V(F_p2d)=0 V(F_p2dh)=0
+.nodeset V(Y2P_p2s)=0.9 V(Y2N_p2s)=0.9 V(Y1P_p2s)=0.9 V(Y1N_p2s)=0.9 V(F_p2s)=0 V(F_p2sh)=0
+.nodeset V(Y2P_p4d)=0.9 V(Y2N_p4d)=0.9 V(F_p4d)=0
+.nodeset V(Y2P_p4s)=0.9 V(Y2N_p4s)=0.9 V(F_p4s)=0
+.nodeset V(Y1P_hd)=0.9 V(Y1N_hd)=0.9 V(F_hd)=0
+.nodeset V(Y1P_hs)=0.9 V(Y1N_hs)=0.9 V(F_hs)=0
+.nodeset V(Y2P_m8)=0.495 V(Y2N_m8)=1.305 V(Y2P_m4)=0.7 V(Y2N_m4)=1.1 V(Y2P_z)=0.9 V(Y2N_z)=0.9
+.nodeset V(Y2P_p4)=1.1 V(Y2N_p4)=0.7 V(Y2P_p8)=1.305 V(Y2N_p8)=0.495
+
+* typical-corner levels inside every OTA; without them the operating point
+* falls back to gmin stepping, which takes minutes on this deck
+.nodeset V(xmx2_p2d.xota.tail)=1.26 V(xmx2_p2d.xota.fp)=0.316 V(xmx2_p2d.xota.fn)=0.316 V(xmx2_p2d.xota.tp)=1.53 V(xmx2_p2d.xota.tn)=1.53 V(xmx2_p2d.xota.o1p)=0.749 V(xmx2_p2d.xota.o1n)=0.749 V(xmx2_p2d.xota.do)=0.645 V(xmx2_p2d.xota.dr)=0.644 V(xmx2_p2d.xota.vbn)=0.746 V(xmx2_p2d.xota.vbq)=0.747 V(xmx2_p2d.xota.vbnc)=1.07 V(xmx2_p2d.xota.vbpc)=0.868 V(xmx2_p2d.xota.vbl)=0.662 V(xmx2_p2d.xota.rt)=1.26 V(xmx2_p2d.xota.rf)=0.35 V(xmx2_p2d.xota.sa1)=0.281 V(xmx2_p2d.xota.sa2)=0.281 V(xmx2_p2d.xota.sb1)=0.281 V(xmx2_p2d.xota.sb2)=0.281
+.nodeset V(xsha_p2d.xota.tail)=1.26 V(xsha_p2d.xota.fp)=0.316 V(xsha_p2d.xota.fn)=0.316 V(xsha_p2d.xota.tp)=1.53 V(xsha_p2d.xota.tn)=1.53 V(xsha_p2d.xota.o1p)=0.749 V(xsha_p2d.xota.o1n)=0.749 V(xsha_p2d.xota.do)=0.645 V(xsha_p2d.xota.dr)=0.644 V(xsha_p2d.xota.vbn)=0.746 V(xsha_p2d.xota.vbq)=0.747 V(xsha_p2d.xota.vbnc)=1.07 V(xsha_p2d.xota.vbpc)=0.868 V(xsha_p2d.xota.vbl)=0.662 V(xsha_p2d.xota.rt)=1.26 V(xsha_p2d.xota.rf)=0.35 V(xsha_p2d.xota.sa1)=0.281 V(xsha_p2d.xota.sa2)=0.281 V(xsha_p2d.xota.sb1)=0.281 V(xsha_p2d.xota.sb2)=0.281
+.nodeset V(xmx2_p2s.xota.tail)=1.26 V(xmx2_p2s.xota.fp)=0.316 V(xmx2_p2s.xota.fn)=0.316 V(xmx2_p2s.xota.tp)=1.53 V(xmx2_p2s.xota.tn)=1.53 V(xmx2_p2s.xota.o1p)=0.749 V(xmx2_p2s.xota.o1n)=0.749 V(xmx2_p2s.xota.do)=0.645 V(xmx2_p2s.xota.dr)=0.644 V(xmx2_p2s.xota.vbn)=0.746 V(xmx2_p2s.xota.vbq)=0.747 V(xmx2_p2s.xota.vbnc)=1.07 V(xmx2_p2s.xota.vbpc)=0.868 V(xmx2_p2s.xota.vbl)=0.662 V(xmx2_p2s.xota.rt)=1.26 V(xmx2_p2s.xota.rf)=0.35 V(xmx2_p2s.xota.sa1)=0.281 V(xmx2_p2s.xota.sa2)=0.281 V(xmx2_p2s.xota.sb1)=0.281 V(xmx2_p2s.xota.sb2)=0.281
+.nodeset V(xsha_p2s.xota.tail)=1.26 V(xsha_p2s.xota.fp)=0.316 V(xsha_p2s.xota.fn)=0.316 V(xsha_p2s.xota.tp)=1.53 V(xsha_p2s.xota.tn)=1.53 V(xsha_p2s.xota.o1p)=0.749 V(xsha_p2s.xota.o1n)=0.749 V(xsha_p2s.xota.do)=0.645 V(xsha_p2s.xota.dr)=0.644 V(xsha_p2s.xota.vbn)=0.746 V(xsha_p2s.xota.vbq)=0.747 V(xsha_p2s.xota.vbnc)=1.07 V(xsha_p2s.xota.vbpc)=0.868 V(xsha_p2s.xota.vbl)=0.662 V(xsha_p2s.xota.rt)=1.26 V(xsha_p2s.xota.rf)=0.35 V(xsha_p2s.xota.sa1)=0.281 V(xsha_p2s.xota.sa2)=0.281 V(xsha_p2s.xota.sb1)=0.281 V(xsha_p2s.xota.sb2)=0.281
+.nodeset V(xmx2_p4d.xota.tail)=1.26 V(xmx2_p4d.xota.fp)=0.316 V(xmx2_p4d.xota.fn)=0.316 V(xmx2_p4d.xota.tp)=1.53 V(xmx2_p4d.xota.tn)=1.53 V(xmx2_p4d.xota.o1p)=0.749 V(xmx2_p4d.xota.o1n)=0.749 V(xmx2_p4d.xota.do)=0.645 V(xmx2_p4d.xota.dr)=0.644 V(xmx2_p4d.xota.vbn)=0.746 V(xmx2_p4d.xota.vbq)=0.747 V(xmx2_p4d.xota.vbnc)=1.07 V(xmx2_p4d.xota.vbpc)=0.868 V(xmx2_p4d.xota.vbl)=0.662 V(xmx2_p4d.xota.rt)=1.26 V(xmx2_p4d.xota.rf)=0.35 V(xmx2_p4d.xota.sa1)=0.281 V(xmx2_p4d.xota.sa2)=0.281 V(xmx2_p4d.xota.sb1)=0.281 V(xmx2_p4d.xota.sb2)=0.281
+.nodeset V(xsha_p4d.xota.tail)=1.26 V(xsha_p4d.xota.fp)=0.316 V(xsha_p4d.xota.fn)=0.316 V(xsha_p4d.xota.tp)=1.53 V(xsha_p4d.xota.tn)=1.53 V(xsha_p4d.xota.o1p)=0.749 V(xsha_p4d.xota.o1n)=0.749 V(xsha_p4d.xota.do)=0.645 V(xsha_p4d.xota.dr)=0.644 V(xsha_p4d.xota.vbn)=0.746 V(xsha_p4d.xota.vbq)=0.747 V(xsha_p4d.xota.vbnc)=1.07 V(xsha_p4d.xota.vbpc)=0.868 V(xsha_p4d.xota.vbl)=0.662 V(xsha_p4d.xota.rt)=1.26 V(xsha_p4d.xota.rf)=0.35 V(xsha_p4d.xota.sa1)=0.281 V(xsha_p4d.xota.sa2)=0.281 V(xsha_p4d.xota.sb1)=0.281 V(xsha_p4d.xota.sb2)=0.281
+.nodeset V(xmx2_p4s.xota.tail)=1.26 V(xmx2_p4s.xota.fp)=0.316 V(xmx2_p4s.xota.fn)=0.316 V(xmx2_p4s.xota.tp)=1.53 V(xmx2_p4s.xota.tn)=1.53 V(xmx2_p4s.xota.o1p)=0.749 V(xmx2_p4s.xota.o1n)=0.749 V(xmx2_p4s.xota.do)=0.645 V(xmx2_p4s.xota.dr)=0.644 V(xmx2_p4s.xota.vbn)=0.746 V(xmx2_p4s.xota.vbq)=0.747 V(xmx2_p4s.xota.vbnc)=1.07 V(xmx2_p4s.xota.vbpc)=0.868 V(xmx2_p4s.xota.vbl)=0.662 V(xmx2_p4s.xota.rt)=1.26 V(xmx2_p4s.xota.rf)=0.35 V(xmx2_p4s.xota.sa1)=0.281 V(xmx2_p4s.xota.sa2)=0.281 V(xmx2_p4s.xota.sb1)=0.281 V(xmx2_p4s.xota.sb2)=0.281
+.nodeset V(xsha_p4s.xota.tail)=1.26 V(xsha_p4s.xota.fp)=0.316 V(xsha_p4s.xota.fn)=0.316 V(xsha_p4s.xota.tp)=1.53 V(xsha_p4s.xota.tn)=1.53 V(xsha_p4s.xota.o1p)=0.749 V(xsha_p4s.xota.o1n)=0.749 V(xsha_p4s.xota.do)=0.645 V(xsha_p4s.xota.dr)=0.644 V(xsha_p4s.xota.vbn)=0.746 V(xsha_p4s.xota.vbq)=0.747 V(xsha_p4s.xota.vbnc)=1.07 V(xsha_p4s.xota.vbpc)=0.868 V(xsha_p4s.xota.vbl)=0.662 V(xsha_p4s.xota.rt)=1.26 V(xsha_p4s.xota.rf)=0.35 V(xsha_p4s.xota.sa1)=0.281 V(xsha_p4s.xota.sa2)=0.281 V(xsha_p4s.xota.sb1)=0.281 V(xsha_p4s.xota.sb2)=0.281
+.nodeset V(xmx2_hd.xota.tail)=1.26 V(xmx2_hd.xota.fp)=0.316 V(xmx2_hd.xota.fn)=0.316 V(xmx2_hd.xota.tp)=1.53 V(xmx2_hd.xota.tn)=1.53 V(xmx2_hd.xota.o1p)=0.749 V(xmx2_hd.xota.o1n)=0.749 V(xmx2_hd.xota.do)=0.645 V(xmx2_hd.xota.dr)=0.644 V(xmx2_hd.xota.vbn)=0.746 V(xmx2_hd.xota.vbq)=0.747 V(xmx2_hd.xota.vbnc)=1.07 V(xmx2_hd.xota.vbpc)=0.868 V(xmx2_hd.xota.vbl)=0.662 V(xmx2_hd.xota.rt)=1.26 V(xmx2_hd.xota.rf)=0.35 V(xmx2_hd.xota.sa1)=0.281 V(xmx2_hd.xota.sa2)=0.281 V(xmx2_hd.xota.sb1)=0.281 V(xmx2_hd.xota.sb2)=0.281
+.nodeset V(xsha_hd.xota.tail)=1.26 V(xsha_hd.xota.fp)=0.316 V(xsha_hd.xota.fn)=0.316 V(xsha_hd.xota.tp)=1.53 V(xsha_hd.xota.tn)=1.53 V(xsha_hd.xota.o1p)=0.749 V(xsha_hd.xota.o1n)=0.749 V(xsha_hd.xota.do)=0.645 V(xsha_hd.xota.dr)=0.644 V(xsha_hd.xota.vbn)=0.746 V(xsha_hd.xota.vbq)=0.747 V(xsha_hd.xota.vbnc)=1.07 V(xsha_hd.xota.vbpc)=0.868 V(xsha_hd.xota.vbl)=0.662 V(xsha_hd.xota.rt)=1.26 V(xsha_hd.xota.rf)=0.35 V(xsha_hd.xota.sa1)=0.281 V(xsha_hd.xota.sa2)=0.281 V(xsha_hd.xota.sb1)=0.281 V(xsha_hd.xota.sb2)=0.281
+.nodeset V(xmx2_hs.xota.tail)=1.26 V(xmx2_hs.xota.fp)=0.316 V(xmx2_hs.xota.fn)=0.316 V(xmx2_hs.xota.tp)=1.53 V(xmx2_hs.xota.tn)=1.53 V(xmx2_hs.xota.o1p)=0.749 V(xmx2_hs.xota.o1n)=0.749 V(xmx2_hs.xota.do)=0.645 V(xmx2_hs.xota.dr)=0.644 V(xmx2_hs.xota.vbn)=0.746 V(xmx2_hs.xota.vbq)=0.747 V(xmx2_hs.xota.vbnc)=1.07 V(xmx2_hs.xota.vbpc)=0.868 V(xmx2_hs.xota.vbl)=0.662 V(xmx2_hs.xota.rt)=1.26 V(xmx2_hs.xota.rf)=0.35 V(xmx2_hs.xota.sa1)=0.281 V(xmx2_hs.xota.sa2)=0.281 V(xmx2_hs.xota.sb1)=0.281 V(xmx2_hs.xota.sb2)=0.281
+.nodeset V(xsha_hs.xota.tail)=1.26 V(xsha_hs.xota.fp)=0.316 V(xsha_hs.xota.fn)=0.316 V(xsha_hs.xota.tp)=1.53 V(xsha_hs.xota.tn)=1.53 V(xsha_hs.xota.o1p)=0.749 V(xsha_hs.xota.o1n)=0.749 V(xsha_hs.xota.do)=0.645 V(xsha_hs.xota.dr)=0.644 V(xsha_hs.xota.vbn)=0.746 V(xsha_hs.xota.vbq)=0.747 V(xsha_hs.xota.vbnc)=1.07 V(xsha_hs.xota.vbpc)=0.868 V(xsha_hs.xota.vbl)=0.662 V(xsha_hs.xota.rt)=1.26 V(xsha_hs.xota.rf)=0.35 V(xsha_hs.xota.sa1)=0.281 V(xsha_hs.xota.sa2)=0.281 V(xsha_hs.xota.sb1)=0.281 V(xsha_hs.xota.sb2)=0.281
+.nodeset V(xmx2_m8.xota.tail)=1.26 V(xmx2_m8.xota.fp)=0.316 V(xmx2_m8.xota.fn)=0.316 V(xmx2_m8.xota.tp)=1.53 V(xmx2_m8.xota.tn)=1.53 V(xmx2_m8.xota.o1p)=0.749 V(xmx2_m8.xota.o1n)=0.749 V(xmx2_m8.xota.do)=0.645 V(xmx2_m8.xota.dr)=0.644 V(xmx2_m8.xota.vbn)=0.746 V(xmx2_m8.xota.vbq)=0.747 V(xmx2_m8.xota.vbnc)=1.07 V(xmx2_m8.xota.vbpc)=0.868 V(xmx2_m8.xota.vbl)=0.662 V(xmx2_m8.xota.rt)=1.26 V(xmx2_m8.xota.rf)=0.35 V(xmx2_m8.xota.sa1)=0.281 V(xmx2_m8.xota.sa2)=0.281 V(xmx2_m8.xota.sb1)=0.281 V(xmx2_m8.xota.sb2)=0.281
+.nodeset V(xmx2_m4.xota.tail)=1.26 V(xmx2_m4.xota.fp)=0.316 V(xmx2_m4.xota.fn)=0.316 V(xmx2_m4.xota.tp)=1.53 V(xmx2_m4.xota.tn)=1.53 V(xmx2_m4.xota.o1p)=0.749 V(xmx2_m4.xota.o1n)=0.749 V(xmx2_m4.xota.do)=0.645 V(xmx2_m4.xota.dr)=0.644 V(xmx2_m4.xota.vbn)=0.746 V(xmx2_m4.xota.vbq)=0.747 V(xmx2_m4.xota.vbnc)=1.07 V(xmx2_m4.xota.vbpc)=0.868 V(xmx2_m4.xota.vbl)=0.662 V(xmx2_m4.xota.rt)=1.26 V(xmx2_m4.xota.rf)=0.35 V(xmx2_m4.xota.sa1)=0.281 V(xmx2_m4.xota.sa2)=0.281 V(xmx2_m4.xota.sb1)=0.281 V(xmx2_m4.xota.sb2)=0.281
+.nodeset V(xmx2_z.xota.tail)=1.26 V(xmx2_z.xota.fp)=0.316 V(xmx2_z.xota.fn)=0.316 V(xmx2_z.xota.tp)=1.53 V(xmx2_z.xota.tn)=1.53 V(xmx2_z.xota.o1p)=0.749 V(xmx2_z.xota.o1n)=0.749 V(xmx2_z.xota.do)=0.645 V(xmx2_z.xota.dr)=0.644 V(xmx2_z.xota.vbn)=0.746 V(xmx2_z.xota.vbq)=0.747 V(xmx2_z.xota.vbnc)=1.07 V(xmx2_z.xota.vbpc)=0.868 V(xmx2_z.xota.vbl)=0.662 V(xmx2_z.xota.rt)=1.26 V(xmx2_z.xota.rf)=0.35 V(xmx2_z.xota.sa1)=0.281 V(xmx2_z.xota.sa2)=0.281 V(xmx2_z.xota.sb1)=0.281 V(xmx2_z.xota.sb2)=0.281
+.nodeset V(xmx2_p4.xota.tail)=1.26 V(xmx2_p4.xota.fp)=0.316 V(xmx2_p4.xota.fn)=0.316 V(xmx2_p4.xota.tp)=1.53 V(xmx2_p4.xota.tn)=1.53 V(xmx2_p4.xota.o1p)=0.749 V(xmx2_p4.xota.o1n)=0.749 V(xmx2_p4.xota.do)=0.645 V(xmx2_p4.xota.dr)=0.644 V(xmx2_p4.xota.vbn)=0.746 V(xmx2_p4.xota.vbq)=0.747 V(xmx2_p4.xota.vbnc)=1.07 V(xmx2_p4.xota.vbpc)=0.868 V(xmx2_p4.xota.vbl)=0.662 V(xmx2_p4.xota.rt)=1.26 V(xmx2_p4.xota.rf)=0.35 V(xmx2_p4.xota.sa1)=0.281 V(xmx2_p4.xota.sa2)=0.281 V(xmx2_p4.xota.sb1)=0.281 V(xmx2_p4.xota.sb2)=0.281
+.nodeset V(xmx2_p8.xota.tail)=1.26 V(xmx2_p8.xota.fp)=0.316 V(xmx2_p8.xota.fn)=0.316 V(xmx2_p8.xota.tp)=1.53 V(xmx2_p8.xota.tn)=1.53 V(xmx2_p8.xota.o1p)=0.749 V(xmx2_p8.xota.o1n)=0.749 V(xmx2_p8.xota.do)=0.645 V(xmx2_p8.xota.dr)=0.644 V(xmx2_p8.xota.vbn)=0.746 V(xmx2_p8.xota.vbq)=0.747 V(xmx2_p8.xota.vbnc)=1.07 V(xmx2_p8.xota.vbpc)=0.868 V(xmx2_p8.xota.vbl)=0.662 V(xmx2_p8.xota.rt)=1.26 V(xmx2_p8.xota.rf)=0.35 V(xmx2_p8.xota.sa1)=0.281 V(xmx2_p8.xota.sa2)=0.281 V(xmx2_p8.xota.sb1)=0.281 V(xmx2_p8.xota.sb2)=0.281
 
 * ------------------------------------------------------------------ analysis
 .control
 set failed = 0
+set loops = ( p2d p2s p4d p4s hd hs )
+set levels = ( m8 m4 z p4 p8 )
 
 op
-* operating point check, since a failed op silently turns into a transient one
-foreach k p2d p2s p4d p4s hd hs a0
-  let vd = v(opa_$k) - v(ona_$k)
-  let vc = (v(opa_$k) + v(ona_$k))/2
-  if abs(vd) > 2m
+rusage time
+* Operating point check, since a failed op silently turns into a transient one.
+* Output nodes: Y2 for the MX2 loops and the open-loop copies, Y1 for hold.
+foreach k p2d p2s p4d p4s m8 m4 z p4 p8
+  let vd_$k = v(y2p_$k) - v(y2n_$k)
+  let vc_$k = (v(y2p_$k) + v(y2n_$k))/2 - v(vcmo_$k)
+  let vx_$k = v(xmx2_{$k}.xp) - v(xmx2_{$k}.xn)
+end
+foreach k hd hs
+  let vd_$k = v(y1p_$k) - v(y1n_$k)
+  let vc_$k = (v(y1p_$k) + v(y1n_$k))/2 - v(vcmo_$k)
+  let vx_$k = v(xsha_{$k}.xp) - v(xsha_{$k}.xn)
+end
+let target_m8 = -0.81
+let target_m4 = -0.4
+let target_z = 0
+let target_p4 = 0.4
+let target_p8 = 0.81
+foreach k p2d p2s p4d p4s hd hs
+  let target_$k = 0
+end
+foreach k p2d p2s p4d p4s hd hs m8 m4 z p4 p8
+  let target = target_$k
+  let vd = vd_$k
+  let vc = vc_$k
+  if abs(vd - target) > 2m
     echo "error: $k output differential is $&vd V"
     set failed = 1
   end
-  if abs(vc - 0.9) > 0.1
-    echo "error: $k output common mode is $&vc V"
+  if abs(vc) > 0.05
+    echo "error: $k output common mode is $&vc V from VCMO"
     set failed = 1
   end
 end
-let vd = v(opa_a4) - v(ona_a4)
-if abs(vd - 0.8) > 2m
-  echo "error: a4 output differential is $&vd V"
-  set failed = 1
+
+* Offsets of the OTAs whose output the servo holds at zero: the summing-node
+* difference is the input offset, and the output common mode less VCMO the
+* common-mode offset.
+let offmax = 0
+let cmmax = 0
+foreach k p2d p2s p4d p4s hd hs z
+  let off = abs(vx_$k)
+  let cm = abs(vc_$k)
+  let offk = vx_$k*1e3
+  let cmk = vc_$k*1e3
+  echo "offsets $k: input $&offk mV, output common mode $&cmk mV"
+
+  if off > offmax
+    let offmax = off
+  end
+  if cm > cmmax
+    let cmmax = cm
+  end
 end
+let offmv = offmax*1e3
+let cmmv = cmmax*1e3
 let pw = -i(vdd0)*v(vdda)*1e3
 set power = "$&pw"
+set offmv = "$&offmv"
+set cmmv = "$&cmmv"
 
-* ac1 open loop, ac2/ac3 differential probes (voltage, current), ac4/ac5 common mode
+* ac1 open loop, ac2/ac3 break voltage and current, ac4 current into the CMFB
+* mirror node, ac5 common-mode current into both outputs, ac6/ac7 the last two
+* at 1 Hz for the common-mode loop gain
 alter @vma[acmag] = 1
-ac dec 20 1 3g
+ac dec 10 1 1g
+rusage time
 alter @vma[acmag] = 0
 alter @vmvp[acmag] = 0.5
 alter @vmvn[acmag] = 0.5
 alter @vmvn[acphase] = 180
-ac dec 20 1 3g
+ac dec 20 10k 1g
+rusage time
 alter @vmvp[acmag] = 0
 alter @vmvn[acmag] = 0
 alter @vmip[acmag] = 0.5
 alter @vmin[acmag] = 0.5
 alter @vmin[acphase] = 180
-ac dec 20 1 3g
+ac dec 20 10k 1g
+rusage time
 alter @vmip[acmag] = 0
 alter @vmin[acmag] = 0
 alter @vmin[acphase] = 0
-alter @vmc[acmag] = 1
-ac dec 20 1 3g
+alter @vmd[acmag] = 1e-6
+ac dec 20 10k 1g
+rusage time
+alter @vmd[acmag] = 0
+alter @vmc[acmag] = 1e-6
+ac dec 20 10k 1g
+rusage time
 alter @vmc[acmag] = 0
-alter @vmip[acmag] = 0.5
-alter @vmin[acmag] = 0.5
-ac dec 20 1 3g
+alter @vmd[acmag] = 1e-6
+ac lin 1 1 1
+alter @vmd[acmag] = 0
+alter @vmc[acmag] = 1e-6
+ac lin 1 1 1
 
+setplot ac1
+foreach k m8 m4 z p4 p8
+  let aol_$k = db(ac1.v(y2p_$k) - ac1.v(y2n_$k))
+  let a4 = (ac6.v(xmx2_{$k}.xota.ap) + ac6.v(xmx2_{$k}.xota.an))/2
+  let a5 = (ac7.v(xmx2_{$k}.xota.ap) + ac7.v(xmx2_{$k}.xota.an))/2
+  let cml_$k = db(-(ac7.v(xmx2_{$k}.xota.do)/a5)*(a4/ac6.v(xmx2_{$k}.xota.do)))
+end
+
+* open-loop gain over the swing, unity-gain frequency, CM loop gain
+let a0min = 1e3
+let cmlmin = 1e3
+foreach k m8 m4 z p4 p8
+  let a0 = -1e3
+  meas ac a0 find aol_$k at=1
+  let cml = cml_$k[0]
+  if a0 < -999
+    echo "error: $k open-loop measure failed"
+    set failed = 1
+  end
+  let a0_$k = a0
+  if a0 < a0min
+    let a0min = a0
+  end
+  if cml < cmlmin
+    let cmlmin = cml
+  end
+end
+let fug = -1
+meas ac fug when aol_z=0
+if fug < 0
+  echo "error: unity-gain frequency not found"
+  set failed = 1
+end
+let ugf = fug/1e6
+set a0z = "$&a0_z"
+set a0m8 = "$&a0_m8"
+set a0m4 = "$&a0_m4"
+set a0p4 = "$&a0_p4"
+set a0p8 = "$&a0_p8"
+set a0min = "$&a0min"
+set ugf = "$&ugf"
+set cml0 = "$&cml_z"
+set cmlmin = "$&cmlmin"
+
+setplot ac5
 * Differential loop by Middlebrook double injection, T = (Tv Ti - 1)/(Tv + Ti + 2).
-* The CMFB loop closes inside the OTA, so it is taken from two excitations instead: VCMO
-* (ac4) and a common-mode current into both outputs (ac5). With a the mean of the
-* attenuated outputs and d the CMFB mirror node, T = -(d5/a5)(a4/d4); this holds although
-* the CMFB pairs also respond to the common mode of their own inputs.
+* The CMFB loop closes inside the OTA, so it is taken from two excitations that
+* enter it at different points: a current into the mirror node d (ac4) and a
+* common-mode current into both outputs (ac5). With a the mean of the attenuated
+* outputs, T = -(d5/a5)(a4/d4); this holds although the CMFB pairs also respond
+* to the common mode of their own inputs.
 let rad = 180/pi
-foreach k p2d p2s p4d p4s hd hs a0 a4
-  let tv = -(ac2.v(opa_$k) - ac2.v(ona_$k))/(ac2.v(opb_$k) - ac2.v(onb_$k))
+foreach k p2d p2s p4d p4s
+  let vxp_$k = ac2.v(xmx2_{$k}.xp)
+  let vxn_$k = ac2.v(xmx2_{$k}.xn)
+  let a4_$k = (ac4.v(xmx2_{$k}.xota.ap) + ac4.v(xmx2_{$k}.xota.an))/2
+  let a5_$k = (ac5.v(xmx2_{$k}.xota.ap) + ac5.v(xmx2_{$k}.xota.an))/2
+  let d4_$k = ac4.v(xmx2_{$k}.xota.do)
+  let d5_$k = ac5.v(xmx2_{$k}.xota.do)
+end
+foreach k hd hs
+  let vxp_$k = ac2.v(xsha_{$k}.xp)
+  let vxn_$k = ac2.v(xsha_{$k}.xn)
+  let a4_$k = (ac4.v(xsha_{$k}.xota.ap) + ac4.v(xsha_{$k}.xota.an))/2
+  let a5_$k = (ac5.v(xsha_{$k}.xota.ap) + ac5.v(xsha_{$k}.xota.an))/2
+  let d4_$k = ac4.v(xsha_{$k}.xota.do)
+  let d5_$k = ac5.v(xsha_{$k}.xota.do)
+end
+foreach k p2d p2s p4d p4s hd hs
+  let vfp = ac2.v(opa_$k) + ac2.v(mvp)
+  let vfn = ac2.v(ona_$k) + ac2.v(mvn)
+  let tv = -(ac2.v(opa_$k) - ac2.v(ona_$k))/(vfp - vfn)
   let ibp = -ac3.i(evp_$k)
   let ibn = -ac3.i(evn_$k)
   let ti = ((0.5 - ibp) - (-0.5 - ibn))/(ibp - ibn)
   let tdm_$k = (tv*ti - 1)/(tv + ti + 2)
   let dmdb_$k = db(tdm_$k)
   let dmph_$k = rad*ph(tdm_$k)
-  let a4 = (ac4.v(xota_{$k}.ap) + ac4.v(xota_{$k}.an))/2
-  let a5 = (ac5.v(xota_{$k}.ap) + ac5.v(xota_{$k}.an))/2
-  let tcm_$k = -(ac5.v(xota_{$k}.do)/a5)*(a4/ac4.v(xota_{$k}.do))
+  let tcm_$k = -(d5_$k/a5_$k)*(a4_$k/d4_$k)
   let cmdb_$k = db(tcm_$k)
   let cmph_$k = rad*ph(tcm_$k)
-  let beta_$k = mag((ac2.v(xn_$k) - ac2.v(xp_$k))/(ac2.v(opb_$k) - ac2.v(onb_$k)))
+  let beta_$k = mag((vxn_$k - vxp_$k)/(vfp - vfn))
 end
-let aol_a0 = db(ac1.v(opa_a0) - ac1.v(ona_a0))
-let aol_a4 = db(ac1.v(opa_a4) - ac1.v(ona_a4))
 
 * phase margins and beta at 1 MHz
 let pm_min = 1e3
@@ -474,39 +578,25 @@ foreach k p2d p2s p4d p4s hd hs
   end
 end
 
-* open-loop gain, unity-gain frequency, CM loop gain, at 0 and at swing
-let a00 = 0
-let a04 = 0
-let fug = -1
-let cml0 = -1e3
-let cml4 = -1e3
-meas ac a00 find aol_a0 at=1
-meas ac a04 find aol_a4 at=1
-meas ac fug when aol_a0=0
-meas ac cml0 find cmdb_a0 at=1
-meas ac cml4 find cmdb_a4 at=1
-if a00 = 0 | a04 = 0 | fug < 0 | cml0 < -999 | cml4 < -999
-  echo "error: open-loop measure failed"
-  set failed = 1
-end
-let a0min = a00
-if a04 < a00
-  let a0min = a04
-end
-let lg = a0min + 20*log10(beta_min)
-let ugf = fug/1e6
+let lg = $a0min + 20*log10(beta_min)
 
 if $failed = 0
-  echo "a0_db = $&a00"
-  echo "a0_swing_db = $&a04"
+  echo "a0_db = $a0z"
+  echo "a0_swing_db = $a0min"
+  echo "a0_m810_db = $a0m8"
+  echo "a0_m400_db = $a0m4"
+  echo "a0_p400_db = $a0p4"
+  echo "a0_p810_db = $a0p8"
   echo "beta_min = $&beta_min"
   echo "dc_loop_gain_db = $&lg"
-  echo "ugf_mhz = $&ugf"
+  echo "ugf_mhz = $ugf"
   echo "phase_margin_deg = $&pm_min"
   echo "cm_phase_margin_deg = $&cpm_min"
-  echo "cm_loop_gain_0_db = $&cml0"
-  echo "cm_loop_gain_db = $&cml4"
+  echo "cm_loop_gain_0_db = $cml0"
+  echo "cm_loop_gain_db = $cmlmin"
   echo "power_mw = $power"
+  echo "input_offset_mv = $offmv"
+  echo "cm_offset_mv = $cmmv"
   echo "beta_p2 = $&beta1m_p2d"
   echo "beta_p4 = $&beta1m_p4d"
   echo "beta_hold = $&beta1m_hd"
@@ -522,6 +612,8 @@ if $failed = 0
   echo "cm_pm_p4_bus_deg = $&cpm_p4s"
   echo "cm_pm_hold_deg = $&cpm_hd"
   echo "cm_pm_hold_bus_deg = $&cpm_hs"
+else
+  quit 1
 end
 .endc
 .end

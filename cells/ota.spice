@@ -10,55 +10,55 @@
 * PMOS current units are w=8 l=1.9 at 2.5 uA. The length stays off 2.0, the
 * model bin edge where the ss corner warns of a negative eta0.
 * IBIAS diode, 10 uA sunk by the bias block
-XMPB   IBIAS IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=8   l=1.9 m=4 mult=4  ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMPB   IBIAS IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16  l=3.8 m=4 mult=4  ad=4.64  as=4.64  pd=32.58 ps=32.58
 
 * Sink reference: a quarter-scale copy of one folded branch. The replica input
 * pair sits at the real input common mode, so the sinks follow the tail current
 * and lose it with the tail when the inputs leave their range.
 * fixed branch current, 5 uA
-XMPF   VBN   IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=8   l=1.9 m=2 mult=2  ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMPF   VBN   IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16  l=3.8 m=4 mult=4  ad=4.64  as=4.64  pd=32.58 ps=32.58
 * replica tail, 5 uA at the tail's drain voltage
-XMPR   RT    IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=8   l=1.9 m=2 mult=2  ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMPR   RT    IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16  l=3.8 m=4 mult=4  ad=4.64  as=4.64  pd=32.58 ps=32.58
 * replica input halves, 1/8 of the input device
-XMRP   RF    INP   RT    VDDA sky130_fd_pr__pfet_01v8_lvt w=3   l=0.5      ad=0.87  as=0.87  pd=6.58  ps=6.58
-XMRN   RF    INN   RT    VDDA sky130_fd_pr__pfet_01v8_lvt w=3   l=0.5      ad=0.87  as=0.87  pd=6.58  ps=6.58
+XMRP   RF    INP   RT    VDDA sky130_fd_pr__pfet_01v8_lvt w=16  l=1        ad=4.64  as=4.64  pd=32.58 ps=32.58
+XMRN   RF    INN   RT    VDDA sky130_fd_pr__pfet_01v8_lvt w=16  l=1        ad=4.64  as=4.64  pd=32.58 ps=32.58
 * replica cascode, sets the replica sink drain as in the main branch
-XMNR1  VBN   VBNC  RF    VSSA sky130_fd_pr__nfet_01v8     w=6   l=0.9      ad=1.74  as=1.74  pd=12.58 ps=12.58
+XMNR1  VBN   VBNC  RF    VSSA sky130_fd_pr__nfet_01v8     w=6   l=0.9 m=2 mult=2  ad=1.74  as=1.74  pd=12.58 ps=12.58
 * replica sink, 10 uA, a quarter of the main sink
-XMNR2  RF    VBN   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=2   m=2 mult=2  ad=0.928 as=0.928 pd=6.98  ps=6.98
+XMNR2  RF    VBN   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=3   m=4 mult=4  ad=0.928 as=0.928 pd=6.98  ps=6.98
 
 * Plain reference for the CMFB tails and the bias branches, independent of the inputs
 * 10 uA from the IBIAS mirror
-XMPQ   VBQ   IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=8   l=1.9 m=4 mult=4  ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMPQ   VBQ   IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16  l=3.8 m=8 mult=8  ad=4.64  as=4.64  pd=32.58 ps=32.58
 * cascode copy, equal drain voltage for the NMOS units
-XMNQ1  VBQ   VBNC  QF    VSSA sky130_fd_pr__nfet_01v8     w=6   l=0.9      ad=1.74  as=1.74  pd=12.58 ps=12.58
+XMNQ1  VBQ   VBNC  QF    VSSA sky130_fd_pr__nfet_01v8     w=6   l=0.9 m=2 mult=2  ad=1.74  as=1.74  pd=12.58 ps=12.58
 * NMOS unit w=3.2 l=2 at 5 uA
-XMNQ2  QF    VBQ   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=2   m=2 mult=2  ad=0.928 as=0.928 pd=6.98  ps=6.98
+XMNQ2  QF    VBQ   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=3   m=4 mult=4  ad=0.928 as=0.928 pd=6.98  ps=6.98
 
 * NMOS cascode bias: diode over 0.35 V of res_high_po, folding node at about 0.33 V
-XMPB2  VBNC  IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=8   l=1.9 m=2 mult=2  ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMPB2  VBNC  IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16  l=3.8 m=2 mult=2  ad=4.64  as=4.64  pd=32.58 ps=32.58
 XMNR3  VBNC  VBNC  NCS   VSSA sky130_fd_pr__nfet_01v8     w=6   l=0.9      ad=1.74  as=1.74  pd=12.58 ps=12.58
 XRNCS  NCS   VSSA  VSSA sky130_fd_pr__res_high_po w=0.35 l=70
 
 * PMOS cascode bias: 0.3 V across the top sources. An lvt diode keeps the gate
 * well above ground at ss, -40 C and 1.62 V.
-XMNB3  VBPC  VBQ   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=2        ad=0.928 as=0.928 pd=6.98  ps=6.98
+XMNB3  VBPC  VBQ   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=3        ad=0.928 as=0.928 pd=6.98  ps=6.98
 XMPR3  VBPC  VBPC  PCS   VDDA sky130_fd_pr__pfet_01v8_lvt w=16  l=1        ad=4.64  as=4.64  pd=32.58 ps=32.58
 XRPCS  VDDA  PCS   VSSA sky130_fd_pr__res_high_po w=0.35 l=60
 
 * output load bias, one 5 uA unit of the load
-XMNB4  VBL   VBQ   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=2        ad=0.928 as=0.928 pd=6.98  ps=6.98
+XMNB4  VBL   VBQ   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=3        ad=0.928 as=0.928 pd=6.98  ps=6.98
 XMPB4  VBL   VBL   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=7   l=1        ad=2.03  as=2.03  pd=14.58 ps=14.58
 
 * ------------------------------------------------------------------ first stage
 * tail, 40 uA
-XMPT   TAIL  IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=8   l=1.9 m=16 mult=16 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMPT   TAIL  IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16  l=3.8 m=16 mult=16 ad=4.64  as=4.64  pd=32.58 ps=32.58
 * input pair, gm/id about 13 for 60 MHz with Cc and 10 ns of slewing
-XM1P   FP    INP   TAIL  VDDA sky130_fd_pr__pfet_01v8_lvt w=24  l=0.5 nf=4 ad=3.48  as=5.22  pd=25.16 ps=37.74
-XM1N   FN    INN   TAIL  VDDA sky130_fd_pr__pfet_01v8_lvt w=24  l=0.5 nf=4 ad=3.48  as=5.22  pd=25.16 ps=37.74
+XM1P   FP    INP   TAIL  VDDA sky130_fd_pr__pfet_01v8_lvt w=64  l=1   nf=8 ad=9.28  as=11.6  pd=66.32 ps=82.9
+XM1N   FN    INN   TAIL  VDDA sky130_fd_pr__pfet_01v8_lvt w=64  l=1   nf=8 ad=9.28  as=11.6  pd=66.32 ps=82.9
 * folding sinks, 40 uA, long for output resistance
-XMSP   FP    VBN   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=2   m=8 mult=8  ad=0.928 as=0.928 pd=6.98  ps=6.98
-XMSN   FN    VBN   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=2   m=8 mult=8  ad=0.928 as=0.928 pd=6.98  ps=6.98
+XMSP   FP    VBN   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=3   m=8 mult=8  ad=0.928 as=0.928 pd=6.98  ps=6.98
+XMSN   FN    VBN   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=3   m=8 mult=8  ad=0.928 as=0.928 pd=6.98  ps=6.98
 * NMOS cascodes, 20 uA
 XMCNP  O1P   VBNC  FP    VSSA sky130_fd_pr__nfet_01v8     w=6   l=0.9 m=2 mult=2  ad=1.74  as=1.74  pd=12.58 ps=12.58
 XMCNN  O1N   VBNC  FN    VSSA sky130_fd_pr__nfet_01v8     w=6   l=0.9 m=2 mult=2  ad=1.74  as=1.74  pd=12.58 ps=12.58
@@ -66,8 +66,8 @@ XMCNN  O1N   VBNC  FN    VSSA sky130_fd_pr__nfet_01v8     w=6   l=0.9 m=2 mult=2
 XMCPP  O1P   VBPC  TP    VDDA sky130_fd_pr__pfet_01v8_lvt w=16  l=1   m=2 mult=2  ad=4.64  as=4.64  pd=32.58 ps=32.58
 XMCPN  O1N   VBPC  TN    VDDA sky130_fd_pr__pfet_01v8_lvt w=16  l=1   m=2 mult=2  ad=4.64  as=4.64  pd=32.58 ps=32.58
 * top sources, 20 uA, twice the CMFB mirror input
-XMTP   TP    DO    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=6   l=0.5 m=2 mult=2  ad=1.74  as=1.74  pd=12.58 ps=12.58
-XMTN   TN    DO    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=6   l=0.5 m=2 mult=2  ad=1.74  as=1.74  pd=12.58 ps=12.58
+XMTP   TP    DO    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=12  l=1   m=2 mult=2  ad=3.48  as=3.48  pd=24.58 ps=24.58
+XMTN   TN    DO    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=12  l=1   m=2 mult=2  ad=3.48  as=3.48  pd=24.58 ps=24.58
 
 * ------------------------------------------------------------------ reset short
 * lvt gate across the Miller nodes, a few kohm against megohms of stage output
@@ -87,8 +87,8 @@ XMLN   OUTN  VBL   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=7   l=1   m=24 mult=
 XRZP   O1P   ZP    VSSA sky130_fd_pr__res_high_po w=1    l=8
 XRZN   O1N   ZN    VSSA sky130_fd_pr__res_high_po w=1    l=8
 * Cc about 0.6 pF
-XCCP   ZP    OUTP  sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
-XCCN   ZN    OUTN  sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+XCCP   ZP    OUTP  sky130_fd_pr__cap_mim_m3_1 w=23   l=23
+XCCN   ZN    OUTN  sky130_fd_pr__cap_mim_m3_1 w=23   l=23
 
 * ------------------------------------------------------------------ CMFB sense
 * Each output is divided by 10 toward the outputs' own midpoint VM, which leaves
@@ -108,23 +108,23 @@ XC1N   OUTN  AN    sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 * Two balanced pairs, each a divided output against VCMO, split tails of 5 uA
 * and 11 kohm of degeneration. Small lvt devices keep the drains clear of
 * triode at ss, -40 C and 1.62 V.
-XMCA1  DO    AP    SA1   VSSA sky130_fd_pr__nfet_01v8_lvt w=2   l=0.7      ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMCA2  DR    VCMO  SA2   VSSA sky130_fd_pr__nfet_01v8_lvt w=2   l=0.7      ad=0.58  as=0.58  pd=4.58  ps=4.58
-XRSA   SA1   SA2   VSSA sky130_fd_pr__res_high_po w=0.35 l=10
-XMTA1  SA1   VBQ   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=2        ad=0.928 as=0.928 pd=6.98  ps=6.98
-XMTA2  SA2   VBQ   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=2        ad=0.928 as=0.928 pd=6.98  ps=6.98
-XMCB1  DO    AN    SB1   VSSA sky130_fd_pr__nfet_01v8_lvt w=2   l=0.7      ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMCB2  DR    VCMO  SB2   VSSA sky130_fd_pr__nfet_01v8_lvt w=2   l=0.7      ad=0.58  as=0.58  pd=4.58  ps=4.58
-XRSB   SB1   SB2   VSSA sky130_fd_pr__res_high_po w=0.35 l=10
-XMTB1  SB1   VBQ   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=2        ad=0.928 as=0.928 pd=6.98  ps=6.98
-XMTB2  SB2   VBQ   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=2        ad=0.928 as=0.928 pd=6.98  ps=6.98
+XMCA1  DO    AP    SA1   VSSA sky130_fd_pr__nfet_01v8_lvt w=4   l=1.4      ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMCA2  DR    VCMO  SA2   VSSA sky130_fd_pr__nfet_01v8_lvt w=4   l=1.4      ad=1.16  as=1.16  pd=8.58  ps=8.58
+XRSA   SA1   SA2   VSSA sky130_fd_pr__res_high_po w=0.35 l=1
+XMTA1  SA1   VBQ   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=3        ad=0.928 as=0.928 pd=6.98  ps=6.98
+XMTA2  SA2   VBQ   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=3        ad=0.928 as=0.928 pd=6.98  ps=6.98
+XMCB1  DO    AN    SB1   VSSA sky130_fd_pr__nfet_01v8_lvt w=4   l=1.4      ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMCB2  DR    VCMO  SB2   VSSA sky130_fd_pr__nfet_01v8_lvt w=4   l=1.4      ad=1.16  as=1.16  pd=8.58  ps=8.58
+XRSB   SB1   SB2   VSSA sky130_fd_pr__res_high_po w=0.35 l=1
+XMTB1  SB1   VBQ   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=3        ad=0.928 as=0.928 pd=6.98  ps=6.98
+XMTB2  SB2   VBQ   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=3        ad=0.928 as=0.928 pd=6.98  ps=6.98
 
 * ------------------------------------------------------------------ CMFB mirror
 * The mirror input copies a top source and its cascode, so the 1:2 ratio holds
 * at the top sources' own drain voltage. DR gets the same load for balance.
 XMDOC  DO    VBPC  XDO   VDDA sky130_fd_pr__pfet_01v8_lvt w=16  l=1        ad=4.64  as=4.64  pd=32.58 ps=32.58
-XMDOM  XDO   DO    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=6   l=0.5      ad=1.74  as=1.74  pd=12.58 ps=12.58
+XMDOM  XDO   DO    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=12  l=1        ad=3.48  as=3.48  pd=24.58 ps=24.58
 XMDRC  DR    VBPC  XDR   VDDA sky130_fd_pr__pfet_01v8_lvt w=16  l=1        ad=4.64  as=4.64  pd=32.58 ps=32.58
-XMDRM  XDR   DR    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=6   l=0.5      ad=1.74  as=1.74  pd=12.58 ps=12.58
+XMDRM  XDR   DR    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=12  l=1        ad=3.48  as=3.48  pd=24.58 ps=24.58
 
 .ends ota

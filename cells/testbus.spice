@@ -44,23 +44,31 @@ XMcmbp cmb cm VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 
 * ================================================================== bus switches
 * Small gates, because every off switch loads Y1 or Y2 in the loop.
-XMry2pn Y2P res  TBP VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, off load on Y2
-XMry2pp Y2P resb TBP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, off load on Y2
-XMry2nn Y2N res  TBN VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, off load on Y2
-XMry2np Y2N resb TBN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, off load on Y2
+* They drive the inner bus BUSP/BUSN; the pins hang behind 40 kohm.
+XMry2pn Y2P res  BUSP VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, off load on Y2
+XMry2pp Y2P resb BUSP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, off load on Y2
+XMry2nn Y2N res  BUSN VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, off load on Y2
+XMry2np Y2N resb BUSN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, off load on Y2
 
-XMhy1pn Y1P hold  TBP VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, off load on Y1
-XMhy1pp Y1P holdb TBP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, off load on Y1
-XMhy1nn Y1N hold  TBN VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, off load on Y1
-XMhy1np Y1N holdb TBN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, off load on Y1
+XMhy1pn Y1P hold  BUSP VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, off load on Y1
+XMhy1pp Y1P holdb BUSP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, off load on Y1
+XMhy1nn Y1N hold  BUSN VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, off load on Y1
+XMhy1np Y1N holdb BUSN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, off load on Y1
 
-XMcmon VCMO cm  TBP VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the others
-XMcmop VCMO cmb TBP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the others
-XMcmin VCMI cm  TBN VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the others
-XMcmip VCMI cmb TBN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the others
+XMcmon VCMO cm  BUSP VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the others
+XMcmop VCMO cmb BUSP VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the others
+XMcmin VCMI cm  BUSN VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the others
+XMcmip VCMI cmb BUSN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the others
 
 * bus ties, standard devices for lower leakage
-XMtiep TBP off VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds 1.5 pF at ground
-XMtien TBN off VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds 1.5 pF at ground
+XMtiep BUSP off VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ties the bus low
+XMtien BUSN off VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ties the bus low
+
+* ================================================================== pin isolation
+* Each pin carries at least 10 pF of pad, protection and probe. Behind
+* 40 kohm that load looks resistive near the OTA crossover, and a full
+* residue step draws at most 20 uA, so a selected bus leaves the loops alone.
+XRBP BUSP TBP VSSA sky130_fd_pr__res_high_po w=0.35 l=40
+XRBN BUSN TBN VSSA sky130_fd_pr__res_high_po w=0.35 l=40
 
 .ends testbus
