@@ -2,143 +2,130 @@ OTA start-up from a supply ramp in the S/H hold network
 * ------------------------------------------------------------------
 * ota_startup.sp  OTA output common mode after a supply ramp
 * ------------------------------------------------------------------
+.include $ROOT/cells/sha.spice
+.include $ROOT/cells/mx2.spice
 .option num_threads=1
 .param tramp=200n
+.param trel=220n
 
-* ------------------------------------------------------------------ switches and loads
-* transmission gate, on with ON high and ONB low
-.subckt tg A B ON ONB VDDA VSSA wn=10 wp=20
-XN A ON  B VSSA sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XP A ONB B VDDA sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-.ends tg
-
-.subckt nsw A B G VSSA w=10
-XN A G B VSSA sky130_fd_pr__nfet_01v8_lvt w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
-.ends nsw
-
-.subckt psw A B GB VDDA w=20
-XP A GB B VDDA sky130_fd_pr__pfet_01v8_lvt w={w} l=0.35 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
-.ends psw
-
-.subckt cap1p A B
-XC A B sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-.ends cap1p
-
-* comparator input, four preamplifier gates
-.subckt cmpin IN TAIL VDDA VSSA
-XM1 VDDA IN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2 VDDA IN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM3 VDDA IN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM4 VDDA IN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends cmpin
-
-* test-bus tap: select gate to the pad, one idle gate
-.subckt tbtap Y SEL SELB VDDA VSSA
-Xsel  Y PAD SEL  SELB VDDA VSSA tg wn=2 wp=4
-Xidle Y BUS VSSA VDDA VDDA VSSA tg wn=2 wp=4
-Xtie  PAD VSSA SELB VSSA nsw w=2
-Xbus  BUS VSSA VDDA VSSA nsw w=2
-Cpad  PAD VSSA 1.5p
-.ends tbtap
-
-* ------------------------------------------------------------------ bench levels
-* every level follows VDDA; ladder taps as 1 kohm with 10 pF
-.subckt levels VCMO VCMI VREFP VREFN VMID VDDA VSSA
-Bcmo  CMO0 VSSA V = 0.9*V(VDDA)/{vdd}
-Rcmo  CMO0 VCMO 1k
-Ccmo  VCMO VSSA 10p
-Bcmi  CMI0 VSSA V = 0.6*V(VDDA)/{vdd}
-Rcmi  CMI0 VCMI 1k
-Ccmi  VCMI VSSA 10p
-Brp   RP0 VSSA V = 1.3*V(VDDA)/{vdd}
-Rrp   RP0 VREFP 10
-Crp   VREFP VSSA 1n
-Brn   RN0 VSSA V = 0.5*V(VDDA)/{vdd}
-Rrn   RN0 VREFN 10
-Crn   VREFN VSSA 1n
-Bmid  VMID VSSA V = 0.9*V(VDDA)/{vdd}
-.ends levels
-
-* ------------------------------------------------------------------ S/H in hold
-* Ch closes the loop of OTA1; Y1 drives Cs of the MX2 (in P1) and both comparators.
-.subckt nethold OP ON XP XN VCMO SEL SELB VDDA VSSA
-Xlev VCMO VCMI VREFP VREFN VMID VDDA VSSA levels
-Btail CTAIL VSSA V = 0.3*V(VDDA)/{vdd}
-Xwop1 OP VSSA wire
-Xwop2 OP VSSA wire
-Xwop3 OP VSSA wire
-Xwon1 ON VSSA wire
-Xwon2 ON VSSA wire
-Xwon3 ON VSSA wire
-Xwxp  XP VSSA wire
-Xwxn  XN VSSA wire
-Xshfbp  OP  CHBP VDDA VSSA VDDA VSSA tg
-Xshfbn  ON  CHBN VDDA VSSA VDDA VSSA tg
-Xchp    CHBP XN cap1p
-Xchn    CHBN XP cap1p
-Xshrstp XP VCMI VSSA VSSA nsw w=5
-Xshrstn XN VCMI VSSA VSSA nsw w=5
-Xshinp  CHBP VMID VSSA VDDA VDDA VSSA tg wn=5 wp=10
-Xshinn  CHBN VMID VSSA VDDA VDDA VSSA tg wn=5 wp=10
-Xloopp  CHBP VMID VSSA VDDA VDDA VSSA tg wn=5 wp=10
-Xloopn  CHBN VMID VSSA VDDA VDDA VSSA tg wn=5 wp=10
-Xshort  OP ON VSSA VDDA VDDA VSSA tg
-Xcsinp  OP CSBP VDDA VSSA VDDA VSSA tg wn=5 wp=10
-Xcsinn  ON CSBN VDDA VSSA VDDA VSSA tg wn=5 wp=10
-Xcsp    CSTP CSBP cap1p
-Xcsn    CSTN CSBN cap1p
-Xmxrstp CSTP VCMI VDDA VSSA nsw w=5
-Xmxrstn CSTN VCMI VDDA VSSA nsw w=5
-Xcsoutp CSBP VMID VSSA VDDA VDDA VSSA tg
-Xcsoutn CSBN VMID VSSA VDDA VDDA VSSA tg
-Xrefpp  CSBP VREFP VDDA VDDA psw
-Xrefnp  CSBP VREFN VSSA VSSA nsw
-Xcmp1p  OP CTAIL VDDA VSSA cmpin
-Xcmp1n  ON CTAIL VDDA VSSA cmpin
-Xcmp2p  OP CTAIL VDDA VSSA cmpin
-Xcmp2n  ON CTAIL VDDA VSSA cmpin
-Xtbp    OP SEL SELB VDDA VSSA tbtap
-Xtbn    ON SEL SELB VDDA VSSA tbtap
-.ends nethold
+* ------------------------------------------------------------------ surroundings
+* Bias block, both comparators, test bus with 10 pF pads and the wire loads of
+* Y1, Y2, VCMI and VCMO, as around the stages on the chip. References and the
+* bias current rise with VDDA, as the power-up rule asks of every pin.
+.subckt env Y1P Y1N Y2P Y2N VCMI VCMO VREFP VREFN IB1 IB2 SELA0 SELA1 VDDA VSSA
+Brp    RP0 VSSA V = 1.3*V(VDDA)/{vdd}
+Rrp    RP0 VREFP 10
+Crp    VREFP VSSA 1n
+Brn    RN0 VSSA V = 0.5*V(VDDA)/{vdd}
+Rrn    RN0 VREFN 10
+Crn    VREFN VSSA 1n
+Bib    VSSA IBIAS I = 10u*V(VDDA)/{vdd}
+Xbias  IBIAS VREFP VREFN VCMI VCMO VTHP VTHN IB1 IB2 IB3 IB4 VDDA VSSA bias
+Xcmpp  Y1P Y1N VTHP VTHN VSSA DP DPB IB3 VDDA VSSA comparator
+Xcmpn  Y1P Y1N VTHN VTHP VSSA DN DNB IB4 VDDA VSSA comparator
+Xtb    SELA0 SELA1 Y2P Y2N Y1P Y1N VCMO VCMI TBP TBN VDDA VSSA testbus
+Cpadp  TBP VSSA 10p
+Cpadn  TBN VSSA 10p
+Xw1    Y1P  VSSA wire
+Xw2    Y1N  VSSA wire
+Xw3    Y2P  VSSA wire
+Xw4    Y2N  VSSA wire
+Xw5    VCMI VSSA wire
+Xw6    VCMO VSSA wire
+Xw7    TBP  VSSA wire
+Xw8    TBN  VSSA wire
+.ends env
 
 * ------------------------------------------------------------------ supply ramp
 Vdda  VDDA 0 pwl(0 0 {tramp} {vdd})
 Vssa  VSSA 0 0
-Bsel  SELON 0 V = V(VDDA)
-Vtr   TR   0 {tramp}
+Vtr   TR   0 {trel}
 
 * ------------------------------------------------------------------ two starts
-* The outputs and the hold-capacitor bottoms start at a rail (hi at VDDA, lo at 0).
-* The summing nodes start 0.3 V below them, the charge of a mid-scale hold, so they
-* can return near 0.6 V. A much larger charge would leave them outside the input
-* range for good, because nothing but leakage reaches them in hold.
+* The S/H holds (SH_FB on) and the MX2 samples Y1 in P1, the state that the
+* reset leaves. Copy hi starts with Y1 at VDDA and the summing nodes 0.3 V below
+* it, the charge of a mid-scale hold; copy lo starts with both at ground.
+Xenv_hi Y1P_hi Y1N_hi Y2P_hi Y2N_hi VCMI_hi VCMO_hi VRP_hi VRN_hi IB1_hi IB2_hi 0 0 VDDA VSSA env
+Xsha_hi VSSA VSSA Y2P_hi Y2N_hi Y1P_hi Y1N_hi VCMI_hi VCMO_hi IB1_hi
++ 0 VDDA 0 VDDA 0 VDDA VDDA 0 VDDA VSSA sha
+Xmx2_hi Y1P_hi Y1N_hi Y2P_hi Y2N_hi VRP_hi VRN_hi VCMI_hi VCMO_hi IB2_hi
++ VDDA 0 VDDA 0 0 VDDA 0 VDDA 0 VDDA
++ 0 VDDA VDDA 0 VDDA VDDA 0 VDDA VSSA mx2
 
-Xota_hi XP_hi XN_hi OP_hi ON_hi VCMO_hi IB_hi VSSA VDDA VDDA VSSA ota
-Ib_hi   IB_hi 0 pwl(0 0 {tramp} 10u)
-Xnet_hi OP_hi ON_hi XP_hi XN_hi VCMO_hi VSSA SELON VDDA VSSA nethold
+Xenv_lo Y1P_lo Y1N_lo Y2P_lo Y2N_lo VCMI_lo VCMO_lo VRP_lo VRN_lo IB1_lo IB2_lo 0 0 VDDA VSSA env
+Xsha_lo VSSA VSSA Y2P_lo Y2N_lo Y1P_lo Y1N_lo VCMI_lo VCMO_lo IB1_lo
++ 0 VDDA 0 VDDA 0 VDDA VDDA 0 VDDA VSSA sha
+Xmx2_lo Y1P_lo Y1N_lo Y2P_lo Y2N_lo VRP_lo VRN_lo VCMI_lo VCMO_lo IB2_lo
++ VDDA 0 VDDA 0 0 VDDA 0 VDDA 0 VDDA
++ 0 VDDA VDDA 0 VDDA VDDA 0 VDDA VSSA mx2
 
-Xota_lo XP_lo XN_lo OP_lo ON_lo VCMO_lo IB_lo VSSA VDDA VDDA VSSA ota
-Ib_lo   IB_lo 0 pwl(0 0 {tramp} 10u)
-Xnet_lo OP_lo ON_lo XP_lo XN_lo VCMO_lo VSSA SELON VDDA VSSA nethold
-
-.ic V(OP_hi)={vdd} V(ON_hi)={vdd} V(xnet_hi.CHBP)={vdd} V(xnet_hi.CHBN)={vdd}
-.ic V(XP_hi)={vdd-0.3} V(XN_hi)={vdd-0.3}
-.ic V(OP_lo)=0 V(ON_lo)=0 V(xnet_lo.CHBP)=0 V(xnet_lo.CHBN)=0
-.ic V(XP_lo)=-0.3 V(XN_lo)=-0.3
+* ------------------------------------------------------------------ start states
+* Bench switches hold both starts through the ramp and open 20 ns after it,
+* so the amplifiers leave their start state with the supply already up.
+.model hold sw vt=0.5 vh=0.1 ron=10 roff=1e12
+Vrel  REL 0 pwl(0 1 {trel} 1 {trel+1n} 0)
+Bhi   HI  0 V = V(VDDA)
+Bxhi  XHI 0 V = max(V(VDDA) - 0.3, 0)
+Shpp  Y1P_hi HI REL 0 hold
+Shpn  Y1N_hi HI REL 0 hold
+Shxp  xsha_hi.xp XHI REL 0 hold
+Shxn  xsha_hi.xn XHI REL 0 hold
+Slpp  Y1P_lo 0 REL 0 hold
+Slpn  Y1N_lo 0 REL 0 hold
+Slxp  xsha_lo.xp 0 REL 0 hold
+Slxn  xsha_lo.xn 0 REL 0 hold
 
 * ------------------------------------------------------------------ analysis
-.save V(OP_hi) V(ON_hi) V(VCMO_hi) V(OP_lo) V(ON_lo) V(VCMO_lo) V(TR)
+.save V(Y1P_hi) V(Y1N_hi) V(VCMO_hi) V(Y1P_lo) V(Y1N_lo) V(VCMO_lo) V(TR) V(VDDA)
+.save V(xsha_hi.xp) V(xsha_hi.xn) V(xsha_lo.xp) V(xsha_lo.xn)
 .control
 set failed = 0
-tran 1n 3u uic
+tran 1n 3u
 let tr = v(tr)[0]
+
+* start state just before the release
+let tchk = tr - 2n
+let yhp = 0
+let yhn = 0
+let xhp = 0
+let xhn = 0
+let ylp = 1
+let yln = 1
+let xlp = 1
+let xln = 1
+let vdc = 0
+meas tran vdc find v(vdda) at=tchk
+meas tran yhp find v(y1p_hi) at=tchk
+meas tran yhn find v(y1n_hi) at=tchk
+meas tran xhp find v(xsha_hi.xp) at=tchk
+meas tran xhn find v(xsha_hi.xn) at=tchk
+meas tran ylp find v(y1p_lo) at=tchk
+meas tran yln find v(y1n_lo) at=tchk
+meas tran xlp find v(xsha_lo.xp) at=tchk
+meas tran xln find v(xsha_lo.xn) at=tchk
+let vend = v(vdda)[length(v(vdda)) - 1]
+if vdc < vend - 0.01
+  echo "error: supply is $&vdc V before the release"
+  set failed = 1
+end
+if yhp < vdc - 0.05 | yhn < vdc - 0.05 | xhp < vdc - 0.35 | xhn < vdc - 0.35
+  echo "error: hi start not reached: Y1 $&yhp $&yhn V, summing nodes $&xhp $&xhn V"
+  set failed = 1
+end
+if ylp > 0.05 | yln > 0.05 | xlp > 0.05 | xln > 0.05
+  echo "error: lo start not reached: Y1 $&ylp $&yln V, summing nodes $&xlp $&xln V"
+  set failed = 1
+end
+
+* settling of the output common mode after the release
 let worst = 0
+let cmworst = 0
 foreach k hi lo
-  let err = abs((v(op_$k) + v(on_$k))/2 - v(vcmo_$k))
+  let cmerr = (v(y1p_$k) + v(y1n_$k))/2 - v(vcmo_$k)
+  let err = abs(cmerr)
   let last = err[length(err) - 1]
-  let cmend = (v(op_$k) + v(on_$k))/2 - v(vcmo_$k)
-  let lastmv = cmend[length(cmend) - 1]*1e3
-  let dmend = v(op_$k) - v(on_$k)
+  let lastmv = cmerr[length(cmerr) - 1]*1e3
+  let dmend = v(y1p_$k) - v(y1n_$k)
   let dmlast = dmend[length(dmend) - 1]
   if last > 0.01
     echo "error: $k start ends $&last V away from VCMO"
@@ -158,10 +145,17 @@ foreach k hi lo
   if ts > worst
     let worst = ts
   end
+  if last > cmworst
+    let cmworst = last
+  end
 end
 let settle = worst*1e6
+let cmmv = cmworst*1e3
 if $failed = 0
   echo "settle_us = $&settle"
+  echo "cm_error_mv = $&cmmv"
+else
+  quit 1
 end
 .endc
 .end

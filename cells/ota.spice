@@ -16,16 +16,16 @@ XMPB   IBIAS IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16  l=3.8 m=4 mult=4
 * pair sits at the real input common mode, so the sinks follow the tail current
 * and lose it with the tail when the inputs leave their range.
 * fixed branch current, 5 uA
-XMPF   VBN   IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16  l=3.8 m=4 mult=4  ad=4.64  as=4.64  pd=32.58 ps=32.58
+XMPF   VBN   IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16  l=3.8 m=8 mult=8  ad=4.64  as=4.64  pd=32.58 ps=32.58
 * replica tail, 5 uA at the tail's drain voltage
-XMPR   RT    IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16  l=3.8 m=4 mult=4  ad=4.64  as=4.64  pd=32.58 ps=32.58
+XMPR   RT    IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16  l=3.8 m=8 mult=8  ad=4.64  as=4.64  pd=32.58 ps=32.58
 * replica input halves, 1/8 of the input device
-XMRP   RF    INP   RT    VDDA sky130_fd_pr__pfet_01v8_lvt w=16  l=1        ad=4.64  as=4.64  pd=32.58 ps=32.58
-XMRN   RF    INN   RT    VDDA sky130_fd_pr__pfet_01v8_lvt w=16  l=1        ad=4.64  as=4.64  pd=32.58 ps=32.58
+XMRP   RF    INP   RT    VDDA sky130_fd_pr__pfet_01v8_lvt w=32  l=1        ad=9.28  as=9.28  pd=64.58 ps=64.58
+XMRN   RF    INN   RT    VDDA sky130_fd_pr__pfet_01v8_lvt w=32  l=1        ad=9.28  as=9.28  pd=64.58 ps=64.58
 * replica cascode, sets the replica sink drain as in the main branch
 XMNR1  VBN   VBNC  RF    VSSA sky130_fd_pr__nfet_01v8     w=6   l=0.9 m=2 mult=2  ad=1.74  as=1.74  pd=12.58 ps=12.58
 * replica sink, 10 uA, a quarter of the main sink
-XMNR2  RF    VBN   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=3   m=4 mult=4  ad=0.928 as=0.928 pd=6.98  ps=6.98
+XMNR2  RF    VBN   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=3   m=8 mult=8  ad=0.928 as=0.928 pd=6.98  ps=6.98
 
 * Plain reference for the CMFB tails and the bias branches, independent of the inputs
 * 10 uA from the IBIAS mirror
@@ -66,8 +66,8 @@ XMCNN  O1N   VBNC  FN    VSSA sky130_fd_pr__nfet_01v8     w=6   l=0.9 m=2 mult=2
 XMCPP  O1P   VBPC  TP    VDDA sky130_fd_pr__pfet_01v8_lvt w=16  l=1   m=2 mult=2  ad=4.64  as=4.64  pd=32.58 ps=32.58
 XMCPN  O1N   VBPC  TN    VDDA sky130_fd_pr__pfet_01v8_lvt w=16  l=1   m=2 mult=2  ad=4.64  as=4.64  pd=32.58 ps=32.58
 * top sources, 20 uA, twice the CMFB mirror input
-XMTP   TP    DO    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=12  l=1   m=2 mult=2  ad=3.48  as=3.48  pd=24.58 ps=24.58
-XMTN   TN    DO    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=12  l=1   m=2 mult=2  ad=3.48  as=3.48  pd=24.58 ps=24.58
+XMTP   TP    DO    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=18  l=1.5  m=2 mult=2  ad=5.22  as=5.22  pd=36.58 ps=36.58
+XMTN   TN    DO    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=18  l=1.5  m=2 mult=2  ad=5.22  as=5.22  pd=36.58 ps=36.58
 
 * ------------------------------------------------------------------ reset short
 * lvt gate across the Miller nodes, a few kohm against megohms of stage output
@@ -99,22 +99,22 @@ XR1P   OUTP  AP    VSSA sky130_fd_pr__res_high_po w=0.35 l=540
 XR2P   AP    VM    VSSA sky130_fd_pr__res_high_po w=0.35 l=60
 XR2N   VM    AN    VSSA sky130_fd_pr__res_high_po w=0.35 l=60
 XR1N   AN    OUTN  VSSA sky130_fd_pr__res_high_po w=0.35 l=540
-XC1P   OUTP  AP    sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-XC2P   AP    VM    sky130_fd_pr__cap_mim_m3_1 w=11  l=11
-XC2N   VM    AN    sky130_fd_pr__cap_mim_m3_1 w=11  l=11
-XC1N   OUTN  AN    sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+XC1P   OUTP  AP    sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
+XC2P   AP    VM    sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+XC2N   VM    AN    sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+XC1N   OUTN  AN    sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
 
 * ------------------------------------------------------------------ CMFB pairs
 * Two balanced pairs, each a divided output against VCMO, split tails of 5 uA
 * and 11 kohm of degeneration. Small lvt devices keep the drains clear of
 * triode at ss, -40 C and 1.62 V.
-XMCA1  DO    AP    SA1   VSSA sky130_fd_pr__nfet_01v8_lvt w=4   l=1.4      ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMCA2  DR    VCMO  SA2   VSSA sky130_fd_pr__nfet_01v8_lvt w=4   l=1.4      ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMCA1  DO    AP    SA1   VSSA sky130_fd_pr__nfet_01v8_lvt w=8   l=2.8      ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMCA2  DR    VCMO  SA2   VSSA sky130_fd_pr__nfet_01v8_lvt w=8   l=2.8      ad=2.32  as=2.32  pd=16.58 ps=16.58
 XRSA   SA1   SA2   VSSA sky130_fd_pr__res_high_po w=0.35 l=1
 XMTA1  SA1   VBQ   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=3        ad=0.928 as=0.928 pd=6.98  ps=6.98
 XMTA2  SA2   VBQ   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=3        ad=0.928 as=0.928 pd=6.98  ps=6.98
-XMCB1  DO    AN    SB1   VSSA sky130_fd_pr__nfet_01v8_lvt w=4   l=1.4      ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMCB2  DR    VCMO  SB2   VSSA sky130_fd_pr__nfet_01v8_lvt w=4   l=1.4      ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMCB1  DO    AN    SB1   VSSA sky130_fd_pr__nfet_01v8_lvt w=8   l=2.8      ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMCB2  DR    VCMO  SB2   VSSA sky130_fd_pr__nfet_01v8_lvt w=8   l=2.8      ad=2.32  as=2.32  pd=16.58 ps=16.58
 XRSB   SB1   SB2   VSSA sky130_fd_pr__res_high_po w=0.35 l=1
 XMTB1  SB1   VBQ   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=3        ad=0.928 as=0.928 pd=6.98  ps=6.98
 XMTB2  SB2   VBQ   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=3        ad=0.928 as=0.928 pd=6.98  ps=6.98
@@ -123,8 +123,8 @@ XMTB2  SB2   VBQ   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=3        ad=0.
 * The mirror input copies a top source and its cascode, so the 1:2 ratio holds
 * at the top sources' own drain voltage. DR gets the same load for balance.
 XMDOC  DO    VBPC  XDO   VDDA sky130_fd_pr__pfet_01v8_lvt w=16  l=1        ad=4.64  as=4.64  pd=32.58 ps=32.58
-XMDOM  XDO   DO    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=12  l=1        ad=3.48  as=3.48  pd=24.58 ps=24.58
+XMDOM  XDO   DO    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=18  l=1.5       ad=5.22  as=5.22  pd=36.58 ps=36.58
 XMDRC  DR    VBPC  XDR   VDDA sky130_fd_pr__pfet_01v8_lvt w=16  l=1        ad=4.64  as=4.64  pd=32.58 ps=32.58
-XMDRM  XDR   DR    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=12  l=1        ad=3.48  as=3.48  pd=24.58 ps=24.58
+XMDRM  XDR   DR    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=18  l=1.5       ad=5.22  as=5.22  pd=36.58 ps=36.58
 
 .ends ota
