@@ -7,32 +7,34 @@
 .subckt ota INP INN OUTP OUTN VCMO IBIAS RST RSTB VDDA VSSA
 
 * ------------------------------------------------------------------ bias
-* PMOS current units are w=8 l=1.9 at 2.5 uA. The length stays off 2.0, the
-* model bin edge where the ss corner warns of a negative eta0.
+* PMOS current units are w=16 l=3.8 at 2.5 uA and NMOS units w=3.2 l=3 at 5 uA.
+* Long units keep the current mismatch, which the CMFB and the input pair must
+* absorb, small. Lengths stay off 2 and 4 um, the model bin edges where the ss
+* corner warns of a negative eta0.
 * IBIAS diode, 10 uA sunk by the bias block
 XMPB   IBIAS IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16  l=3.8 m=4 mult=4  ad=4.64  as=4.64  pd=32.58 ps=32.58
 
-* Sink reference: a quarter-scale copy of one folded branch. The replica input
+* Sink reference: a full-scale copy of one folded branch. The replica input
 * pair sits at the real input common mode, so the sinks follow the tail current
 * and lose it with the tail when the inputs leave their range.
-* fixed branch current, 5 uA
+* fixed branch current, 20 uA
 XMPF   VBN   IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16  l=3.8 m=8 mult=8  ad=4.64  as=4.64  pd=32.58 ps=32.58
-* replica tail, 5 uA at the tail's drain voltage
+* replica tail, 20 uA at the tail's drain voltage
 XMPR   RT    IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16  l=3.8 m=8 mult=8  ad=4.64  as=4.64  pd=32.58 ps=32.58
-* replica input halves, 1/8 of the input device
+* replica input halves, half the input device
 XMRP   RF    INP   RT    VDDA sky130_fd_pr__pfet_01v8_lvt w=32  l=1        ad=9.28  as=9.28  pd=64.58 ps=64.58
 XMRN   RF    INN   RT    VDDA sky130_fd_pr__pfet_01v8_lvt w=32  l=1        ad=9.28  as=9.28  pd=64.58 ps=64.58
-* replica cascode, sets the replica sink drain as in the main branch
+* replica cascode at the main cascode's current density, so both sink drains match
 XMNR1  VBN   VBNC  RF    VSSA sky130_fd_pr__nfet_01v8     w=6   l=0.9 m=2 mult=2  ad=1.74  as=1.74  pd=12.58 ps=12.58
-* replica sink, 10 uA, a quarter of the main sink
+* replica sink, 40 uA, as the main sink
 XMNR2  RF    VBN   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=3   m=8 mult=8  ad=0.928 as=0.928 pd=6.98  ps=6.98
 
 * Plain reference for the CMFB tails and the bias branches, independent of the inputs
-* 10 uA from the IBIAS mirror
+* 20 uA from the IBIAS mirror, doubled against mismatch of the CMFB tail current
 XMPQ   VBQ   IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16  l=3.8 m=8 mult=8  ad=4.64  as=4.64  pd=32.58 ps=32.58
 * cascode copy, equal drain voltage for the NMOS units
 XMNQ1  VBQ   VBNC  QF    VSSA sky130_fd_pr__nfet_01v8     w=6   l=0.9 m=2 mult=2  ad=1.74  as=1.74  pd=12.58 ps=12.58
-* NMOS unit w=3.2 l=2 at 5 uA
+* four NMOS units at 5 uA
 XMNQ2  QF    VBQ   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=3   m=4 mult=4  ad=0.928 as=0.928 pd=6.98  ps=6.98
 
 * NMOS cascode bias: diode over 0.35 V of res_high_po, folding node at about 0.33 V
@@ -53,7 +55,7 @@ XMPB4  VBL   VBL   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=7   l=1        ad=2.
 * ------------------------------------------------------------------ first stage
 * tail, 40 uA
 XMPT   TAIL  IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16  l=3.8 m=16 mult=16 ad=4.64  as=4.64  pd=32.58 ps=32.58
-* input pair, gm/id about 13 for 60 MHz with Cc and 10 ns of slewing
+* input pair, 64 um2 a side for about 1.4 mV of threshold spread
 XM1P   FP    INP   TAIL  VDDA sky130_fd_pr__pfet_01v8_lvt w=64  l=1   nf=8 ad=9.28  as=11.6  pd=66.32 ps=82.9
 XM1N   FN    INN   TAIL  VDDA sky130_fd_pr__pfet_01v8_lvt w=64  l=1   nf=8 ad=9.28  as=11.6  pd=66.32 ps=82.9
 * folding sinks, 40 uA, long for output resistance
@@ -65,7 +67,7 @@ XMCNN  O1N   VBNC  FN    VSSA sky130_fd_pr__nfet_01v8     w=6   l=0.9 m=2 mult=2
 * PMOS cascodes, lvt for headroom at 1.62 V
 XMCPP  O1P   VBPC  TP    VDDA sky130_fd_pr__pfet_01v8_lvt w=16  l=1   m=2 mult=2  ad=4.64  as=4.64  pd=32.58 ps=32.58
 XMCPN  O1N   VBPC  TN    VDDA sky130_fd_pr__pfet_01v8_lvt w=16  l=1   m=2 mult=2  ad=4.64  as=4.64  pd=32.58 ps=32.58
-* top sources, 20 uA, twice the CMFB mirror input
+* top sources, 20 uA, twice the CMFB mirror input, long for matching
 XMTP   TP    DO    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=18  l=1.5  m=2 mult=2  ad=5.22  as=5.22  pd=36.58 ps=36.58
 XMTN   TN    DO    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=18  l=1.5  m=2 mult=2  ad=5.22  as=5.22  pd=36.58 ps=36.58
 
@@ -86,15 +88,16 @@ XMLN   OUTN  VBL   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=7   l=1   m=24 mult=
 * Rz about 3 kohm puts the zero near 90 MHz; more trades ss gain margin for ff phase margin
 XRZP   O1P   ZP    VSSA sky130_fd_pr__res_high_po w=1    l=8
 XRZN   O1N   ZN    VSSA sky130_fd_pr__res_high_po w=1    l=8
-* Cc about 0.6 pF
+* Cc about 1.1 pF, sized with the CMFB sense for the common-mode margin
 XCCP   ZP    OUTP  sky130_fd_pr__cap_mim_m3_1 w=23   l=23
 XCCN   ZN    OUTN  sky130_fd_pr__cap_mim_m3_1 w=23   l=23
 
 * ------------------------------------------------------------------ CMFB sense
 * Each output is divided by 10 toward the outputs' own midpoint VM, which leaves
 * VCMO a gate-only load and keeps the pairs linear over 0.45 to 1.35 V. R1 is
-* 540 kohm and R2 61 kohm; C1 of 30 fF and C2 of 250 fF hold the ratio at high
-* frequency.
+* 540 kohm and R2 61 kohm. C1 of about 200 fF and C2 of 1.65 pF hold the ratio at
+* high frequency, and C1 is large against the pair's gate so that the common
+* mode reaches the pairs without a pole near the common-mode crossover.
 XR1P   OUTP  AP    VSSA sky130_fd_pr__res_high_po w=0.35 l=540
 XR2P   AP    VM    VSSA sky130_fd_pr__res_high_po w=0.35 l=60
 XR2N   VM    AN    VSSA sky130_fd_pr__res_high_po w=0.35 l=60
@@ -106,8 +109,9 @@ XC1N   OUTN  AN    sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
 
 * ------------------------------------------------------------------ CMFB pairs
 * Two balanced pairs, each a divided output against VCMO, split tails of 5 uA
-* and 11 kohm of degeneration. Small lvt devices keep the drains clear of
-* triode at ss, -40 C and 1.62 V.
+* and about 1 kohm of degeneration, which raises the common-mode gain that the
+* current errors of the first stage are divided by. Lvt devices keep the drains
+* clear of triode at ss, -40 C and 1.62 V, and their area is for matching.
 XMCA1  DO    AP    SA1   VSSA sky130_fd_pr__nfet_01v8_lvt w=8   l=2.8      ad=2.32  as=2.32  pd=16.58 ps=16.58
 XMCA2  DR    VCMO  SA2   VSSA sky130_fd_pr__nfet_01v8_lvt w=8   l=2.8      ad=2.32  as=2.32  pd=16.58 ps=16.58
 XRSA   SA1   SA2   VSSA sky130_fd_pr__res_high_po w=0.35 l=1
@@ -122,6 +126,8 @@ XMTB2  SB2   VBQ   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=3        ad=0.
 * ------------------------------------------------------------------ CMFB mirror
 * The mirror input copies a top source and its cascode, so the 1:2 ratio holds
 * at the top sources' own drain voltage. DR gets the same load for balance.
+* Longer devices would match better, but their gate capacitance on DO costs the
+* common-mode margin at ff_hot.
 XMDOC  DO    VBPC  XDO   VDDA sky130_fd_pr__pfet_01v8_lvt w=16  l=1        ad=4.64  as=4.64  pd=32.58 ps=32.58
 XMDOM  XDO   DO    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=18  l=1.5       ad=5.22  as=5.22  pd=36.58 ps=36.58
 XMDRC  DR    VBPC  XDR   VDDA sky130_fd_pr__pfet_01v8_lvt w=16  l=1        ad=4.64  as=4.64  pd=32.58 ps=32.58
