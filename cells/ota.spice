@@ -7,20 +7,22 @@
 .subckt ota INP INN OUTP OUTN VCMO IBIAS RST RSTB VDDA VSSA
 
 * ------------------------------------------------------------------ bias
-* PMOS current units are w=16 l=3.8 at 2.5 uA and NMOS units w=3.2 l=3 at 5 uA.
-* Long units keep the current mismatch, which the CMFB and the input pair must
-* absorb, small. Lengths stay off 2 and 4 um, the model bin edges where the ss
-* corner warns of a negative eta0.
+* PMOS current units are w=8 l=1.9 at 2.5 uA and NMOS units w=3.2 l=3 at 5 uA.
+* Long NMOS units keep the current mismatch, which the CMFB and the input pair
+* must absorb, small. Larger PMOS units would match better, but IBIAS charges
+* the gates of all 46 from 10 uA, and w=16 l=3.8 slowed the start-up to 1.6 us.
+* Lengths stay off 2 and 4 um, the model bin edges where the ss corner warns of
+* a negative eta0.
 * IBIAS diode, 10 uA sunk by the bias block
-XMPB   IBIAS IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16  l=3.8 m=4 mult=4  ad=4.64  as=4.64  pd=32.58 ps=32.58
+XMPB   IBIAS IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=8   l=1.9 m=4 mult=4  ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * Sink reference: a full-scale copy of one folded branch. The replica input
 * pair sits at the real input common mode, so the sinks follow the tail current
 * and lose it with the tail when the inputs leave their range.
 * fixed branch current, 20 uA
-XMPF   VBN   IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16  l=3.8 m=8 mult=8  ad=4.64  as=4.64  pd=32.58 ps=32.58
+XMPF   VBN   IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=8   l=1.9 m=8 mult=8  ad=2.32  as=2.32  pd=16.58 ps=16.58
 * replica tail, 20 uA at the tail's drain voltage
-XMPR   RT    IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16  l=3.8 m=8 mult=8  ad=4.64  as=4.64  pd=32.58 ps=32.58
+XMPR   RT    IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=8   l=1.9 m=8 mult=8  ad=2.32  as=2.32  pd=16.58 ps=16.58
 * replica input halves, half the input device
 XMRP   RF    INP   RT    VDDA sky130_fd_pr__pfet_01v8_lvt w=32  l=1        ad=9.28  as=9.28  pd=64.58 ps=64.58
 XMRN   RF    INN   RT    VDDA sky130_fd_pr__pfet_01v8_lvt w=32  l=1        ad=9.28  as=9.28  pd=64.58 ps=64.58
@@ -31,14 +33,14 @@ XMNR2  RF    VBN   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=3   m=8 mult=8
 
 * Plain reference for the CMFB tails and the bias branches, independent of the inputs
 * 20 uA from the IBIAS mirror, doubled against mismatch of the CMFB tail current
-XMPQ   VBQ   IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16  l=3.8 m=8 mult=8  ad=4.64  as=4.64  pd=32.58 ps=32.58
+XMPQ   VBQ   IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=8   l=1.9 m=8 mult=8  ad=2.32  as=2.32  pd=16.58 ps=16.58
 * cascode copy, equal drain voltage for the NMOS units
 XMNQ1  VBQ   VBNC  QF    VSSA sky130_fd_pr__nfet_01v8     w=6   l=0.9 m=2 mult=2  ad=1.74  as=1.74  pd=12.58 ps=12.58
 * four NMOS units at 5 uA
 XMNQ2  QF    VBQ   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=3   m=4 mult=4  ad=0.928 as=0.928 pd=6.98  ps=6.98
 
 * NMOS cascode bias: diode over 0.35 V of res_high_po, folding node at about 0.33 V
-XMPB2  VBNC  IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16  l=3.8 m=2 mult=2  ad=4.64  as=4.64  pd=32.58 ps=32.58
+XMPB2  VBNC  IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=8   l=1.9 m=2 mult=2  ad=2.32  as=2.32  pd=16.58 ps=16.58
 XMNR3  VBNC  VBNC  NCS   VSSA sky130_fd_pr__nfet_01v8     w=6   l=0.9      ad=1.74  as=1.74  pd=12.58 ps=12.58
 XRNCS  NCS   VSSA  VSSA sky130_fd_pr__res_high_po w=0.35 l=70
 
@@ -54,7 +56,7 @@ XMPB4  VBL   VBL   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=7   l=1        ad=2.
 
 * ------------------------------------------------------------------ first stage
 * tail, 40 uA
-XMPT   TAIL  IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=16  l=3.8 m=16 mult=16 ad=4.64  as=4.64  pd=32.58 ps=32.58
+XMPT   TAIL  IBIAS VDDA  VDDA sky130_fd_pr__pfet_01v8     w=8   l=1.9 m=16 mult=16 ad=2.32  as=2.32  pd=16.58 ps=16.58
 * input pair, 64 um2 a side for about 1.4 mV of threshold spread
 XM1P   FP    INP   TAIL  VDDA sky130_fd_pr__pfet_01v8_lvt w=64  l=1   nf=8 ad=9.28  as=11.6  pd=66.32 ps=82.9
 XM1N   FN    INN   TAIL  VDDA sky130_fd_pr__pfet_01v8_lvt w=64  l=1   nf=8 ad=9.28  as=11.6  pd=66.32 ps=82.9
