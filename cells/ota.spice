@@ -70,8 +70,8 @@ XMCNN  O1N   VBNC  FN    VSSA sky130_fd_pr__nfet_01v8     w=6   l=0.9 m=2 mult=2
 XMCPP  O1P   VBPC  TP    VDDA sky130_fd_pr__pfet_01v8_lvt w=16  l=1   m=2 mult=2  ad=4.64  as=4.64  pd=32.58 ps=32.58
 XMCPN  O1N   VBPC  TN    VDDA sky130_fd_pr__pfet_01v8_lvt w=16  l=1   m=2 mult=2  ad=4.64  as=4.64  pd=32.58 ps=32.58
 * top sources, 20 uA, twice the CMFB mirror input, long for matching
-XMTP   TP    DO    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=18  l=1.5  m=2 mult=2  ad=5.22  as=5.22  pd=36.58 ps=36.58
-XMTN   TN    DO    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=18  l=1.5  m=2 mult=2  ad=5.22  as=5.22  pd=36.58 ps=36.58
+XMTP   TP    DO    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=12  l=1    m=2 mult=2  ad=3.48  as=3.48  pd=24.58 ps=24.58
+XMTN   TN    DO    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=12  l=1    m=2 mult=2  ad=3.48  as=3.48  pd=24.58 ps=24.58
 
 * ------------------------------------------------------------------ reset short
 * lvt gate across the Miller nodes, a few kohm against megohms of stage output
@@ -90,9 +90,9 @@ XMLN   OUTN  VBL   VDDA  VDDA sky130_fd_pr__pfet_01v8     w=7   l=1   m=24 mult=
 * Rz about 3 kohm puts the zero near 90 MHz; more trades ss gain margin for ff phase margin
 XRZP   O1P   ZP    VSSA sky130_fd_pr__res_high_po w=1    l=8
 XRZN   O1N   ZN    VSSA sky130_fd_pr__res_high_po w=1    l=8
-* Cc about 1.1 pF, sized with the CMFB sense for the common-mode margin
-XCCP   ZP    OUTP  sky130_fd_pr__cap_mim_m3_1 w=23   l=23
-XCCN   ZN    OUTN  sky130_fd_pr__cap_mim_m3_1 w=23   l=23
+* Cc about 0.6 pF. At 1.1 pF the slower P2 settling gave 0.033 % gain error at ss_cold.
+XCCP   ZP    OUTP  sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+XCCN   ZN    OUTN  sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
 
 * ------------------------------------------------------------------ CMFB sense
 * Each output is divided by 10 toward the outputs' own midpoint VM, which leaves
@@ -114,13 +114,13 @@ XC1N   OUTN  AN    sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
 * and about 1 kohm of degeneration, which raises the common-mode gain that the
 * current errors of the first stage are divided by. Lvt devices keep the drains
 * clear of triode at ss, -40 C and 1.62 V, and their area is for matching.
-XMCA1  DO    AP    SA1   VSSA sky130_fd_pr__nfet_01v8_lvt w=8   l=2.8      ad=2.32  as=2.32  pd=16.58 ps=16.58
-XMCA2  DR    VCMO  SA2   VSSA sky130_fd_pr__nfet_01v8_lvt w=8   l=2.8      ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMCA1  DO    AP    SA1   VSSA sky130_fd_pr__nfet_01v8_lvt w=4   l=1.4      ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMCA2  DR    VCMO  SA2   VSSA sky130_fd_pr__nfet_01v8_lvt w=4   l=1.4      ad=1.16  as=1.16  pd=8.58  ps=8.58
 XRSA   SA1   SA2   VSSA sky130_fd_pr__res_high_po w=0.35 l=1
 XMTA1  SA1   VBQ   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=3        ad=0.928 as=0.928 pd=6.98  ps=6.98
 XMTA2  SA2   VBQ   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=3        ad=0.928 as=0.928 pd=6.98  ps=6.98
-XMCB1  DO    AN    SB1   VSSA sky130_fd_pr__nfet_01v8_lvt w=8   l=2.8      ad=2.32  as=2.32  pd=16.58 ps=16.58
-XMCB2  DR    VCMO  SB2   VSSA sky130_fd_pr__nfet_01v8_lvt w=8   l=2.8      ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMCB1  DO    AN    SB1   VSSA sky130_fd_pr__nfet_01v8_lvt w=4   l=1.4      ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMCB2  DR    VCMO  SB2   VSSA sky130_fd_pr__nfet_01v8_lvt w=4   l=1.4      ad=1.16  as=1.16  pd=8.58  ps=8.58
 XRSB   SB1   SB2   VSSA sky130_fd_pr__res_high_po w=0.35 l=1
 XMTB1  SB1   VBQ   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=3        ad=0.928 as=0.928 pd=6.98  ps=6.98
 XMTB2  SB2   VBQ   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=3        ad=0.928 as=0.928 pd=6.98  ps=6.98
@@ -131,8 +131,8 @@ XMTB2  SB2   VBQ   VSSA  VSSA sky130_fd_pr__nfet_01v8     w=3.2 l=3        ad=0.
 * Longer devices would match better, but their gate capacitance on DO costs the
 * common-mode margin at ff_hot.
 XMDOC  DO    VBPC  XDO   VDDA sky130_fd_pr__pfet_01v8_lvt w=16  l=1        ad=4.64  as=4.64  pd=32.58 ps=32.58
-XMDOM  XDO   DO    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=18  l=1.5       ad=5.22  as=5.22  pd=36.58 ps=36.58
+XMDOM  XDO   DO    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=12  l=1         ad=3.48  as=3.48  pd=24.58 ps=24.58
 XMDRC  DR    VBPC  XDR   VDDA sky130_fd_pr__pfet_01v8_lvt w=16  l=1        ad=4.64  as=4.64  pd=32.58 ps=32.58
-XMDRM  XDR   DR    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=18  l=1.5       ad=5.22  as=5.22  pd=36.58 ps=36.58
+XMDRM  XDR   DR    VDDA  VDDA sky130_fd_pr__pfet_01v8     w=12  l=1         ad=3.48  as=3.48  pd=24.58 ps=24.58
 
 .ends ota
