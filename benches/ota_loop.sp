@@ -355,7 +355,6 @@ set loops = ( p2d p2s p4d p4s hd hs )
 set levels = ( m8 m4 z p4 p8 )
 
 op
-rusage time
 * Operating point check, since a failed op silently turns into a transient one.
 * Output nodes: Y2 for the MX2 loops and the open-loop copies, Y1 for hold.
 foreach k p2d p2s p4d p4s m8 m4 z p4 p8
@@ -421,30 +420,25 @@ set cmmv = "$&cmmv"
 * at 1 Hz for the common-mode loop gain
 alter @vma[acmag] = 1
 ac dec 10 1 1g
-rusage time
 alter @vma[acmag] = 0
 alter @vmvp[acmag] = 0.5
 alter @vmvn[acmag] = 0.5
 alter @vmvn[acphase] = 180
 ac dec 20 10k 1g
-rusage time
 alter @vmvp[acmag] = 0
 alter @vmvn[acmag] = 0
 alter @vmip[acmag] = 0.5
 alter @vmin[acmag] = 0.5
 alter @vmin[acphase] = 180
 ac dec 20 10k 1g
-rusage time
 alter @vmip[acmag] = 0
 alter @vmin[acmag] = 0
 alter @vmin[acphase] = 0
 alter @vmd[acmag] = 1e-6
 ac dec 20 10k 1g
-rusage time
 alter @vmd[acmag] = 0
 alter @vmc[acmag] = 1e-6
 ac dec 20 10k 1g
-rusage time
 alter @vmc[acmag] = 0
 alter @vmd[acmag] = 1e-6
 ac lin 1 1 1
