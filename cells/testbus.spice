@@ -65,10 +65,12 @@ XMtiep BUSP off VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 XMtien BUSN off VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ties the bus low
 
 * ================================================================== pin isolation
-* Each pin carries at least 10 pF of pad, protection and probe. Behind
-* 40 kohm that load looks resistive near the OTA crossover, and a full
-* residue step draws at most 20 uA, so a selected bus leaves the loops alone.
-XRBP BUSP TBP VSSA sky130_fd_pr__res_high_po w=0.35 l=40
-XRBN BUSN TBN VSSA sky130_fd_pr__res_high_po w=0.35 l=40
+* Each pin carries up to 10 pF of pad, protection and probe, behind about
+* 400 kohm. The bus is for levels and a slowed clock (4 us into 10 pF).
+* With 40 kohm the load lowered OTA2's gain over a phase enough to give
+* 0.042 % gain error with the residue selected; 400 kohm gave 0.0069 %,
+* against 0.0065 % deselected, and draws at most 2 uA from a tap.
+XRBP BUSP TBP VSSA sky130_fd_pr__res_high_po w=0.35 l=400
+XRBN BUSN TBN VSSA sky130_fd_pr__res_high_po w=0.35 l=400
 
 .ends testbus

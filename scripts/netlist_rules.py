@@ -166,10 +166,14 @@ def check_tree(root):
         for line in body
         if line[0].upper() == "X"
     }
+    # A drawn block is simulated as extracted, with its own wiring, so its
+    # inner nets carry no estimated load.
+    drawn = {path.stem for path in (root / "layout").glob("*.tcl")}
     problems = []
     for name, (ports, body) in sorted(cells.items()):
         problems += check_cell(name, body, cells, is_wire_cell=(name == WIRE_CELL))
-        problems += check_wire_loads(name, ports, body, blocks, name in children)
+        if name not in drawn:
+            problems += check_wire_loads(name, ports, body, blocks, name in children)
     benches = sorted((root / "benches").glob("*.sp"))
     if not benches:
         raise RuleError(f"no benches under {root / 'benches'}")

@@ -38,6 +38,10 @@ def test_each_planted_slip_is_reported_alone(case, expected):
     assert expected in found[0]
 
 
+def test_drawn_cell_needs_no_wire_load():
+    assert problems("drawn") == []
+
+
 def test_unterminated_cell_cannot_be_checked():
     with pytest.raises(netlist_rules.RuleError):
         problems("no_ends")

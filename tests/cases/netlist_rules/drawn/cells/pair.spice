@@ -1,0 +1,6 @@
+.subckt pair A Y VDDA VSSA
+X1 A M VDDA VSSA inv
+X2 M Y VDDA VSSA inv
+XW2 A VSSA wire
+XW3 Y VSSA wire
+.ends pair
