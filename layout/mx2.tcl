@@ -9,61 +9,61 @@
 
 # OTA2
 set ota {
-    M1P_1  plvt 6    0.5  1  TAIL XP   FP   VDDA
-    M1P_2  plvt 6    0.5  1  TAIL XP   FP   VDDA
-    M1P_3  plvt 6    0.5  1  TAIL XP   FP   VDDA
-    M1P_4  plvt 6    0.5  1  TAIL XP   FP   VDDA
-    M1N_1  plvt 6    0.5  1  TAIL XN   FN   VDDA
-    M1N_2  plvt 6    0.5  1  TAIL XN   FN   VDDA
-    M1N_3  plvt 6    0.5  1  TAIL XN   FN   VDDA
-    M1N_4  plvt 6    0.5  1  TAIL XN   FN   VDDA
-    MRP    plvt 3    0.5  1  RT   XP   RF   VDDA
-    MRN    plvt 3    0.5  1  RT   XN   RF   VDDA
+    M1P_1  plvt 8    1    2  TAIL XP   FP   VDDA
+    M1P_2  plvt 8    1    2  TAIL XP   FP   VDDA
+    M1P_3  plvt 8    1    2  TAIL XP   FP   VDDA
+    M1P_4  plvt 8    1    2  TAIL XP   FP   VDDA
+    M1N_1  plvt 8    1    2  TAIL XN   FN   VDDA
+    M1N_2  plvt 8    1    2  TAIL XN   FN   VDDA
+    M1N_3  plvt 8    1    2  TAIL XN   FN   VDDA
+    M1N_4  plvt 8    1    2  TAIL XN   FN   VDDA
+    MRP    plvt 8    1    4  RT   XP   RF   VDDA
+    MRN    plvt 8    1    4  RT   XN   RF   VDDA
     MPB    p    8    1.9  4  VDDA IBIAS IBIAS VDDA
-    MPF    p    8    1.9  2  VDDA IBIAS VBN  VDDA
-    MPR    p    8    1.9  2  VDDA IBIAS RT   VDDA
-    MPQ    p    8    1.9  4  VDDA IBIAS VBQ  VDDA
+    MPF    p    8    1.9  8  VDDA IBIAS VBN  VDDA
+    MPR    p    8    1.9  8  VDDA IBIAS RT   VDDA
+    MPQ    p    8    1.9  8  VDDA IBIAS VBQ  VDDA
     MPB2   p    8    1.9  2  VDDA IBIAS VBNC VDDA
     MPT    p    8    1.9  16 VDDA IBIAS TAIL VDDA
-    MNR1   n    6    0.9  1  RF   VBNC VBN  VSSA
-    MNR2   n    3.2  2    2  VSSA VBN  RF   VSSA
-    MNQ1   n    6    0.9  1  QF   VBNC VBQ  VSSA
-    MNQ2   n    3.2  2    2  VSSA VBQ  QF   VSSA
+    MNR1   n    6    0.9  2  RF   VBNC VBN  VSSA
+    MNR2   n    3.2  3    8  VSSA VBN  RF   VSSA
+    MNQ1   n    6    0.9  2  QF   VBNC VBQ  VSSA
+    MNQ2   n    3.2  3    4  VSSA VBQ  QF   VSSA
     MNR3   n    6    0.9  1  NCS  VBNC VBNC VSSA
-    MNB3   n    3.2  2    1  VSSA VBQ  VBPC VSSA
+    MNB3   n    3.2  3    1  VSSA VBQ  VBPC VSSA
     MPR3   plvt 16   1    1  PCS  VBPC VBPC VDDA
-    MNB4   n    3.2  2    1  VSSA VBQ  VBL  VSSA
+    MNB4   n    3.2  3    1  VSSA VBQ  VBL  VSSA
     MPB4   p    7    1    1  VDDA VBL  VBL  VDDA
-    MSINKP n    3.2  2    8  VSSA VBN  FP   VSSA
-    MSINKN n    3.2  2    8  VSSA VBN  FN   VSSA
+    MSINKP n    3.2  3    8  VSSA VBN  FP   VSSA
+    MSINKN n    3.2  3    8  VSSA VBN  FN   VSSA
     MCNP   n    6    0.9  2  FP   VBNC O1P  VSSA
     MCNN   n    6    0.9  2  FN   VBNC O1N  VSSA
     MCPP   plvt 16   1    2  TP   VBPC O1P  VDDA
     MCPN   plvt 16   1    2  TN   VBPC O1N  VDDA
-    MTP    p    6    0.5  2  VDDA DO   TP   VDDA
-    MTN    p    6    0.5  2  VDDA DO   TN   VDDA
+    MTP    p    12   1    2  VDDA DO   TP   VDDA
+    MTN    p    12   1    2  VDDA DO   TN   VDDA
     MSWN   nlvt 2    0.15 1  O1P  MXRST O1N VSSA
     MSWP   plvt 4    0.35 1  O1P  MXRSTB O1N VDDA
     M2P    n    5.75 0.5  4  VSSA O1P  OUTP VSSA
     M2N    n    5.75 0.5  4  VSSA O1N  OUTN VSSA
     MLP    p    7    1    24 VDDA VBL  OUTP VDDA
     MLN    p    7    1    24 VDDA VBL  OUTN VDDA
-    MCA1_1 nlvt 1    0.7  1  SA1  AP   DO   VSSA
-    MCA1_2 nlvt 1    0.7  1  SA1  AP   DO   VSSA
-    MCA2_1 nlvt 1    0.7  1  SA2  VCMO DR   VSSA
-    MCA2_2 nlvt 1    0.7  1  SA2  VCMO DR   VSSA
-    MCB1_1 nlvt 1    0.7  1  SB1  AN   DO   VSSA
-    MCB1_2 nlvt 1    0.7  1  SB1  AN   DO   VSSA
-    MCB2_1 nlvt 1    0.7  1  SB2  VCMO DR   VSSA
-    MCB2_2 nlvt 1    0.7  1  SB2  VCMO DR   VSSA
-    MTA1   n    3.2  2    1  VSSA VBQ  SA1  VSSA
-    MTA2   n    3.2  2    1  VSSA VBQ  SA2  VSSA
-    MTB1   n    3.2  2    1  VSSA VBQ  SB1  VSSA
-    MTB2   n    3.2  2    1  VSSA VBQ  SB2  VSSA
+    MCA1_1 nlvt 2    1.4  1  SA1  AP   DO   VSSA
+    MCA1_2 nlvt 2    1.4  1  SA1  AP   DO   VSSA
+    MCA2_1 nlvt 2    1.4  1  SA2  VCMO DR   VSSA
+    MCA2_2 nlvt 2    1.4  1  SA2  VCMO DR   VSSA
+    MCB1_1 nlvt 2    1.4  1  SB1  AN   DO   VSSA
+    MCB1_2 nlvt 2    1.4  1  SB1  AN   DO   VSSA
+    MCB2_1 nlvt 2    1.4  1  SB2  VCMO DR   VSSA
+    MCB2_2 nlvt 2    1.4  1  SB2  VCMO DR   VSSA
+    MTA1   n    3.2  3    1  VSSA VBQ  SA1  VSSA
+    MTA2   n    3.2  3    1  VSSA VBQ  SA2  VSSA
+    MTB1   n    3.2  3    1  VSSA VBQ  SB1  VSSA
+    MTB2   n    3.2  3    1  VSSA VBQ  SB2  VSSA
     MDOC   plvt 16   1    1  XDO  VBPC DO   VDDA
-    MDOM   p    6    0.5  1  VDDA DO   XDO  VDDA
+    MDOM   p    12   1    1  VDDA DO   XDO  VDDA
     MDRC   plvt 16   1    1  XDR  VBPC DR   VDDA
-    MDRM   p    6    0.5  1  VDDA DR   XDR  VDDA
+    MDRM   p    12   1    1  VDDA DR   XDR  VDDA
     RNCS   r    0.35 70   1  NCS  VSSA VSSA -
     RPCS   r    0.35 60   1  VDDA PCS  VSSA -
     RZP    r    1    8    1  O1P  ZP   VSSA -
@@ -72,14 +72,14 @@ set ota {
     R2P    r    0.35 60   1  AP   VM   VSSA -
     R2N    r    0.35 60   1  VM   AN   VSSA -
     R1N    r    0.35 30   18 AN   OUTN VSSA -
-    RSA    r    0.35 10   1  SA1  SA2  VSSA -
-    RSB    r    0.35 10   1  SB1  SB2  VSSA -
+    RSA    r    0.35 1    1  SA1  SA2  VSSA -
+    RSB    r    0.35 1    1  SB1  SB2  VSSA -
     CCP    c    17.2 17.2 1  ZP   OUTP -    -
     CCN    c    17.2 17.2 1  ZN   OUTN -    -
-    C1P    c    3.7  3.7  1  OUTP AP   -    -
-    C2P    c    11   11   1  AP   VM   -    -
-    C2N    c    11   11   1  VM   AN   -    -
-    C1N    c    3.7  3.7  1  OUTN AN   -    -
+    C1P    c    9.6  9.6  1  OUTP AP   -    -
+    C2P    c    27.4 27.4 1  AP   VM   -    -
+    C2N    c    27.4 27.4 1  VM   AN   -    -
+    C1N    c    9.6  9.6  1  OUTN AN   -    -
 }
 
 # doubler switches
