@@ -5,7 +5,8 @@
 # One line a device: name, generator, w, l, fingers, then its nets.  MOS
 # nets are S G D B; a resistor has its two ends and body; a capacitor its
 # top and bottom plate.  Fingers stand in for the schematic's m, and w is
-# the width of one finger.
+# the width of one finger.  The input and CMFB pairs are split into units
+# for their common centroid, and LVS merges the units again.
 
 # OTA2
 set ota {
