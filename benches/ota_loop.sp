@@ -318,6 +318,38 @@ Cs_p8   F_p8 0 1e12
 Bxp_p8  xmx2_p8.xp 0 V = 0.6 + V(F_p8)/2 + V(MA)/2
 Bxn_p8  xmx2_p8.xn 0 V = 0.6 - V(F_p8)/2 - V(MA)/2
 
+* ------------------------------------------------------------------ CMFB probes
+* Unity copies of each MX2's CMFB nodes, read by the analysis. The extracted
+* stage names these nets xota_ap where the schematic has xota.ap, and signoff
+* renames them in netlist lines but not in the names that the analysis builds.
+Eap_p2d  AP_p2d  0 xmx2_p2d.xota.ap 0 1
+Ean_p2d  AN_p2d  0 xmx2_p2d.xota.an 0 1
+Edo_p2d  DO_p2d  0 xmx2_p2d.xota.do 0 1
+Eap_p2s  AP_p2s  0 xmx2_p2s.xota.ap 0 1
+Ean_p2s  AN_p2s  0 xmx2_p2s.xota.an 0 1
+Edo_p2s  DO_p2s  0 xmx2_p2s.xota.do 0 1
+Eap_p4d  AP_p4d  0 xmx2_p4d.xota.ap 0 1
+Ean_p4d  AN_p4d  0 xmx2_p4d.xota.an 0 1
+Edo_p4d  DO_p4d  0 xmx2_p4d.xota.do 0 1
+Eap_p4s  AP_p4s  0 xmx2_p4s.xota.ap 0 1
+Ean_p4s  AN_p4s  0 xmx2_p4s.xota.an 0 1
+Edo_p4s  DO_p4s  0 xmx2_p4s.xota.do 0 1
+Eap_m8   AP_m8   0 xmx2_m8.xota.ap 0 1
+Ean_m8   AN_m8   0 xmx2_m8.xota.an 0 1
+Edo_m8   DO_m8   0 xmx2_m8.xota.do 0 1
+Eap_m4   AP_m4   0 xmx2_m4.xota.ap 0 1
+Ean_m4   AN_m4   0 xmx2_m4.xota.an 0 1
+Edo_m4   DO_m4   0 xmx2_m4.xota.do 0 1
+Eap_z    AP_z    0 xmx2_z.xota.ap 0 1
+Ean_z    AN_z    0 xmx2_z.xota.an 0 1
+Edo_z    DO_z    0 xmx2_z.xota.do 0 1
+Eap_p4   AP_p4   0 xmx2_p4.xota.ap 0 1
+Ean_p4   AN_p4   0 xmx2_p4.xota.an 0 1
+Edo_p4   DO_p4   0 xmx2_p4.xota.do 0 1
+Eap_p8   AP_p8   0 xmx2_p8.xota.ap 0 1
+Ean_p8   AN_p8   0 xmx2_p8.xota.an 0 1
+Edo_p8   DO_p8   0 xmx2_p8.xota.do 0 1
+
 * ------------------------------------------------------------------ operating-point guesses
 .nodeset V(Y2P_p2d)=0.9 V(Y2N_p2d)=0.9 V(Y1P_p2d)=0.9 V(Y1N_p2d)=0.9 V(F_p2d)=0 V(F_p2dh)=0
 .nodeset V(Y2P_p2s)=0.9 V(Y2N_p2s)=0.9 V(Y1P_p2s)=0.9 V(Y1N_p2s)=0.9 V(F_p2s)=0 V(F_p2sh)=0
@@ -449,9 +481,9 @@ ac lin 1 1 1
 setplot ac1
 foreach k m8 m4 z p4 p8
   let aol_$k = db(ac1.v(y2p_$k) - ac1.v(y2n_$k))
-  let a4 = (ac6.v(xmx2_{$k}.xota.ap) + ac6.v(xmx2_{$k}.xota.an))/2
-  let a5 = (ac7.v(xmx2_{$k}.xota.ap) + ac7.v(xmx2_{$k}.xota.an))/2
-  let cml_$k = db(-(ac7.v(xmx2_{$k}.xota.do)/a5)*(a4/ac6.v(xmx2_{$k}.xota.do)))
+  let a4 = (ac6.v(ap_$k) + ac6.v(an_$k))/2
+  let a5 = (ac7.v(ap_$k) + ac7.v(an_$k))/2
+  let cml_$k = db(-(ac7.v(do_$k)/a5)*(a4/ac6.v(do_$k)))
 end
 
 * open-loop gain over the swing, unity-gain frequency, CM loop gain
@@ -501,10 +533,10 @@ let rad = 180/pi
 foreach k p2d p2s p4d p4s
   let vxp_$k = ac2.v(xmx2_{$k}.xp)
   let vxn_$k = ac2.v(xmx2_{$k}.xn)
-  let a4_$k = (ac4.v(xmx2_{$k}.xota.ap) + ac4.v(xmx2_{$k}.xota.an))/2
-  let a5_$k = (ac5.v(xmx2_{$k}.xota.ap) + ac5.v(xmx2_{$k}.xota.an))/2
-  let d4_$k = ac4.v(xmx2_{$k}.xota.do)
-  let d5_$k = ac5.v(xmx2_{$k}.xota.do)
+  let a4_$k = (ac4.v(ap_$k) + ac4.v(an_$k))/2
+  let a5_$k = (ac5.v(ap_$k) + ac5.v(an_$k))/2
+  let d4_$k = ac4.v(do_$k)
+  let d5_$k = ac5.v(do_$k)
 end
 foreach k hd hs
   let vxp_$k = ac2.v(xsha_{$k}.xp)
