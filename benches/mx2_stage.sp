@@ -12,7 +12,7 @@ OLAN-doubler drawn doubler stage alone on bench phases
 .param tramp  = 0.4u
 .param tstart = 0.6u
 .param tdbl   = {2 * tclk}
-.param tstop  = {tstart + 6 * tdbl}
+.param tstop  = {tstart + 7 * tdbl}
 
 * ---------------------------------------------------------- supplies
 Vdda  vdda 0 pwl(0 0 {tramp} {vdd})
@@ -35,7 +35,8 @@ XMref nref  nref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 XMsnk ibias nref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---------------------------------------------------------- input
-* doublings (V, d): (-0.195, 0) (0.195, 0) (0.205, +1) (0.795, +1)
+* A first doubling of a zero input warms the stage up after its reset,
+* then (V, d): (-0.195, 0) (0.195, 0) (0.205, +1) (0.795, +1)
 * (-0.795, -1) (-0.205, -1); each level stands from the P4 before its
 * doubling to the end of its P3, through 100 ohm
 .param v0 = -0.195
@@ -52,18 +53,20 @@ XMsnk ibias nref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 .csparam v3 = {v3}
 .csparam v4 = {v4}
 .csparam v5 = {v5}
-Vinp inp_src 0 pwl(0 0 {tramp} {0.9 + v0/2}
-+ {tstart + 0*tdbl + 1.5*tclk} {0.9 + v0/2}  {tstart + 0*tdbl + 1.5*tclk + 0.1n} {0.9 + v1/2}
-+ {tstart + 1*tdbl + 1.5*tclk} {0.9 + v1/2}  {tstart + 1*tdbl + 1.5*tclk + 0.1n} {0.9 + v2/2}
-+ {tstart + 2*tdbl + 1.5*tclk} {0.9 + v2/2}  {tstart + 2*tdbl + 1.5*tclk + 0.1n} {0.9 + v3/2}
-+ {tstart + 3*tdbl + 1.5*tclk} {0.9 + v3/2}  {tstart + 3*tdbl + 1.5*tclk + 0.1n} {0.9 + v4/2}
-+ {tstart + 4*tdbl + 1.5*tclk} {0.9 + v4/2}  {tstart + 4*tdbl + 1.5*tclk + 0.1n} {0.9 + v5/2})
-Vinn inn_src 0 pwl(0 0 {tramp} {0.9 - v0/2}
-+ {tstart + 0*tdbl + 1.5*tclk} {0.9 - v0/2}  {tstart + 0*tdbl + 1.5*tclk + 0.1n} {0.9 - v1/2}
-+ {tstart + 1*tdbl + 1.5*tclk} {0.9 - v1/2}  {tstart + 1*tdbl + 1.5*tclk + 0.1n} {0.9 - v2/2}
-+ {tstart + 2*tdbl + 1.5*tclk} {0.9 - v2/2}  {tstart + 2*tdbl + 1.5*tclk + 0.1n} {0.9 - v3/2}
-+ {tstart + 3*tdbl + 1.5*tclk} {0.9 - v3/2}  {tstart + 3*tdbl + 1.5*tclk + 0.1n} {0.9 - v4/2}
-+ {tstart + 4*tdbl + 1.5*tclk} {0.9 - v4/2}  {tstart + 4*tdbl + 1.5*tclk + 0.1n} {0.9 - v5/2})
+Vinp inp_src 0 pwl(0 0 {tramp} 0.9
++ {tstart + 0*tdbl + 1.5*tclk} 0.9  {tstart + 0*tdbl + 1.5*tclk + 0.1n} {0.9 + v0/2}
++ {tstart + 1*tdbl + 1.5*tclk} {0.9 + v0/2}  {tstart + 1*tdbl + 1.5*tclk + 0.1n} {0.9 + v1/2}
++ {tstart + 2*tdbl + 1.5*tclk} {0.9 + v1/2}  {tstart + 2*tdbl + 1.5*tclk + 0.1n} {0.9 + v2/2}
++ {tstart + 3*tdbl + 1.5*tclk} {0.9 + v2/2}  {tstart + 3*tdbl + 1.5*tclk + 0.1n} {0.9 + v3/2}
++ {tstart + 4*tdbl + 1.5*tclk} {0.9 + v3/2}  {tstart + 4*tdbl + 1.5*tclk + 0.1n} {0.9 + v4/2}
++ {tstart + 5*tdbl + 1.5*tclk} {0.9 + v4/2}  {tstart + 5*tdbl + 1.5*tclk + 0.1n} {0.9 + v5/2})
+Vinn inn_src 0 pwl(0 0 {tramp} 0.9
++ {tstart + 0*tdbl + 1.5*tclk} 0.9  {tstart + 0*tdbl + 1.5*tclk + 0.1n} {0.9 - v0/2}
++ {tstart + 1*tdbl + 1.5*tclk} {0.9 - v0/2}  {tstart + 1*tdbl + 1.5*tclk + 0.1n} {0.9 - v1/2}
++ {tstart + 2*tdbl + 1.5*tclk} {0.9 - v1/2}  {tstart + 2*tdbl + 1.5*tclk + 0.1n} {0.9 - v2/2}
++ {tstart + 3*tdbl + 1.5*tclk} {0.9 - v2/2}  {tstart + 3*tdbl + 1.5*tclk + 0.1n} {0.9 - v3/2}
++ {tstart + 4*tdbl + 1.5*tclk} {0.9 - v3/2}  {tstart + 4*tdbl + 1.5*tclk + 0.1n} {0.9 - v4/2}
++ {tstart + 5*tdbl + 1.5*tclk} {0.9 - v4/2}  {tstart + 5*tdbl + 1.5*tclk + 0.1n} {0.9 - v5/2})
 Rinp inp_src y1p 100
 Rinn inn_src y1n 100
 
@@ -110,7 +113,7 @@ run
 let y2 = v(y2p) - v(y2n)
 
 * ---------------------------------------------------------- residues
-* Y2 is read at the end of each P4
+* Y2 is read at the end of each P4 after the warm-up
 let levels = vector(6)
 let levels[0] = v0
 let levels[1] = v1
@@ -122,7 +125,7 @@ let res = vector(6)
 let k = 0
 let failed = 0
 while k < 6
-  let t4 = tstart + 2 * tclk * k + 2 * tclk - 4n
+  let t4 = tstart + 2 * tclk * (k + 1) + 2 * tclk - 4n
   let r = 0
   meas tran r find y2 at=$&t4
   if r = 0

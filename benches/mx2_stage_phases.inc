@@ -51,6 +51,14 @@ Vlmxrst l_mxrst 0 pwl(
 + {tstart + 2752.3n} {vdd}
 + {tstart + 2871.0n} {vdd}
 + {tstart + 2871.3n} 0
++ {tstart + 3002.0n} 0
++ {tstart + 3002.3n} {vdd}
++ {tstart + 3121.0n} {vdd}
++ {tstart + 3121.3n} 0
++ {tstart + 3252.0n} 0
++ {tstart + 3252.3n} {vdd}
++ {tstart + 3371.0n} {vdd}
++ {tstart + 3371.3n} 0
 + )
 Vlcsin l_csin 0 pwl(
 + 0 0
@@ -101,6 +109,14 @@ Vlcsin l_csin 0 pwl(
 + {tstart + 2752.3n} {vdd}
 + {tstart + 2873.0n} {vdd}
 + {tstart + 2873.3n} 0
++ {tstart + 3002.0n} 0
++ {tstart + 3002.3n} {vdd}
++ {tstart + 3123.0n} {vdd}
++ {tstart + 3123.3n} 0
++ {tstart + 3252.0n} 0
++ {tstart + 3252.3n} {vdd}
++ {tstart + 3373.0n} {vdd}
++ {tstart + 3373.3n} 0
 + )
 Vlcfx l_cfx 0 pwl(
 + 0 0
@@ -175,6 +191,18 @@ Vlcfx l_cfx 0 pwl(
 + {tstart + 2877.3n} {vdd}
 + {tstart + 2996.0n} {vdd}
 + {tstart + 2996.3n} 0
++ {tstart + 3002.0n} 0
++ {tstart + 3002.3n} {vdd}
++ {tstart + 3123.0n} {vdd}
++ {tstart + 3123.3n} 0
++ {tstart + 3127.0n} 0
++ {tstart + 3127.3n} {vdd}
++ {tstart + 3246.0n} {vdd}
++ {tstart + 3246.3n} 0
++ {tstart + 3377.0n} 0
++ {tstart + 3377.3n} {vdd}
++ {tstart + 3496.0n} {vdd}
++ {tstart + 3496.3n} 0
 + )
 Vlcfout l_cfout 0 pwl(
 + 0 0
@@ -203,30 +231,34 @@ Vlcfout l_cfout 0 pwl(
 + {tstart + 2627.3n} {vdd}
 + {tstart + 2748.0n} {vdd}
 + {tstart + 2748.3n} 0
++ {tstart + 3127.0n} 0
++ {tstart + 3127.3n} {vdd}
++ {tstart + 3248.0n} {vdd}
++ {tstart + 3248.3n} 0
 + )
 Vlcsrefp l_csrefp 0 pwl(
 + 0 0
 + {tramp} 0
-+ {tstart + 1127.0n} 0
-+ {tstart + 1127.3n} {vdd}
-+ {tstart + 1248.0n} {vdd}
-+ {tstart + 1248.3n} 0
 + {tstart + 1627.0n} 0
 + {tstart + 1627.3n} {vdd}
 + {tstart + 1748.0n} {vdd}
 + {tstart + 1748.3n} 0
-+ )
-Vlcsrefn l_csrefn 0 pwl(
-+ 0 0
-+ {tramp} 0
 + {tstart + 2127.0n} 0
 + {tstart + 2127.3n} {vdd}
 + {tstart + 2248.0n} {vdd}
 + {tstart + 2248.3n} 0
++ )
+Vlcsrefn l_csrefn 0 pwl(
++ 0 0
++ {tramp} 0
 + {tstart + 2627.0n} 0
 + {tstart + 2627.3n} {vdd}
 + {tstart + 2748.0n} {vdd}
 + {tstart + 2748.3n} 0
++ {tstart + 3127.0n} 0
++ {tstart + 3127.3n} {vdd}
++ {tstart + 3248.0n} {vdd}
++ {tstart + 3248.3n} 0
 + )
 Vlcsrefz l_csrefz 0 pwl(
 + 0 0
@@ -239,6 +271,10 @@ Vlcsrefz l_csrefz 0 pwl(
 + {tstart + 627.3n} {vdd}
 + {tstart + 748.0n} {vdd}
 + {tstart + 748.3n} 0
++ {tstart + 1127.0n} 0
++ {tstart + 1127.3n} {vdd}
++ {tstart + 1248.0n} {vdd}
++ {tstart + 1248.3n} 0
 + )
 Vlcsout l_csout 0 pwl(
 + 0 0
@@ -267,6 +303,10 @@ Vlcsout l_csout 0 pwl(
 + {tstart + 2877.3n} {vdd}
 + {tstart + 2998.0n} {vdd}
 + {tstart + 2998.3n} 0
++ {tstart + 3377.0n} 0
++ {tstart + 3377.3n} {vdd}
++ {tstart + 3498.0n} {vdd}
++ {tstart + 3498.3n} 0
 + )
 Vlcfcm l_cfcm 0 pwl(
 + 0 0
@@ -341,6 +381,18 @@ Vlcfcm l_cfcm 0 pwl(
 + {tstart + 2877.3n} {vdd}
 + {tstart + 2998.0n} {vdd}
 + {tstart + 2998.3n} 0
++ {tstart + 3002.0n} 0
++ {tstart + 3002.3n} {vdd}
++ {tstart + 3123.0n} {vdd}
++ {tstart + 3123.3n} 0
++ {tstart + 3252.0n} 0
++ {tstart + 3252.3n} {vdd}
++ {tstart + 3373.0n} {vdd}
++ {tstart + 3373.3n} 0
++ {tstart + 3377.0n} 0
++ {tstart + 3377.3n} {vdd}
++ {tstart + 3498.0n} {vdd}
++ {tstart + 3498.3n} 0
 + )
 Vlmxrstb l_mxrstb 0 pwl(
 + 0 0
@@ -391,6 +443,14 @@ Vlmxrstb l_mxrstb 0 pwl(
 + {tstart + 2752.3n} 0
 + {tstart + 2871.0n} 0
 + {tstart + 2871.3n} {vdd}
++ {tstart + 3002.0n} {vdd}
++ {tstart + 3002.3n} 0
++ {tstart + 3121.0n} 0
++ {tstart + 3121.3n} {vdd}
++ {tstart + 3252.0n} {vdd}
++ {tstart + 3252.3n} 0
++ {tstart + 3371.0n} 0
++ {tstart + 3371.3n} {vdd}
 + )
 Vlcsinb l_csinb 0 pwl(
 + 0 0
@@ -441,6 +501,14 @@ Vlcsinb l_csinb 0 pwl(
 + {tstart + 2752.3n} 0
 + {tstart + 2873.0n} 0
 + {tstart + 2873.3n} {vdd}
++ {tstart + 3002.0n} {vdd}
++ {tstart + 3002.3n} 0
++ {tstart + 3123.0n} 0
++ {tstart + 3123.3n} {vdd}
++ {tstart + 3252.0n} {vdd}
++ {tstart + 3252.3n} 0
++ {tstart + 3373.0n} 0
++ {tstart + 3373.3n} {vdd}
 + )
 Vlcfoutb l_cfoutb 0 pwl(
 + 0 0
@@ -469,30 +537,34 @@ Vlcfoutb l_cfoutb 0 pwl(
 + {tstart + 2627.3n} 0
 + {tstart + 2748.0n} 0
 + {tstart + 2748.3n} {vdd}
++ {tstart + 3127.0n} {vdd}
++ {tstart + 3127.3n} 0
++ {tstart + 3248.0n} 0
++ {tstart + 3248.3n} {vdd}
 + )
 Vlcsrefpb l_csrefpb 0 pwl(
 + 0 0
 + {tramp} {vdd}
-+ {tstart + 1127.0n} {vdd}
-+ {tstart + 1127.3n} 0
-+ {tstart + 1248.0n} 0
-+ {tstart + 1248.3n} {vdd}
 + {tstart + 1627.0n} {vdd}
 + {tstart + 1627.3n} 0
 + {tstart + 1748.0n} 0
 + {tstart + 1748.3n} {vdd}
-+ )
-Vlcsrefnb l_csrefnb 0 pwl(
-+ 0 0
-+ {tramp} {vdd}
 + {tstart + 2127.0n} {vdd}
 + {tstart + 2127.3n} 0
 + {tstart + 2248.0n} 0
 + {tstart + 2248.3n} {vdd}
++ )
+Vlcsrefnb l_csrefnb 0 pwl(
++ 0 0
++ {tramp} {vdd}
 + {tstart + 2627.0n} {vdd}
 + {tstart + 2627.3n} 0
 + {tstart + 2748.0n} 0
 + {tstart + 2748.3n} {vdd}
++ {tstart + 3127.0n} {vdd}
++ {tstart + 3127.3n} 0
++ {tstart + 3248.0n} 0
++ {tstart + 3248.3n} {vdd}
 + )
 Vlcsrefzb l_csrefzb 0 pwl(
 + 0 0
@@ -505,6 +577,10 @@ Vlcsrefzb l_csrefzb 0 pwl(
 + {tstart + 627.3n} 0
 + {tstart + 748.0n} 0
 + {tstart + 748.3n} {vdd}
++ {tstart + 1127.0n} {vdd}
++ {tstart + 1127.3n} 0
++ {tstart + 1248.0n} 0
++ {tstart + 1248.3n} {vdd}
 + )
 Vlcsoutb l_csoutb 0 pwl(
 + 0 0
@@ -533,6 +609,10 @@ Vlcsoutb l_csoutb 0 pwl(
 + {tstart + 2877.3n} 0
 + {tstart + 2998.0n} 0
 + {tstart + 2998.3n} {vdd}
++ {tstart + 3377.0n} {vdd}
++ {tstart + 3377.3n} 0
++ {tstart + 3498.0n} 0
++ {tstart + 3498.3n} {vdd}
 + )
 Vlcfcmb l_cfcmb 0 pwl(
 + 0 0
@@ -607,4 +687,16 @@ Vlcfcmb l_cfcmb 0 pwl(
 + {tstart + 2877.3n} 0
 + {tstart + 2998.0n} 0
 + {tstart + 2998.3n} {vdd}
++ {tstart + 3002.0n} {vdd}
++ {tstart + 3002.3n} 0
++ {tstart + 3123.0n} 0
++ {tstart + 3123.3n} {vdd}
++ {tstart + 3252.0n} {vdd}
++ {tstart + 3252.3n} 0
++ {tstart + 3373.0n} 0
++ {tstart + 3373.3n} {vdd}
++ {tstart + 3377.0n} {vdd}
++ {tstart + 3377.3n} 0
++ {tstart + 3498.0n} 0
++ {tstart + 3498.3n} {vdd}
 + )

@@ -59,9 +59,9 @@ run" belongs to later work and stands in ``signoff/pending``.
      - high
      - phi1 enables launch on the falling edge, phi2 enables on the rising
        edge, and each passes a latch transparent only in the other phase.
-     - ``converter`` at ff_hot with the controller delay at 0.1 and 10 ns
-       (own row); the check for short pulses on the switch lines is not
-       yet run
+     - ``converter`` at ff_hot with the controller delay at 0.1 and 10 ns,
+       and ``phasegen`` counting switch-line pulses shorter than a phase
+       with the enables 0.1 and 10 ns after their edge (own rows)
    * - R6
      - The frame counted a latency of 19 clocks and sampled d(10) on the edge
        that updated CODE.
@@ -75,8 +75,8 @@ run" belongs to later work and stands in ``signoff/pending``.
      - high
      - 60 MHz unity gain at typical, 45 MHz at ss and 125 C; RST shorts the
        first-stage outputs; slewing and recovery budgeted.
-     - ``mx2_gain`` at ss, 125 C, 1.62 V and against twice the phase
-       length, not yet run
+     - ``mx2_gain`` at ss, 125 C, 1.62 V and with twice the phase length,
+       in ``make crossings``
    * - R8
      - The summing node has no DC path but an off switch, so a loop break
        shows no plateau and reads about 72 dB at ff_hot on a sound stage.
@@ -167,3 +167,83 @@ the OTA and the CI cost.
      - Severity
      - Repair
      - Test or run
+   * - L1
+     - A whole CI run cost 176 to 390 CPU-minutes, by machine, before the
+       drawn stage and the model add runs; a 2-core machine has 120 minutes.
+     - high
+     - Each bench's tolerances matched to its figure: the converter reads a
+       code at reltol 5e-3 with KLU, the comparator ramp is narrower, the
+       phase generator runs at reltol 1e-3, and ``mx2_gain`` runs at reltol
+       3e-5 with KLU where 1e-5 had run.
+     - side-by-side timing in the README; the CPU time of the whole CI run
+   * - L2
+     - ``ota_loop`` built its networks from its own copies of the switches
+       and capacitors, which had drifted from the cells once, and
+       ``ota_startup`` repeated them.
+     - medium
+     - Both benches instantiate the ``sha`` and ``mx2`` cells with their
+       switch lines held at the levels of each phase and break the loop at a
+       cell switch, so the extracted stage enters them too.
+     - ``ota_loop``, ``ota_startup``
+   * - L3
+     - The OTA's output common mode moved about 13 mV sigma under mismatch.
+     - high
+     - The OTA's current sources and CMFB mirror were sized against
+       mismatch.
+     - own start-up rows with 8 samples at every corner
+   * - L4
+     - The worst gain-error seed was 0.0404 % at ss_cold on the schematic.
+     - high
+     - Design target 0.02 % on the extracted stage at every corner and seed.
+     - ``mx2_gain`` on the extracted stage, 8 samples at every corner
+   * - L5
+     - OTA2 had no feedback in acquisition and in clock 62, so Y2 swung rail
+       to rail each period.
+     - medium
+     - MX_RST also follows the early phi2 while the latched acquisition
+       enable is set.
+     - ``converter`` rows ``idle_residue_high`` and ``idle_residue_low``
+   * - L6
+     - The noise bench integrated the bottom-plate voltage against ground to
+       20 GHz and left out the top-plate reset noise.
+     - medium
+     - Noise across each capacitor that freezes a sample, integrated to 1, 10
+       and 100 GHz, plus the doubler's own terms in P1 to P4.
+     - ``noise`` (stretch row)
+   * - L7
+     - ``phase_early_lead`` took the latest main-phase turn-off, so a main
+       switch opening too early was hidden.
+     - medium
+     - The lead is taken from the earliest main turn-off, and each sampling
+       switch is checked against its own early switch; the lead resistors
+       grew from 32 to 36 um.
+     - ``phasegen`` (own row), and the planted CF_X fault
+   * - L8
+     - ``ota_startup`` set its high start with .ic while VDDA was 0, so both
+       starts began near ground.
+     - medium
+     - The high start is held by bench switches until the supply is up, and
+       the bench fails when that state was not reached.
+     - ``ota_startup``
+   * - L9
+     - ``select_step_codes`` stepped SEL only to 01.
+     - low
+     - Steps to 01, 10 and 11 at five instants, including the last allowed
+       edge and clock 62. At the row's mid-scale input a step to 10 in clock
+       62 does not change the code even without the exclusion, so that case
+       is weak.
+     - ``converter`` (own row)
+   * - L10
+     - The ramp currents into VREFP and VINP were printed but judged by no
+       row.
+     - low
+     - Rows with a bound of 1 mA, far below what a forward-biased p+
+       junction draws through the board resistance.
+     - ``converter`` rows ``ramp_vrefp_current`` and ``ramp_vinp_current``
+   * - L11
+     - With mismatch the converter is offset by 6 to 22 LSB; both OTAs'
+       offsets enter untouched.
+     - high
+     - The S/H and loop offsets are printed per sample and held by an own
+       row to 4 LSB.
+     - ``mx2_gain`` row ``input_offset``

@@ -5,6 +5,7 @@
 """Write the PWL switch lines of benches/mx2_stage.sp.
 
 Each doubling takes two clocks of 250 ns: P1 and P2, then P3 and P4.
+The first doubling warms the stage up after its reset and is not read.
 Intervals are in ns from the start of the doubling, with 4 ns of
 non-overlap and the early lines 2 ns ahead of the main ones.  Lines that
 stand on before the first doubling (OTA2 in reset, Cf parked) rise with
@@ -14,8 +15,8 @@ import sys
 
 EDGE = 0.3
 DOUBLING = 500.0
-COUNT = 6
-DECISIONS = [0, 0, 1, 1, -1, -1]
+COUNT = 7
+DECISIONS = [0, 0, 0, 1, 1, -1, -1]
 
 PHASE1 = (2.0, 123.0)
 PHASE1_EARLY = (2.0, 121.0)
