@@ -2,7 +2,7 @@ OLAN-doubler multiply-by-two gain error on the 4 MHz phases
 * ------------------------------------------------------------------
 * mx2_gain.sp  doubling gain and offsets from paired inputs
 * ------------------------------------------------------------------
-* Each input takes three clocks: acquisition, P1/P2, P3/P4.  Pairs of
+* Each input takes four clocks: two of acquisition, P1/P2, P3/P4.  Pairs of
 * inputs with the same d give the gain as the residue difference over
 * the difference of the two samples that Cs took (P1 and P3), so neither
 * the reference nor the S/H gain enters.  Each pair sits at the two
@@ -12,15 +12,15 @@ OLAN-doubler multiply-by-two gain error on the 4 MHz phases
 .include $ROOT/cells/sha.spice
 .include $ROOT/cells/mx2.spice
 
-* 3e-5 with a 2 ns step and KLU reads the gain error within 0.0001 %
-* of 1e-5 with 1 ns at tt, in half the time
-.option reltol=3e-5 vntol=3e-7 abstol=1e-13
+* reltol 1e-4 with a 2 ns step and KLU reads the gain error within
+* 0.001 % of 1e-5 with 1 ns at tt, in 40 % of the time
+.option reltol=1e-4 vntol=1e-6 abstol=1e-12
 
 * tclk = 500n doubles every phase, for the settling term
 .param tclk   = 250n
 .param tramp  = 0.5u
-.param tstart = 1u
-.param tinput = {3 * tclk}
+.param tstart = 0.8u
+.param tinput = {4 * tclk}
 .param tstop  = {tstart + 6 * tinput}
 .csparam tclk = {tclk}
 
@@ -71,14 +71,16 @@ Rdp dp_src dp 1k
 Rdn dn_src dn 1k
 
 * ---------------------------------------------------------- phases
-* one clock from 50 ohm; the sequence repeats every three clocks
+* one clock from 50 ohm; the sequence repeats every four clocks.  As in
+* the converter, Cs follows the held input in the second acquisition
+* clock, so P1 meets no step that the converter never makes.
 Vclk clk_src 0 pulse(0 {vdd} {tstart} 1n 1n {tclk/2 - 1n} {tclk})
 Rclk clk_src clk 50
 
 * phi2 enables, launched 2 ns after the rising edge of their clock
-Venacq  eacq_src 0 pulse(0 {vdd} {tstart + 2n}          0.2n 0.2n {tclk - 0.4n} {tinput})
-Venp2   ep2_src  0 pulse(0 {vdd} {tstart + tclk + 2n}   0.2n 0.2n {tclk - 0.4n} {tinput})
-Venp4   ep4_src  0 pulse(0 {vdd} {tstart + 2*tclk + 2n} 0.2n 0.2n {tclk - 0.4n} {tinput})
+Venacq  eacq_src 0 pulse(0 {vdd} {tstart + 2n}          0.2n 0.2n {2*tclk - 0.4n} {tinput})
+Venp2   ep2_src  0 pulse(0 {vdd} {tstart + 2*tclk + 2n} 0.2n 0.2n {tclk - 0.4n} {tinput})
+Venp4   ep4_src  0 pulse(0 {vdd} {tstart + 3*tclk + 2n} 0.2n 0.2n {tclk - 0.4n} {tinput})
 Renacq  eacq_src enacq 1k
 Renp2   ep2_src  enp2  1k
 Renp4   ep4_src  enp4  1k
@@ -86,7 +88,7 @@ Renp4   ep4_src  enp4  1k
 * phi1 enables, launched 2 ns after the falling edge before their clock;
 * CF_X stays open in P3 only
 Venp13 ep13_src 0 pwl(0 0 {tramp} {vdd})
-Venp1  ep1_src  0 pulse(0 {vdd} {tstart - tclk/2 + 2n} 0.2n 0.2n {2*tclk - 0.4n} {tinput})
+Venp1  ep1_src  0 pulse(0 {vdd} {tstart - tclk/2 + 2n} 0.2n 0.2n {3*tclk - 0.4n} {tinput})
 Renp13 ep13_src enp13 1k
 Renp1  ep1_src  enp1  1k
 
@@ -139,10 +141,10 @@ let vin = v(vinp) - v(vinn)
 
 * ---------------------------------------------------------- samples
 * Input k starts at tstart + k tinput.  Cs samples Y1 at the end of the
-* phi1 of its clocks 1 and 2, Y2 is read at the end of clock 2, and the
-* input is read just before the sampling instant at the end of clock 0.
-let tinput = 3 * tclk
-let tstart = 1u
+* phi1 of its clocks 2 and 3, Y2 is read at the end of clock 3, and the
+* input is read just before the sampling instant at the end of clock 1.
+let tinput = 4 * tclk
+let tstart = 0.8u
 let k = 0
 let failed = 0
 let g = vector(3)
@@ -151,10 +153,10 @@ let res2 = vector(6)
 let sh_off = vector(6)
 while k < 6
   let t0 = tstart + tinput * k
-  let tin = t0 + tclk - 10n
-  let tp1 = t0 + 1.5 * tclk - 5n
-  let tp3 = t0 + 2.5 * tclk - 5n
-  let tp4 = t0 + 3 * tclk - 2n
+  let tin = t0 + 2 * tclk - 10n
+  let tp1 = t0 + 2.5 * tclk - 5n
+  let tp3 = t0 + 3.5 * tclk - 5n
+  let tp4 = t0 + 4 * tclk - 2n
   let a = 0
   let b = 0
   let c = 0
