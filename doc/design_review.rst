@@ -189,12 +189,19 @@ the OTA and the CI cost.
      - The OTA's output common mode moved about 13 mV sigma under mismatch.
      - high
      - The OTA's current sources and CMFB mirror were sized against
-       mismatch.
-     - own start-up rows with 8 samples at every corner
+       mismatch, and the CMFB sense divider got larger capacitors; the spread
+       fell to 4.3 to 5.0 mV sigma, still short of 4 mV, and 3 of 8 samples
+       at ss_cold settle just outside the 10 mV band.
+     - own rows ``ota_startup_mismatch`` and ``ota_cm_offset`` with 8
+       samples at every corner (open at ss_cold)
    * - L4
      - The worst gain-error seed was 0.0404 % at ss_cold on the schematic.
      - high
-     - Design target 0.02 % on the extracted stage at every corner and seed.
+     - The stage is drawn with the summing nodes and Cf top plates shielded;
+       the bench gives each input two acquisition clocks as the converter
+       does. The extracted stage reads about 0.02 % on nominal devices and
+       up to 0.030 % with mismatch at ss_cold, so the 0.02 % target is
+       missed by the wiring coupling while the limit holds.
      - ``mx2_gain`` on the extracted stage, 8 samples at every corner
    * - L5
      - OTA2 had no feedback in acquisition and in clock 62, so Y2 swung rail
@@ -245,5 +252,7 @@ the OTA and the CI cost.
        offsets enter untouched.
      - high
      - The S/H and loop offsets are printed per sample and held by an own
-       row to 4 LSB.
-     - ``mx2_gain`` row ``input_offset``
+       row to 4 LSB. Sizing halved the OTA's input offset, which is not
+       enough; offset storage through level-shifting capacitors met the
+       row in a trial on copies of the cells and is not built yet.
+     - ``mx2_gain`` row ``input_offset`` (open)
