@@ -12,8 +12,8 @@ OLAN-doubler input noise estimate from frozen phases
 *   p4     across Ch when the S/H samples the residue in P4
 * Each cycle adds p1 + p3 + p2 + p4 to the next residue, which reaches
 * the input through a gain of 1/4 per cycle, so the input sees
-* track + (p1 + p3 + p2 + p4) / 3.  Every term is integrated to 1, 10
-* and 100 GHz to show that it has converged.
+* track + (p1 + p3 + p2 + p4) / 3.  Every term is integrated to 10 and
+* 100 GHz to show that it has converged.
 .include $ROOT/cells/sha.spice
 .include $ROOT/cells/mx2.spice
 
@@ -108,10 +108,7 @@ option num_threads=1
 op
 
 * ---------------------------------------------------------- terms
-* each term to 1, 10 and 100 GHz, kept in variables across the plots
-noise v(n_track) Vin dec 20 1k 1G
-let v2 = onoise_total^2
-set track_1g = "$&v2"
+* each term to 10 and 100 GHz, kept in variables across the plots
 noise v(n_track) Vin dec 20 1k 10G
 let v2 = onoise_total^2
 set track_10g = "$&v2"
@@ -119,9 +116,6 @@ noise v(n_track) Vin dec 20 1k 100G
 let v2 = onoise_total^2
 set track_100g = "$&v2"
 
-noise v(n_p1) Vin dec 20 1k 1G
-let v2 = onoise_total^2
-set p1_1g = "$&v2"
 noise v(n_p1) Vin dec 20 1k 10G
 let v2 = onoise_total^2
 set p1_10g = "$&v2"
@@ -129,9 +123,6 @@ noise v(n_p1) Vin dec 20 1k 100G
 let v2 = onoise_total^2
 set p1_100g = "$&v2"
 
-noise v(n_p3) Vin dec 20 1k 1G
-let v2 = onoise_total^2
-set p3_1g = "$&v2"
 noise v(n_p3) Vin dec 20 1k 10G
 let v2 = onoise_total^2
 set p3_10g = "$&v2"
@@ -139,9 +130,6 @@ noise v(n_p3) Vin dec 20 1k 100G
 let v2 = onoise_total^2
 set p3_100g = "$&v2"
 
-noise v(n_p2) Vin dec 20 1k 1G
-let v2 = onoise_total^2
-set p2_1g = "$&v2"
 noise v(n_p2) Vin dec 20 1k 10G
 let v2 = onoise_total^2
 set p2_10g = "$&v2"
@@ -149,9 +137,6 @@ noise v(n_p2) Vin dec 20 1k 100G
 let v2 = onoise_total^2
 set p2_100g = "$&v2"
 
-noise v(n_p4) Vin dec 20 1k 1G
-let v2 = onoise_total^2
-set p4_1g = "$&v2"
 noise v(n_p4) Vin dec 20 1k 10G
 let v2 = onoise_total^2
 set p4_10g = "$&v2"
@@ -161,74 +146,59 @@ set p4_100g = "$&v2"
 
 * ---------------------------------------------------------- convergence
 let worst_ratio = 0
-let v2_1g = $track_1g
 let v2_10g = $track_10g
 let v2_100g = $track_100g
 let uv = sqrt(v2_100g) * 1e6
-let uv_1g = sqrt(v2_1g) * 1e6
 let uv_10g = sqrt(v2_10g) * 1e6
 let ratio = sqrt(v2_100g / v2_10g)
 if ratio > worst_ratio
   let worst_ratio = ratio
 end
 echo "track_noise_uv = $&uv"
-echo "track_noise_1g_uv = $&uv_1g"
 echo "track_noise_10g_uv = $&uv_10g"
 
-let v2_1g = $p1_1g
 let v2_10g = $p1_10g
 let v2_100g = $p1_100g
 let uv = sqrt(v2_100g) * 1e6
-let uv_1g = sqrt(v2_1g) * 1e6
 let uv_10g = sqrt(v2_10g) * 1e6
 let ratio = sqrt(v2_100g / v2_10g)
 if ratio > worst_ratio
   let worst_ratio = ratio
 end
 echo "p1_noise_uv = $&uv"
-echo "p1_noise_1g_uv = $&uv_1g"
 echo "p1_noise_10g_uv = $&uv_10g"
 
-let v2_1g = $p3_1g
 let v2_10g = $p3_10g
 let v2_100g = $p3_100g
 let uv = sqrt(v2_100g) * 1e6
-let uv_1g = sqrt(v2_1g) * 1e6
 let uv_10g = sqrt(v2_10g) * 1e6
 let ratio = sqrt(v2_100g / v2_10g)
 if ratio > worst_ratio
   let worst_ratio = ratio
 end
 echo "p3_noise_uv = $&uv"
-echo "p3_noise_1g_uv = $&uv_1g"
 echo "p3_noise_10g_uv = $&uv_10g"
 
-let v2_1g = $p2_1g
 let v2_10g = $p2_10g
 let v2_100g = $p2_100g
 let uv = sqrt(v2_100g) * 1e6
-let uv_1g = sqrt(v2_1g) * 1e6
 let uv_10g = sqrt(v2_10g) * 1e6
 let ratio = sqrt(v2_100g / v2_10g)
 if ratio > worst_ratio
   let worst_ratio = ratio
 end
 echo "p2_noise_uv = $&uv"
-echo "p2_noise_1g_uv = $&uv_1g"
 echo "p2_noise_10g_uv = $&uv_10g"
 
-let v2_1g = $p4_1g
 let v2_10g = $p4_10g
 let v2_100g = $p4_100g
 let uv = sqrt(v2_100g) * 1e6
-let uv_1g = sqrt(v2_1g) * 1e6
 let uv_10g = sqrt(v2_10g) * 1e6
 let ratio = sqrt(v2_100g / v2_10g)
 if ratio > worst_ratio
   let worst_ratio = ratio
 end
 echo "p4_noise_uv = $&uv"
-echo "p4_noise_1g_uv = $&uv_1g"
 echo "p4_noise_10g_uv = $&uv_10g"
 
 * ---------------------------------------------------------- estimate

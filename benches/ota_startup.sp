@@ -80,6 +80,7 @@ Slxn  xsha_lo.xn 0 REL 0 hold
 .save V(xsha_hi.xp) V(xsha_hi.xn) V(xsha_lo.xp) V(xsha_lo.xn)
 .control
 set failed = 0
+option klu
 tran 1n 3u
 let tr = v(tr)[0]
 

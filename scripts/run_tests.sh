@@ -26,10 +26,17 @@ echo "=== open items (signoff/pending)"
 cat signoff/pending || status=1
 
 # Every simulation, extraction and check is a waited-for child, so the
-# children's line of `times` is the CPU time of the whole run.
+# children's line of `times` is the CPU time of the whole run. The builtin
+# runs in this shell and not in a pipe, whose subshell has no children.
 echo "=== CPU time of the tests and sign-off"
-times | awk 'NR == 2 {
+mkdir -p build
+times > build/cpu_times.txt
+awk 'NR == 2 {
     split($1, user, /[ms]/); split($2, sys, /[ms]/)
-    printf "cpu_minutes = %.1f\n", user[1] + user[2] / 60 + sys[1] + sys[2] / 60
-}'
+    minutes = user[1] + user[2] / 60 + sys[1] + sys[2] / 60
+}
+END {
+    if (minutes > 0) printf "cpu_minutes = %.1f\n", minutes
+    else { print "tests: no CPU time could be read"; exit 1 }
+}' build/cpu_times.txt || status=1
 exit $status
