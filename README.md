@@ -1,6 +1,6 @@
 # OLAN-doubler
 
-OLAN-doubler is a 10-bit cyclic ADC for the multiplexed sensor channel of an industrial controller, built on SKY130 with 1.8 V devices. It converts at 62.5 kS/s from a 4 MHz bench clock, one conversion taking 64 clocks. Each cycle resolves 1.5 bits, and every multiply-by-two uses the ratio-independent four-phase sequence, so the gain of the loop rests on charge conservation and not on a capacitor ratio. The circuit is fully differential, samples on the bottom plate everywhere, and needs no trim.
+OLAN-doubler is a 10-bit cyclic ADC for the multiplexed sensor channel of an industrial controller, built on SKY130 with 1.8 V devices. It converts at 62.5 kS/s from a 4 MHz bench clock, one conversion taking 64 clocks. Each cycle resolves 1.5 bits, and every multiply-by-two uses the ratio-independent four-phase sequence, so the gain of the loop rests on charge conservation and not on a capacitor ratio. The circuit is fully differential, samples on the bottom plate everywhere, and needs no trim. The multiply-by-two stage is drawn in Magic, and every bench that uses it simulates its extracted netlist.
 
 ## 1 Block diagram
 
@@ -15,49 +15,112 @@ A sample-and-hold (S/H) holds the input, the doubler (MX2) forms the residue 2V 
  CLK ──► PHASEGEN ◄── enables ◄────────────────────────────┘
            └── switch lines, LATCH ──► SHA, MX2, comparators
  BIAS: IBIAS 10 uA ──► mirrors; VREFP/VREFN ladder ──► VCMI 0.6 V, VCMO 0.9 V, VTHP/VTHN
- TESTBUS: SEL[1:0] ──► transmission gates ──► TBP/TBN
+ TESTBUS: SEL[1:0] ──► transmission gates, 400 kohm ──► TBP/TBN
 ```
 
 ## 2 Results
 
-Every figure below comes from the schematic (transistor-level SPICE of every block with estimated wire loads), from one whole `signoff run signoff/olan_doubler.toml` on 2026-12-21 at commit 692560b, which ended SIGNOFF OPEN. The three OTA figures are from `signoff sim signoff/olan_doubler.toml ota_loop` at each corner after the feedback networks of that bench were given the 1 um summing-node switches of the cells. Nothing is drawn or extracted yet, and the real-number model is not written, so no figure comes from a layout or from the model. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 125 C, 1.98 V, resistors and capacitors low); mismatch rows use 8 fixed seeds at each corner.
+Every figure below names its source. "Extracted" means the drawn MX2 stage (OTA2, its switches, Cs and Cf) as extracted by Magic with capacitance, inside a bench whose other blocks are transistor-level schematics with estimated wire loads. "Schematic" means transistor-level SPICE of every block. Unless a row says otherwise, the figures come from the CI run of d35359b on 2026-12-22 (`.ci/run` in a fresh clone, stock ngspice, 8 cores), which ran `signoff run` on both configurations and ended SIGNOFF PASS for the drawn stage (`signoff/mx2.toml`) and SIGNOFF OPEN for the converter (`signoff/olan_doubler.toml`), whose failing items all stand in `signoff/pending`. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 125 C, 1.98 V, resistors and capacitors low); rows with samples use 8 fixed mismatch seeds at each corner. Nothing comes from the real-number model, which is not written yet. The sign-off's own table calls every converter row "on the schematic", because the other blocks of each bench are not drawn, also where the bench holds the extracted stage.
 
-The rows of the specification are listed in the following table.
+The rows of the specification are listed in the following table. Margin is the distance of the worst value from the limit.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Multiply-by-two gain error | at most 0.04 % | 0.0404 % | ss_cold, seed 3 | missed on the schematic by one seed; the row is for the extracted stage, which is not drawn |
-| OTA DC loop gain | at least 80 dB | 89.3 dB | ff_hot | met |
-| Comparator threshold error | at most 40 mV | 10.5 mV | ff_hot, seed 7 | met |
-| Codes for three DC inputs (128, 520, 960), every corner | at most 2 LSB | 0 LSB | all nine runs | met |
-| Codes at the typical corner | at most 2 LSB | 0 LSB | tt | met |
-| Analog power at typical | at most 3 mW | 1.55 mW | tt | met |
-| DNL, missing codes, INL, model residue | | | | not measured, the model is not written |
-| SNDR near Nyquist (stretch) | at least 57 dB | | | not measured, the model is not written |
-| Input noise, an estimate from .noise (stretch) | at most 0.3 LSB | 0.313 LSB | ff_hot | missed (0.276 LSB at tt) |
+| Row | Limit | Worst | Where | Margin | Source | Status |
+|---|---|---|---|---|---|---|
+| Multiply-by-two gain error | at most 0.04 % | 0.03027 % | ss_cold sample 4 | 0.009735 % | extracted | met |
+| OTA DC loop gain | at least 80 dB | 90.20 dB | ff_hot | 10.20 dB | extracted | met |
+| Comparator threshold error | at most 40 mV | 11.01 mV | ff_hot sample 7 | 28.99 mV | schematic | met |
+| Codes for three DC inputs, every corner | at most 2 LSB | 0 LSB | tt vin=-0.599219 | 2.000 LSB | extracted | met |
+| Codes at the typical corner | at most 2 LSB | 0 LSB | tt vin=-0.599219 | 2.000 LSB | extracted | met |
+| Analog power at typical | at most 3 mW | 1.694 mW | tt vin=0.013281 | 1.306 mW | extracted | met |
+| DNL with 8 seeds, missing codes, INL, model residue | at most 0.9 LSB |  |  |  |  | not measured |
+| SNDR near Nyquist (stretch) | at least 57 dB |  |  |  |  | not measured (stretch) |
+| Input noise, an estimate from .noise (stretch) | at most 0.3 LSB | 0.337 LSB | ff_hot | -0.03699 LSB | extracted | missed (stretch) |
 
 Stability, start-up and the project's own rows are listed in the following table.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| OTA differential phase margin | at least 60 deg | 68.6 deg | ff_hot | met |
-| OTA common-mode phase margin | at least 50 deg | 63.9 deg | ff_hot | met |
-| OTA start-up to VCMO within 10 mV | at most 2 us | 0.41 us | ss_cold | met |
-| Inputs 0.1 V beyond full scale give 0 and 1023 | 0 LSB | 0 LSB | every corner | met |
-| Comparator decisions at rail-level inputs | 0 wrong | 0 | every corner and seed | met |
-| Mid-scale code with the controller delay at 0.1 and 10 ns | 0 LSB | 0 LSB | ff_hot | met |
-| Mid-scale code with SEL stepped during conversion | 0 LSB | 0 LSB | tt | met |
-| Phase non-overlap | at least 3 ns | 3.29 ns | ff_hot | met |
-| Early-phase lead | at least 1.5 ns | 1.65 ns | ff_hot | met |
-| Reference decode and switch-line logic errors | 0 | 0 | every corner | met |
+| Row | Limit | Worst | Where | Margin | Source | Status |
+|---|---|---|---|---|---|---|
+| OTA differential phase margin | at least 60 deg | 70.80 deg | ss_cold | 10.80 deg | extracted | met |
+| OTA common-mode phase margin | at least 50 deg | 54.65 deg | ff_hot | 4.645 deg | extracted | met |
+| OTA start-up, nominal | at most 2 us | 0.6377 us | ss_cold | 1.362 us | schematic | met |
+| OTA start-up with 8 seeds | at most 2 us |  |  |  |  | not measured |
+| OTA output common mode with 8 seeds | at most 10 mV |  |  |  |  | not measured |
+| Converter input-referred offset with 8 seeds | at most 4 LSB | 10.12 LSB | ff_hot sample 2 | -6.115 LSB | extracted | missed |
+| Inputs 0.1 V beyond full scale | at most 0 LSB | 0 LSB | tt vin=-0.9 | 0 LSB | extracted | met |
+| Comparator decisions at rail-level inputs | at most 0 | 0 | tt sample 1 | 0 | schematic | met |
+| Mid-scale code, controller delay 0.1 and 10 ns | at most 0 LSB | 0 LSB | ff_hot ctl_delay=1e-10 vin=0.013281 | 0 LSB | extracted | met |
+| Mid-scale code, SEL stepped to 01, 10, 11 | at most 0 LSB | 0 LSB | tt sel_step=8e-07 sel_to=1 vin=0.013281 | 0 LSB | extracted | met |
+| Mid-scale code, residue on the bus into 10 pF | at most 0 LSB | 0 LSB | tt sel_step=8e-07 sel_to=1 vin=0.013281 | 0 LSB | extracted | met |
+| Y2 outside the doublings, highest | at most 1.35 V | 0.9554 V | ss_cold vin=0.700781 | 0.3946 V | extracted | met |
+| Y2 outside the doublings, lowest | at least 0.45 V | 0.846 V | ss_cold vin=0.700781 | 0.396 V | extracted | met |
+| Ramp current into VREFP | at most 1 mA | 0.01932 mA | ff_hot vin=0.013281 | 0.9807 mA | extracted | met |
+| Ramp current into VINP | at most 1 mA | 0.0007606 mA | ff_hot vin=0.700781 | 0.9992 mA | extracted | met |
+| Phase non-overlap | at least 3 ns | 3.306 ns | ff_hot | 0.3064 ns | schematic | met |
+| Early-phase lead | at least 1.5 ns | 1.710 ns | ff_hot | 0.2103 ns | schematic | met |
+| Switch-line pulses shorter than a phase | at most 0 | 0 | tt | 0 | schematic | met |
+| Reference decode errors | at most 0 | 0 | tt | 0 | schematic | met |
+| Switch-line logic errors | at most 0 | 0 | tt | 0 | schematic | met |
+| Drawn stage alone on bench phases, gain error (signoff/mx2.toml) | at most 0.04 % | 0.02435 % | ff_hot | 0.01565 % | extracted | met |
 
-The multiply-by-two gain error is 0.002 % to 0.005 % in every d region at tt and ff_hot. At ss_cold the pair with d = +1, which reaches 0.95 Vref, spreads from 0.0006 % to 0.0404 % over the seeds, while the other two regions stay under 0.005 %. The output common-mode offset of the OTA under mismatch (about 13 mV sigma, from the OTA's own scratch runs) is the suspected cause, since it takes the top of that residue toward the edge of the swing at 1.62 V.
+### 2.1 Gain error of the doubling
 
-The controller, the logic benches around it, the flow, the drawn doubler, the model, the linearity measurement and the planted faults are not built yet. They stand in `signoff/pending`, which CI prints, with every open row.
+The gain error is measured on pairs of inputs with the same decision at the two edges of each d region, so the residues of the d = +1 and d = -1 pairs reach within 10 mV of plus and minus Vref, with the residue selected onto the test bus into 10 pF per pin. Each input takes two acquisition clocks, so that Cs follows the held input before P1 as it does in the converter.
 
-### 2.1 Switch on-resistance
+The terms were separated by runs that vary one of them, all on nominal devices.
 
-The signal switches are lvt transmission gates sized at ss_cold and 1.62 V with body effect. None is bootstrapped, because the multiply-by-two settles within the gain-error budget at ss_cold without it. The following table gives the on-resistance from `make ron` (the switch_ron bench at ss_cold, 1.62 V, -40 C), in ohms.
+| Run | ss_cold | Source |
+|---|---|---|
+| 4 MHz phases, extracted stage | 0.0227 % | `signoff sim ... mx2_gain --corner ss_cold` on the three-clock bench, 3 pairs |
+| every phase twice as long | 0.0177 % | the same with `--at tclk=5e-7` |
+| schematic stage | 0.0112 % | the same with `--schematic` |
+| extracted stage with its 6 fF of coupling to XN, XP, FA and FB removed | 0.0073 % | scratch copy of that deck |
+
+The largest term is the wiring capacitance between the summing nodes, the Cf top plates and the nets beside them (Cs and Cf bottom plates, VCMI and the reset line), about 0.015 %. Capacitance from these nodes to ground cancels in the four phases, but coupling to a node that moves with the residue does not. Settling is the next term at ss_cold (0.005 %), and at the crossing of ss, 125 C and 1.62 V the longer phases changed the error by less than 0.002 %. The finite gain of OTA2 (A0 of at least 98 dB over the swing at every corner, from `ota_loop`) gives under 0.004 %. Mismatch moves the d = +1 pair most, and the worst sample at ss_cold reaches 0.030 %.
+
+### 2.2 Offset
+
+Neither stage stores its OTA's offset, so the converter is offset by about twice the S/H offset plus three times the OTA2 offset in every doubling. `mx2_gain` prints both per sample, and the project's row holds their input-referred sum to 4 LSB. The OTA was resized against mismatch (input offset about 2.5 mV sigma, from 5.5 mV), which is not enough. A trial on copies of the cells, kept out of the product, stored each OTA's offset through 2 pF level-shifting capacitors during its reset and gave 0.007 to 0.072 LSB with at most 0.005 % gain error at ss_cold over 8 samples (doc/failures, notes on offset storage). It is not built yet, because it adds two capacitors and about fifteen switches to each stage and a new drawing of MX2.
+
+### 2.3 Noise
+
+ngspice has no periodic noise analysis, so the input noise is an estimate from .noise with the switches frozen in each phase. Each sampled term is the noise across the capacitor that freezes it, integrated to 100 GHz; it changes by under 1 % from 10 GHz. Every cycle adds the P1, P3, P2 and P4 terms to the next residue, which reaches the input through a gain of 1/4 a cycle. The following table gives the terms in uV rms from `signoff sim ... noise` at each corner on the schematic, before the stage was drawn.
+
+| Term | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| S/H track, across Ch | 84 | 67 | 102 |
+| P1, across Cs | 277 | 195 | 355 |
+| P3, across Cs | 276 | 194 | 354 |
+| P2, across Cf | 210 | 167 | 266 |
+| P4, across Ch (OTA2 sampled by the S/H) | 362 | 276 | 460 |
+| input-referred, LSB rms | 0.218 | 0.162 | 0.278 |
+
+The OTA2 noise that the S/H samples in P4 is the largest term, followed by the OTA1 noise that Cs samples in P1 and P3.
+
+### 2.4 Crossings
+
+`make crossings` runs each block's shortest bench once at the corners that the specification's ranges allow beyond the three of CI, on nominal devices with the extracted stage. It was run in two parts on 2026-12-22, and three runs were stopped unfinished to leave the machine to CI. The following table gives the results.
+
+| Bench | ss, 125 C, 1.62 V | ff, 125 C, 1.62 V | ff, -40 C, 1.98 V | ss, -40 C, 1.62 V, R and C low | ff, 125 C, 1.98 V, R and C high |
+|---|---|---|---|---|---|
+| mx2_gain, gain error (%) | 0.0192 | 0.0188 | 0.0177 | 0.0227 | 0.0168 |
+| mx2_gain, phases twice as long (%) | 0.0206 | 0.0207 | 0.0193 | 0.0229 | 0.0184 |
+| ota_loop, loop gain / PM / CM PM | 90.8 dB / 67.8 / 64.3 deg | stopped after 16 CPU-minutes | 102.7 dB / 84.1 / 66.2 deg | stopped after 16 CPU-minutes | 94.7 dB / 83.1 / 68.3 deg |
+| ota_startup (us) | 0.548 | 0.557 | not finished | 0.616 | 0.693 |
+| comparator threshold error (mV) | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
+| phasegen non-overlap / lead (ns), short pulses | 4.03 / 2.19, 0 | 4.23 / 2.18, 0 | 4.55 / 2.35, 0 | 3.98 / 2.16, 0 | 5.74 / 2.95, 0 |
+| converter, code at 520 | 520 | 520 | 520 | 520 | 520 |
+
+Every finished run met its row. The comparator figure is the 2 mV step of its ramp, halved.
+
+### 2.5 Drawn stage
+
+`layout/mx2.tcl` draws the whole MX2 stage in Magic from the kit's device generators. Cs and Cf are four 11 um MIM units each, in a common-centroid array inside a ring of dummy units, with ground shields between its columns. Each switch and its twin are mirrored about the stage's axis, and the OTA's input pair and CMFB pairs are common-centroid. The summing nodes and the Cf top plates run over a ground trunk and between ground tracks, because their coupling to other nets does not cancel in the four phases. The stage covers 97 548 um2 with 3 906 fF of wiring capacitance, and `signoff run signoff/mx2.toml` finds no DRC error in KLayout's deck or Magic's full rules and an LVS match. The picture below is made by `make png` (scripts/layout_png.py) from the built GDS.
+
+![MX2 stage](doc/mx2_layout.png)
+
+### 2.6 Switch on-resistance
+
+The signal switches are lvt transmission gates sized at ss_cold and 1.62 V with body effect. None is bootstrapped. The following table gives the on-resistance from `make ron` (the switch_ron bench at ss_cold, 1.62 V, -40 C), in ohms, from the earlier version of the design, since the switches did not change.
 
 | Level (V) | Feedback, 10/20 um | Sampling, 5/10 um | Test bus, 2/4 um |
 |---|---|---|---|
@@ -71,32 +134,45 @@ The signal switches are lvt transmission gates sized at ss_cold and 1.62 V with 
 
 The summing-node switches are single nfet_01v8_lvt devices of 1 um at 0.6 V, 2.53 kohm at ss_cold. They are kept that small because their channel charge splits through the signal-dependent resistance of the switches beside them (the note "Doubler gain error from the split of switch charge" in `doc/failures`).
 
-### 2.2 Run time
+The summing-node switches are single nfet_01v8_lvt devices of 1 um at 0.6 V, 2.53 kohm at ss_cold. They are kept that small because their channel charge splits through the signal-dependent resistance of the switches beside them (doc/failures, the note on the injection split).
 
-Every run is one ngspice thread. The following table gives the time between each run's deck and the end of its log, printed by `scripts/bench_times.py` at the end of `.ci/run`, from the final CI run of this version in a fresh clone on 8 cores with the stock ngspice build. It is wall time, and at most eight runs went at once, so it is close to each run's CPU time.
+### 2.7 Run time
+
+Every run is one ngspice thread. The following table gives the time between each run's deck and the end of its log, printed by `scripts/bench_times.py` at the end of that CI run. It is wall time with at most eight runs at once on 8 cores, so it is close to each run's CPU time. The whole CI run took 16.5 minutes and 119.0 CPU-minutes, as `scripts/run_tests.sh` prints it at its end.
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| comparator | 24 | 55 | 1107 |
-| converter | 20 | 597 | 10841 |
-| mx2_gain | 24 | 451 | 9528 |
-| noise | 3 | 2 | 6 |
-| ota_loop | 3 | 106 | 152 |
-| ota_startup | 3 | 13 | 30 |
-| phasegen | 3 | 641 | 1884 |
+| comparator | 24 | 10 | 177 |
+| converter | 32 | 250 | 1769 |
+| mx2_gain | 24 | 158 | 2981 |
+| noise | 3 | 77 | 200 |
+| ota_loop | 3 | 549 | 1086 |
+| ota_startup | 27 | 29 | 578 |
+| phasegen | 3 | 52 | 151 |
 
-That CI run took 52 minutes (390 CPU-minutes), above the 30-minute aim, and the converter and mx2_gain runs are 87 % of it. The faster ngspice build of the development machines ran the same sign-off in 9.4 minutes.
+The bench table sums to 6942 CPU-seconds. The rest of the 119.0 CPU-minutes is the stage's own configuration (DRC, LVS, extraction and its short bench), the two planted faults and the project's own tests.
+
+The four benches that the CI cost rested on were timed against the landed version of the first transistor-level landing (commit 47052ea), one run of each at tt, all eight started together in one sitting on this machine after the CI run, with /usr/bin/time. The following table gives the CPU time of each pair.
+
+| Bench | Ratio, old over new | What changed |
+|---|---|---|
+| converter | 3.7 | reltol 5e-3 with KLU and the step left to the simulator, shorter run |
+| comparator | 2.6 | narrower ramp in coarser steps |
+| phasegen | 3.3 | reltol 1e-3 with KLU, shorter run |
+| mx2_gain | 1.3 | reltol 1e-4 with KLU, but now on the extracted stage and four clocks per input |
+
+Weighted by the old run counts the four together are 2.1 times cheaper, short of the threefold cut that was asked for, because the extracted stage has 221 transistors where the schematic has 73 lines and costs every bench that holds it. The converter also runs 32 cases where it ran 20, for the new select, test-bus and idle rows.
 
 ## 3 Use
 
-Two commands do all the set-up on a fresh machine of this kind. The first builds the controller and converts the three DC inputs at code centres 128, 520 and 960 on transistors at the typical corner, printing each code; the second runs the project's tests and the sign-off.
+Two commands do all the set-up on a fresh machine of this kind. The first builds the controller and converts the three DC inputs at code centres 128, 520 and 960 on transistors at the typical corner, printing each code; the second builds the drawn stage and runs the project's tests and the sign-off.
 
 ```
 make convert
 make test
 ```
 
-`make convert CORNER=ss_cold VIN=0.9` converts other inputs at another corner. `.ci/run` installs the Debian packages that these need and then runs `make test`.
+`make convert CORNER=ss_cold VIN=0.9` converts other inputs at another corner, `make gds` builds the stage's GDS into build/, `make png` redraws its picture and `make crossings` runs the crossings. `.ci/run` installs the Debian packages that these need and then runs `make test`.
 
 The project needs these tools, which the machine provides:
 
@@ -105,7 +181,8 @@ The project needs these tools, which the machine provides:
 | `signoff` | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 with d_cosim and its Icarus bridge | every bench, with the controller co-simulated |
 | Icarus Verilog 13 | builds the controller for d_cosim |
-| SKY130 (sky130A) under `$PDK_ROOT` | device models |
+| Magic, Netgen and KLayout | the drawn stage, its DRC, LVS and extraction, and its picture |
+| SKY130 (sky130A) under `$PDK_ROOT` | device models and generators |
 | Python 3 with venv | the project's own tests (pytest is installed into `build/venv`) |
 
 ## 4 Pins
@@ -121,12 +198,12 @@ The converter's pins are listed in the following table.
 | RSTN | in | asynchronous reset of the controller, active low |
 | SEL[1:0] | in | test-bus select, applied in acquisition only |
 | CODE[9:0], VALID | out | conversion result, updated at the rising edge of clock 0 |
-| TBP, TBN | out | analog test bus |
+| TBP, TBN | out | analog test bus, at most 10 pF each of pad, protection and probe |
 | VDDA, VSSA | supply | 1.62 to 1.98 V |
 
-No input, reference or clock pin may rise above VDDA + 0.3 V, because the p+ junctions of the PMOS switches at VREFP and at the input would forward-bias into their n-wells. Every bench ramps each pin with VDDA.
+No input, reference or clock pin may rise above VDDA + 0.3 V, because the p+ junctions of the PMOS switches at VREFP and at the input would forward-bias into their n-wells. Every bench ramps each pin with VDDA, and the converter's own rows hold the ramp currents into VREFP and VINP under 1 mA.
 
-The test bus carries the signals in the following table. With SEL = 00 both bus pins are tied to VSSA.
+The test bus carries the signals in the following table. With SEL = 00 both bus pins are tied to VSSA. Each pin sits behind about 400 kohm of res_high_po, so a selected bus loads the residue and the taps by at most 2 uA, and the pins settle with a time constant of about 4 us into 10 pF. The bus shows levels, and residues with the clock slowed down. With 40 kohm the load had raised the gain error to 0.042 % with the residue selected.
 
 | SEL | TBP | TBN |
 |---|---|---|
@@ -137,16 +214,18 @@ The test bus carries the signals in the following table. With SEL = 00 both bus 
 
 ## 5 Conversion
 
-The S/H acquires on phi2 of clocks 62, 63 and 0 to 43, and samples at the end of clock 43. Clocks 44 to 61 hold nine doublings of two clocks each, clock 62 gives the tenth decision, and CODE and VALID update at the rising edge of clock 0 of the next frame, 20 clocks after the sampling instant. After reset the count starts at clock 40, so the first code comes 24 clocks after reset. With D the sum of d(k) 2^(10-k), CODE = (D + 1024) >> 1. Because that mapping reads only the lower threshold of the tenth decision, code n spans inputs from n - 0.25 to n + 0.75 LSB above the ideal floor mapping, a fixed offset of a quarter LSB.
+The S/H acquires on phi2 of clocks 62, 63 and 0 to 43, and samples at the end of clock 43. Clocks 44 to 61 hold nine doublings of two clocks each, clock 62 gives the tenth decision, and CODE and VALID update at the rising edge of clock 0 of the next frame, 20 clocks after the sampling instant. After reset the count starts at clock 40, so the first code comes 24 clocks after reset. With D the sum of d(k) 2^(10-k), CODE = (D + 1024) >> 1. Because that mapping reads only the lower threshold of the tenth decision, code n spans inputs from n - 0.25 to n + 0.75 LSB above the ideal floor mapping, a fixed offset of a quarter LSB. OTA2 is held in reset whenever it is not doubling (acquisition and the phi2 of clock 62), so Y2 stays within its swing there.
 
 ## 6 Files
 
 | Path | Content |
 |---|---|
 | `cells/` | one SPICE subcircuit a block: ota, sha, mx2, comparator, phasegen, testbus, bias, the top olan_doubler, and the wire load |
+| `layout/mx2.tcl` | the drawing of the MX2 stage |
 | `rtl/controller.sv` | the controller |
-| `benches/` | ngspice benches |
-| `signoff/` | the sign-off configuration, the locked limits and the open items (`signoff/pending`) |
-| `scripts/` | the schematic rule check and the test runner |
-| `doc/` | the review table and a note for each design failure |
-| `tests/` | the project's own tests and their cases |
+| `benches/` | ngspice benches, and the switch lines of the stage's own bench (written by `scripts/stage_phases.py`) |
+| `signoff/` | the sign-off configurations (the converter, and the drawn stage alone), the locked limits and the open items (`signoff/pending`) |
+| `crossings/` | the configuration of the crossing corners, run outside CI |
+| `scripts/` | the schematic rule check, the test runner, the run-time table, the layout picture and the stage bench's switch lines |
+| `doc/` | the review table, the layout picture and a note for each design failure |
+| `tests/` | the project's own tests and their cases, and the planted faults |
