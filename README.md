@@ -42,9 +42,9 @@ Stability, start-up and the project's own rows are listed in the following table
 |---|---|---|---|---|---|---|
 | OTA differential phase margin | at least 60 deg | 70.80 deg | ss_cold | 10.80 deg | extracted | met |
 | OTA common-mode phase margin | at least 50 deg | 54.65 deg | ff_hot | 4.645 deg | extracted | met |
-| OTA start-up, nominal | at most 2 us | 0.6377 us | ss_cold | 1.362 us | schematic | met |
-| OTA start-up with 8 seeds | at most 2 us |  |  |  |  | not measured |
-| OTA output common mode with 8 seeds | at most 10 mV |  |  |  |  | not measured |
+| OTA start-up, nominal | at most 2 us | 0.6377 us | ss_cold | 1.362 us | extracted | met |
+| OTA start-up with 8 seeds | at most 2 us |  | ss_cold samples |  | extracted | open: 2 of 24 runs stop with the common mode outside the 10 mV band |
+| OTA output common mode with 8 seeds | at most 10 mV | 10.3 mV and more | ss_cold samples |  | extracted | open: the same 2 of 24 runs |
 | Converter input-referred offset with 8 seeds | at most 4 LSB | 10.12 LSB | ff_hot sample 2 | -6.115 LSB | extracted | missed |
 | Inputs 0.1 V beyond full scale | at most 0 LSB | 0 LSB | tt vin=-0.9 | 0 LSB | extracted | met |
 | Comparator decisions at rail-level inputs | at most 0 | 0 | tt sample 1 | 0 | schematic | met |
