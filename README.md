@@ -75,7 +75,7 @@ The terms were separated by runs that vary one of them, all on nominal devices.
 | schematic stage | 0.0112 % | the same with `--schematic` |
 | extracted stage with its 6 fF of coupling to XN, XP, FA and FB removed | 0.0073 % | scratch copy of that deck |
 
-The largest term is the wiring capacitance between the summing nodes, the Cf top plates and the nets beside them (Cs and Cf bottom plates, VCMI and the reset line), about 0.015 %. Capacitance from these nodes to ground cancels in the four phases, but coupling to a node that moves with the residue does not. Settling is the next term at ss_cold (0.005 %), and at the crossing of ss, 125 C and 1.62 V the longer phases changed the error by less than 0.002 %. The finite gain of OTA2 (A0 of at least 98 dB over the swing at every corner, from `ota_loop`) gives under 0.004 %. Mismatch moves the d = +1 pair most, and the worst sample at ss_cold reaches 0.030 %.
+The largest term is the wiring capacitance between the summing nodes, the Cf top plates and the nets beside them (Cs and Cf bottom plates, VCMI and the reset line), about 0.015 %. Capacitance from these nodes to ground cancels in the four phases, but coupling to a node that moves with the residue does not. On that three-clock bench the longer phases took 0.005 % off at ss_cold, but most of it was the step into P1 that the bench made and the converter does not; on the present bench the longer phases changed the error by under 0.002 % at every crossing (section 2.4), so settling is a minor term. The finite gain of OTA2 (A0 of at least 98 dB over the swing at every corner, from `ota_loop`) gives under 0.004 %. Mismatch moves the d = +1 pair most, and the worst sample at ss_cold reaches 0.030 %.
 
 ### 2.2 Offset
 
@@ -110,7 +110,7 @@ The OTA2 noise that the S/H samples in P4 is the largest term, followed by the O
 | phasegen non-overlap / lead (ns), short pulses | 4.03 / 2.19, 0 | 4.23 / 2.18, 0 | 4.55 / 2.35, 0 | 3.98 / 2.16, 0 | 5.74 / 2.95, 0 |
 | converter, code at 520 | 520 | 520 | 520 | 520 | 520 |
 
-Every finished run met its row. The comparator figure is the 2 mV step of its ramp, halved.
+Every finished run met its row. The comparator's threshold error reads at the resolution of its 2 mV ramp step.
 
 ### 2.5 Drawn stage
 
