@@ -132,8 +132,6 @@ The signal switches are lvt transmission gates sized at ss_cold and 1.62 V with 
 | 1.20 | 378 | 760 | 2007 |
 | 1.35 | 290 | 582 | 1532 |
 
-The summing-node switches are single nfet_01v8_lvt devices of 1 um at 0.6 V, 2.53 kohm at ss_cold. They are kept that small because their channel charge splits through the signal-dependent resistance of the switches beside them (the note "Doubler gain error from the split of switch charge" in `doc/failures`).
-
 The summing-node switches are single nfet_01v8_lvt devices of 1 um at 0.6 V, 2.53 kohm at ss_cold. They are kept that small because their channel charge splits through the signal-dependent resistance of the switches beside them (doc/failures, the note on the injection split).
 
 ### 2.7 Run time
@@ -152,7 +150,7 @@ Every run is one ngspice thread. The following table gives the time between each
 
 The bench table sums to 6942 CPU-seconds. The rest of the 119.0 CPU-minutes is the stage's own configuration (DRC, LVS, extraction and its short bench), the two planted faults and the project's own tests.
 
-The four benches that the CI cost rested on were timed against the landed version of the first transistor-level landing (commit 47052ea), one run of each at tt, all eight started together in one sitting on this machine after the CI run, with /usr/bin/time. The following table gives the CPU time of each pair.
+The four benches that the CI cost rested on were timed against the landed version of the first transistor-level landing (commit 47052ea), one run of each at tt, all eight started together in one sitting on this machine after the CI run, with /usr/bin/time. The following table gives the ratio of CPU time in each pair.
 
 | Bench | Ratio, old over new | What changed |
 |---|---|---|
