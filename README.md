@@ -20,7 +20,7 @@ A sample-and-hold (S/H) holds the input, the doubler (MX2) forms the residue 2V 
 
 ## 2 Results
 
-Every figure below names its source. "Extracted" means the drawn MX2 stage (OTA2, its switches, Cs and Cf) as extracted by Magic with capacitance, inside a bench whose other blocks are transistor-level schematics with estimated wire loads. "Schematic" means transistor-level SPICE of every block. Unless a row says otherwise, the figures come from the CI run of d35359b on 2026-12-22 (`.ci/run` in a fresh clone, stock ngspice, 8 cores), which ran `signoff run` on both configurations and ended SIGNOFF PASS for the drawn stage (`signoff/mx2.toml`) and SIGNOFF OPEN for the converter (`signoff/olan_doubler.toml`), whose failing items all stand in `signoff/pending`. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 125 C, 1.98 V, resistors and capacitors low); rows with samples use 8 fixed mismatch seeds at each corner. Nothing comes from the real-number model, which is not written yet. The sign-off's own table calls every converter row "on the schematic", because the other blocks of each bench are not drawn, also where the bench holds the extracted stage.
+Every figure below names its source. "Extracted" means the drawn MX2 stage (OTA2, its switches, Cs and Cf) as extracted by Magic with capacitance, inside a bench whose other blocks are transistor-level schematics with estimated wire loads. "Schematic" means transistor-level SPICE of every block. Unless a row says otherwise, the figures come from the CI run of ae54934 on 2026-12-22 (an earlier run of d35359b gave the same figures) (`.ci/run` in a fresh clone, stock ngspice, 8 cores), which ran `signoff run` on both configurations and ended SIGNOFF PASS for the drawn stage (`signoff/mx2.toml`) and SIGNOFF OPEN for the converter (`signoff/olan_doubler.toml`), whose failing items all stand in `signoff/pending`. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 125 C, 1.98 V, resistors and capacitors low); rows with samples use 8 fixed mismatch seeds at each corner. Nothing comes from the real-number model, which is not written yet. The sign-off's own table calls every converter row "on the schematic", because the other blocks of each bench are not drawn, also where the bench holds the extracted stage.
 
 The rows of the specification are listed in the following table. Margin is the distance of the worst value from the limit.
 
@@ -136,19 +136,19 @@ The summing-node switches are single nfet_01v8_lvt devices of 1 um at 0.6 V, 2.5
 
 ### 2.7 Run time
 
-Every run is one ngspice thread. The following table gives the time between each run's deck and the end of its log, printed by `scripts/bench_times.py` at the end of that CI run. It is wall time with at most eight runs at once on 8 cores, so it is close to each run's CPU time. The whole CI run took 16.5 minutes and 119.0 CPU-minutes, as `scripts/run_tests.sh` prints it at its end.
+Every run is one ngspice thread. The following table gives the time between each run's deck and the end of its log, printed by `scripts/bench_times.py` at the end of that CI run. It is wall time with at most eight runs at once on 8 cores, so it is close to each run's CPU time. The whole CI run took 16.5 minutes and 116.5 CPU-minutes, as `scripts/run_tests.sh` prints it at its end.
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| comparator | 24 | 10 | 177 |
-| converter | 32 | 250 | 1769 |
-| mx2_gain | 24 | 158 | 2981 |
-| noise | 3 | 77 | 200 |
-| ota_loop | 3 | 549 | 1086 |
-| ota_startup | 27 | 29 | 578 |
-| phasegen | 3 | 52 | 151 |
+| comparator | 24 | 7 | 156 |
+| converter | 32 | 285 | 1787 |
+| mx2_gain | 24 | 151 | 2747 |
+| noise | 3 | 63 | 170 |
+| ota_loop | 3 | 570 | 1019 |
+| ota_startup | 27 | 35 | 706 |
+| phasegen | 3 | 66 | 189 |
 
-The bench table sums to 6942 CPU-seconds. The rest of the 119.0 CPU-minutes is the stage's own configuration (DRC, LVS, extraction and its short bench), the two planted faults and the project's own tests.
+The bench table sums to 6774 CPU-seconds. The rest of the 116.5 CPU-minutes is the stage's own configuration (DRC, LVS, extraction and its short bench), the two planted faults and the project's own tests.
 
 The four benches that the CI cost rested on were timed against the landed version of the first transistor-level landing (commit 47052ea), one run of each at tt, all eight started together in one sitting on this machine after the CI run, with /usr/bin/time. The following table gives the ratio of CPU time in each pair.
 
