@@ -8,6 +8,7 @@ OLAN-doubler drawn doubler stage alone on bench phases
 * same level in P1 and P3.  Pairs of equal d give the gain.
 .option reltol=3e-5 vntol=3e-7 abstol=1e-13
 
+* tclk must equal the clock that scripts/stage_phases.py writes the lines for
 .param tclk   = 250n
 .param tramp  = 0.4u
 .param tstart = 0.6u
