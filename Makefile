@@ -6,9 +6,9 @@ CONFIG  := signoff/olan_doubler.toml
 VIN     ?= -0.599219,0.013281,0.700781
 CORNER  ?= tt
 
-.PHONY: all rtl gds png convert ron crossings test clean
+.PHONY: all rtl gds pex png convert ron crossings test clean
 
-all: rtl gds
+all: rtl gds pex
 
 # ---------------------------------------------------------- controller
 rtl: build/controller.vvp
@@ -32,23 +32,31 @@ build/mx2.gds: layout/mx2.tcl
 		|| { tail -20 build/mx2_magic.log; exit 1; }
 	test -s $@ || { grep -i -A3 error build/mx2_magic.log; exit 1; }
 
+# Magic's netlist of the stage with its fingers merged, which the
+# converter's benches simulate
+pex: build/mx2_merged.spice
+
+build/mx2_merged.spice: build/mx2.gds scripts/merge_fingers.py
+	$(SIGNOFF) extract signoff/mx2.toml mx2
+	python3 scripts/merge_fingers.py build/extracted/mx2.spice $@
+
 # picture of the drawn stage for the documents
 png: build/mx2.gds
 	$(PYTHON) scripts/layout_png.py build/mx2.gds doc/mx2_layout.png 900
 
 # ---------------------------------------------------------- converter
 # DC conversions on transistors at code centres 128, 520 and 960
-convert: rtl
+convert: rtl pex
 	$(SIGNOFF) sim $(CONFIG) converter --corner $(CORNER) --at vin=$(VIN)
 
 # switch on-resistance over the signal range at ss_cold and 1.62 V
-ron:
+ron: pex
 	$(SIGNOFF) sim $(CONFIG) switch_ron --corner ss_cold
 
 # block benches once at the crossing corners, outside CI
 CROSSINGS := ota_loop ota_startup mx2_gain comparator phasegen converter
 
-crossings: rtl
+crossings: rtl pex
 	mkdir -p build
 	$(SIGNOFF) sim crossings/olan_doubler.toml $(CROSSINGS) --out build/crossings \
 		> build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
@@ -59,7 +67,7 @@ build/venv/bin/pytest:
 	python3 -m venv build/venv
 	build/venv/bin/pip install -q --no-cache-dir pytest
 
-test: rtl gds build/venv/bin/pytest
+test: rtl gds pex build/venv/bin/pytest
 	PATH="$(CURDIR)/build/venv/bin:$$PATH" scripts/run_tests.sh
 
 clean:

@@ -62,7 +62,9 @@ Xmx2_lo Y1P_lo Y1N_lo Y2P_lo Y2N_lo VRP_lo VRN_lo VCMI_lo VCMO_lo IB2_lo
 * ------------------------------------------------------------------ start states
 * Bench switches hold both starts through the ramp and open 20 ns after it,
 * so the amplifiers leave their start state with the supply already up.
-.model hold sw vt=0.5 vh=0.1 ron=10 roff=1e12
+* At ff, -40 C and 1.98 V a 10 ohm switch left Y1 of the hi start 63 mV
+* below VDDA against the OTA's output sink, so the switch is 0.1 ohm.
+.model hold sw vt=0.5 vh=0.1 ron=0.1 roff=1e12
 Vrel  REL 0 pwl(0 1 {trel} 1 {trel+1n} 0)
 Bhi   HI  0 V = V(VDDA)
 Bxhi  XHI 0 V = max(V(VDDA) - 0.3, 0)
