@@ -174,9 +174,10 @@ the OTA and the CI cost.
      - Each bench's tolerances matched to its figure: the converter reads a
        code at reltol 5e-3 with KLU, the comparator ramp is narrower, the
        phase generator runs at reltol 1e-3, and ``mx2_gain`` runs at reltol
-       1e-4 with KLU where 1e-5 had run. The converter, comparator and
-       phase generator are 3.7, 2.6 and 3.3 times cheaper a run, but
-       ``mx2_gain`` only 1.3 times, since it now holds the extracted stage.
+       2e-4 with KLU and a 5 ns step where 1e-5 had run. The benches that
+       hold the drawn stage simulate its extraction with the fingers of
+       each transistor merged into one device. Side by side the four
+       benches are 3.6 times cheaper a run, weighted by the old run counts.
      - side-by-side timing in the README; the CPU time of the whole CI run
    * - L2
      - ``ota_loop`` built its networks from its own copies of the switches

@@ -116,6 +116,8 @@ Every finished run met its row. The comparator's threshold error reads at the re
 
 `layout/mx2.tcl` draws the whole MX2 stage in Magic from the kit's device generators. Cs and Cf are four 11 um MIM units each, in a common-centroid array inside a ring of dummy units, with ground shields between its columns. Each switch and its twin are mirrored about the stage's axis, and the OTA's input pair and CMFB pairs are common-centroid. The summing nodes and the Cf top plates run over a ground trunk and between ground tracks, because their coupling to other nets does not cancel in the four phases. The stage covers 97 548 um2 with 3 906 fF of wiring capacitance, and `signoff run signoff/mx2.toml` finds no DRC error in KLayout's deck or Magic's full rules and an LVS match. The picture below is made by `make png` (scripts/layout_png.py) from the built GDS.
 
+Magic writes each finger of a drawn transistor as its own device, 221 in all where the schematic has 73. The converter's benches simulate the stage from `make pex`, which takes Magic's netlist (`signoff extract`) and writes each set of parallel fingers back as one device with the summed width and junction geometry and nf set to the finger count (scripts/merge_fingers.py). Every capacitor of the extraction is kept. The kit bins on the width of one finger and scales mismatch with the whole gate area, so the merged device keeps both. With mismatch off, mx2_gain at tt read 0.01636, 0.01759 and 0.01578 % for the three d regions on Magic's netlist and 0.01658, 0.01687 and 0.01594 % on the merged one, in two thirds of the time (scratch runs of the mx2_gain deck of a9cd96e, reltol 1e-4 and a 2 ns step, nominal devices). In a DC run at tt, an lvt PMOS of 64 um in 8 fingers carried exactly 8 times the current of one 8 um finger, and 0.6 % less than one 64 um finger. The stage's own configuration keeps Magic's netlist.
+
 ![MX2 stage](doc/mx2_layout.png)
 
 ### 2.6 Switch on-resistance
@@ -150,16 +152,16 @@ Every run is one ngspice thread. The following table gives the time between each
 
 The bench table sums to 6774 CPU-seconds. The rest of the 116.5 CPU-minutes is the stage's own configuration (DRC, LVS, extraction and its short bench), the two planted faults and the project's own tests.
 
-The four benches that the CI cost rested on were timed against the landed version of the first transistor-level landing (commit 47052ea), one run of each at tt, all eight started together in one sitting on this machine after the CI run, with /usr/bin/time. The following table gives the ratio of CPU time in each pair.
+The four benches that the CI cost rested on were timed against the landed version of the first transistor-level landing (commit 47052ea), one run of each at tt, in one sitting on this machine with /usr/bin/time and nothing else running. Each old run was started together with its new counterpart on a core of its own (taskset), and the new run was repeated until the old one ended, so both met the same load; the ratio is the old CPU time over the mean of the new runs. The following table gives the result for commit da08eb2.
 
 | Bench | Ratio, old over new | What changed |
 |---|---|---|
-| converter | 3.7 | reltol 5e-3 with KLU and the step left to the simulator, shorter run |
-| comparator | 2.6 | narrower ramp in coarser steps |
-| phasegen | 3.3 | reltol 1e-3 with KLU, shorter run |
-| mx2_gain | 1.3 | reltol 1e-4 with KLU, but now on the extracted stage and four clocks per input |
+| converter | 5.5 | reltol 5e-3 with KLU and the step left to the simulator, shorter run, stage with merged fingers |
+| comparator | 3.1 | narrower ramp in coarser steps |
+| phasegen | 4.9 | reltol 1e-3 with KLU, shorter run |
+| mx2_gain | 2.8 | reltol 2e-4 with KLU and a 5 ns step, stage with merged fingers, but on the extracted stage and with four clocks per input |
 
-Weighted by the old run counts the four together are 2.1 times cheaper, short of the threefold cut that was asked for, because the extracted stage has 221 transistors where the schematic has 73 lines and costs every bench that holds it. The converter also runs 32 cases where it ran 20, for the new select, test-bus and idle rows.
+Weighted by the old run counts (20 converter runs, 24 each of comparator and mx2_gain, 3 of phasegen) the four together are 3.6 times cheaper. Two earlier sittings, all eight runs started at once and each run once while a ninth simulation shared the machine, gave 3.6 and 2.9; there the new runs, which end first, met more of the load than the old ones. The converter now runs 32 cases where it ran 20, for the new select, test-bus and idle rows.
 
 ## 3 Use
 
