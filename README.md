@@ -98,19 +98,19 @@ The OTA2 noise that the S/H samples in P4 is the largest term, followed by the O
 
 ### 2.4 Crossings
 
-`make crossings` runs each block's shortest bench once at the corners that the specification's ranges allow beyond the three of CI, on nominal devices with the extracted stage. It was run in two parts on 2026-12-22, and three runs were stopped unfinished to leave the machine to CI. The following table gives the results.
+`make crossings` runs each block's shortest bench once at the corners that the specification's ranges allow beyond the three of CI, on nominal devices with the extracted stage. It was run in two parts on 2026-12-22 on Magic's finger-by-finger netlist. Three runs that were stopped unfinished then were run again with `signoff sim crossings/olan_doubler.toml BENCH --corner CORNER` at commit da08eb2, on the netlist with merged fingers: ota_loop at ff, 125 C, 1.62 V and at ss, -40 C, 1.62 V with passives low, and ota_startup at ff, -40 C, 1.98 V after its hold switch was mended (doc/failures, the note on the start-up hold switch). The following table gives the results.
 
 | Bench | ss, 125 C, 1.62 V | ff, 125 C, 1.62 V | ff, -40 C, 1.98 V | ss, -40 C, 1.62 V, R and C low | ff, 125 C, 1.98 V, R and C high |
 |---|---|---|---|---|---|
 | mx2_gain, gain error (%) | 0.0192 | 0.0188 | 0.0177 | 0.0227 | 0.0168 |
 | mx2_gain, phases twice as long (%) | 0.0206 | 0.0207 | 0.0193 | 0.0229 | 0.0184 |
-| ota_loop, loop gain / PM / CM PM | 90.8 dB / 67.8 / 64.3 deg | stopped after 16 CPU-minutes | 102.7 dB / 84.1 / 66.2 deg | stopped after 16 CPU-minutes | 94.7 dB / 83.1 / 68.3 deg |
-| ota_startup (us) | 0.548 | 0.557 | not finished | 0.616 | 0.693 |
+| ota_loop, loop gain / PM / CM PM | 90.8 dB / 67.8 / 64.3 deg | 91.2 dB / 75.0 / 63.3 deg | 102.7 dB / 84.1 / 66.2 deg | no operating point, not measured | 94.7 dB / 83.1 / 68.3 deg |
+| ota_startup (us) | 0.548 | 0.557 | 0.613 | 0.616 | 0.693 |
 | comparator threshold error (mV) | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
 | phasegen non-overlap / lead (ns), short pulses | 4.03 / 2.19, 0 | 4.23 / 2.18, 0 | 4.55 / 2.35, 0 | 3.98 / 2.16, 0 | 5.74 / 2.95, 0 |
 | converter, code at 520 | 520 | 520 | 520 | 520 | 520 |
 
-Every finished run met its row. The comparator's threshold error reads at the resolution of its 2 mV ramp step.
+Every run that gave a figure met its row. The loop bench at ss, -40 C, 1.62 V with passives low found no operating point; its DC servo settles into a railed state there while the transient benches at the same crossing work (doc/failures, the note on the loop bench at that crossing). The comparator's threshold error reads at the resolution of its 2 mV ramp step.
 
 ### 2.5 Drawn stage
 
