@@ -99,6 +99,7 @@ def test_inl_sign_follows_the_late_transition():
     result = linearity.code_density(ramp_of_widths({600: 0.5, 601: 1.5}), "ramp")
     assert result.dnl[600] == pytest.approx(-0.5, abs=1e-6)
     assert result.inl[601] == pytest.approx(-0.5, abs=1e-6)
+    assert result.worst_inl == pytest.approx(0.5, abs=1e-6)
 
 
 def test_end_bins_carry_no_weight():
@@ -208,6 +209,18 @@ def test_most_missing_codes_in_both_orders(capsys, tmp_path, order):
     assert status == 0
     assert figures["missing_codes"] == "1"
     assert float(figures["dnl_lsb"]) == pytest.approx(1.0, abs=1e-4)
+
+
+def test_sine_record_on_the_command_line(capsys, tmp_path):
+    levels = [float(k) for k in range(1, 1024)]
+    levels[600] = 601.5
+    codes = quantised_sine(levels, 2**16, 21845, amplitude=530.0, offset=-4.0)
+    path = write_record(tmp_path / "sine.txt", "sine", codes, 21845)
+    status, figures, err = run(capsys, "density", path)
+    assert status == 0 and err == ""
+    assert float(figures["dnl_lsb"]) == pytest.approx(0.5, abs=0.06)
+    assert float(figures["inl_lsb"]) == pytest.approx(0.5, abs=0.06)
+    assert figures["missing_codes"] == "0"
 
 
 def test_command_line_prints_the_three_figures(tmp_path):
