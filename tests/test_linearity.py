@@ -40,6 +40,8 @@ def cyclic_code(voltage, gain):
 
 
 def cyclic_ramp(gain):
+    # The two gains give near mirror-image records, and some lengths (16720
+    # samples) round both to the same worst INL. This one keeps them apart.
     count = 16711
     return [cyclic_code(-0.808 + 1.616 * n / (count - 1), gain) for n in range(count)]
 
@@ -51,10 +53,10 @@ def cyclic_sine(gain):
 
 def ramp_of_widths(widths, per_lsb=16, overdrive=40):
     """Ramp codes with code k hit per_lsb * widths[k] times."""
-    codes = [0] * overdrive + [1023] * overdrive
+    codes = [0] * overdrive
     for code in range(1, 1023):
         codes += [code] * round(per_lsb * widths.get(code, 1.0))
-    return codes
+    return codes + [1023] * overdrive
 
 
 def quantised_sine(levels, samples, cycles, amplitude, offset):
