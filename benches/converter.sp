@@ -87,7 +87,8 @@ Res0  es0  sela0 1k
 acode [d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid]
 + [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid] to_pin
 
-* the ideal code, floor((vin + 0.8 V) / 1.5625 mV), clamped to the range
+* the ideal code, floor((vin + 0.8 V) / 1.5625 mV + 1/4), clamped to the
+* range; the quarter LSB is the offset of the code mapping
 Vvin vin_value 0 {vin}
 
 .csparam tstop     = {tstop}
@@ -144,7 +145,7 @@ foreach bit c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
   let weight = weight / 2
 end
 let vin_now = v(vin_value)[0]
-let ideal = floor((vin_now + 0.8) / 1.5625e-3)
+let ideal = floor((vin_now + 0.8) / 1.5625e-3 + 0.25)
 if ideal < 0
   let ideal = 0
 end
