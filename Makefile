@@ -6,7 +6,7 @@ CONFIG  := signoff/olan_doubler.toml
 VIN     ?= -0.599219,0.013281,0.700781
 CORNER  ?= tt
 
-.PHONY: all rtl gds pex png convert ron crossings test clean
+.PHONY: all rtl gds pex png convert ron crossings flow test clean
 
 all: rtl gds pex
 
@@ -60,6 +60,11 @@ crossings: rtl pex
 	mkdir -p build
 	$(SIGNOFF) sim crossings/olan_doubler.toml $(CROSSINGS) --out build/crossings \
 		> build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+
+# ---------------------------------------------------------- controller layout
+# the controller through ORFS on sky130hd, routed and timed
+flow:
+	sh scripts/flow.sh
 
 # ---------------------------------------------------------- tests
 # own tests and every sign-off configuration
