@@ -85,16 +85,17 @@ module controller_reset;
 
     // ---------------------------------------------------------- stimulus
     task automatic wait_clock(input int index);
-        do
+        do begin
             @(posedge clk);
-        while (frame_index != index);
-        #0.1;
+            #0.1;
+        end while (frame_index != index);
     endtask
 
     task automatic reset_in_clock(input int index, input real offset, input real hold);
         wait_clock(index);
         #(offset - 0.1);
-        phase_label = $sformatf("reset asserted in clock %0d", index);
+        phase_label = $sformatf("reset asserted in clock %0d", frame_index);
+        $display("reset at %0.1f ns, clock %0d", $realtime, frame_index);
         rst_n = 1'b0;
         #(hold);
         rst_n = 1'b1;
