@@ -22,10 +22,38 @@ module controller_reset;
 
     controller dut (.*);
 
-    // ---------------------------------------------------------- output check
-    wire [OUTPUTS-1:0] outputs = {en_acq, en_p2, en_p4, en_lat, en_p13, en_p1, sela, code, valid};
+    // The same controller mapped to gates, where an unknown input is not
+    // hidden by an if statement as it is in RTL.
+    wire [OUTPUTS-1:0] gate_outputs;
 
-    function automatic string output_name(input int bit_index);
+    controller_gates gates (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .dp     (dp),
+        .dn     (dn),
+        .sel    (sel),
+        .en_acq (gate_outputs[18]),
+        .en_p2  (gate_outputs[17]),
+        .en_p4  (gate_outputs[16]),
+        .en_lat (gate_outputs[15]),
+        .en_p13 (gate_outputs[14]),
+        .en_p1  (gate_outputs[13]),
+        .sela   (gate_outputs[12:11]),
+        .code   (gate_outputs[10:1]),
+        .valid  (gate_outputs[0])
+    );
+
+    // ---------------------------------------------------------- output check
+    wire [2*OUTPUTS-1:0] outputs = {gate_outputs,
+                                    en_acq, en_p2, en_p4, en_lat, en_p13, en_p1, sela, code, valid};
+
+    function automatic string output_name(input int index);
+        int bit_index;
+        bit_index = index % OUTPUTS;
+        return {(index < OUTPUTS) ? "" : "gates ", port_name(bit_index)};
+    endfunction
+
+    function automatic string port_name(input int bit_index);
         if (bit_index == 0)
             return "valid";
         else if (bit_index <= 10)
@@ -43,7 +71,7 @@ module controller_reset;
             endcase
     endfunction
 
-    logic [OUTPUTS-1:0] seen_unknown = '0;
+    logic [2*OUTPUTS-1:0] seen_unknown = '0;
     logic               checking     = 1'b0;
     int                 frame_index  = -1;
     string              phase_label  = "before reset";
@@ -54,7 +82,7 @@ module controller_reset;
         #0.5;
         forever begin
             if (checking)
-                for (int i = 0; i < OUTPUTS; i++)
+                for (int i = 0; i < 2 * OUTPUTS; i++)
                     if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1 && !seen_unknown[i]) begin
                         seen_unknown[i] = 1'b1;
                         $display("unknown %s (%b) at %0.1f ns, clock %0d, %s",

@@ -2,11 +2,13 @@
 # ------------------------------------------------------------------
 # controller_sim.py  build and run a controller testbench in Icarus
 # ------------------------------------------------------------------
-"""Usage: controller_sim.py FIGURE TOP SOURCE... [+PLUSARG...]
+"""Usage: controller_sim.py [--gates RTL] FIGURE TOP SOURCE... [+PLUSARG...]
 
 Builds the sources with iverilog, runs TOP with vvp in $SIGNOFF_DIR (or
-build/TOP), passes its output on, and exits non-zero when either tool
-fails or the run printed no FIGURE line.
+build/TOP), passes its output on, and exits non-zero when a tool fails
+or the run printed no FIGURE line.  With --gates, Yosys first maps the
+controller in RTL to generic gates as module controller_gates, which
+is built with the sources.
 """
 import os
 import re
@@ -15,7 +17,22 @@ import sys
 from pathlib import Path
 
 
+def synthesize(rtl, netlist):
+    script = (f"read_slang {rtl}; synth -top controller -flatten; "
+              f"rename controller controller_gates; write_verilog -noattr {netlist}")
+    run = subprocess.run(["yosys", "-q", "-l", str(netlist.with_suffix(".log")), "-p", script],
+                         capture_output=True, text=True)
+    sys.stdout.write(run.stdout + run.stderr)
+    if run.returncode != 0 or not netlist.is_file():
+        return False
+    netlist.write_text("`timescale 1ns / 1ps\n" + netlist.read_text())
+    return True
+
+
 def main(arguments):
+    gates = None
+    if arguments[:1] == ["--gates"] and len(arguments) > 1:
+        gates, arguments = arguments[1], arguments[2:]
     if len(arguments) < 3:
         print(__doc__.strip(), file=sys.stderr)
         return 2
@@ -27,14 +44,23 @@ def main(arguments):
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / f"{top}.vvp"
 
-    missing = [s for s in sources if not (root / s).is_file()]
+    missing = [s for s in sources + ([gates] if gates else []) if not (root / s).is_file()]
     if missing:
         print(f"missing source: {' '.join(missing)}", file=sys.stderr)
         return 1
 
+    paths = [str(root / s) for s in sources]
+    if gates:
+        netlist = folder / "controller_gates.v"
+        netlist.unlink(missing_ok=True)
+        if not synthesize(root / gates, netlist):
+            print("yosys failed", file=sys.stderr)
+            return 1
+        paths.append(str(netlist))
+
+    image.unlink(missing_ok=True)
     build = subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image)]
-        + [str(root / s) for s in sources],
+        ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image)] + paths,
         capture_output=True, text=True)
     sys.stdout.write(build.stdout + build.stderr)
     if build.returncode != 0 or not image.is_file():
