@@ -72,9 +72,9 @@ module controller_reset;
     endfunction
 
     logic [2*OUTPUTS-1:0] seen_unknown = '0;
-    logic               checking     = 1'b0;
-    int                 frame_index  = -1;
-    string              phase_label  = "before reset";
+    logic                 checking     = 1'b0;
+    int                   frame_index  = -1;
+    string                phase_label  = "before reset";
 
     // Outputs are sampled every nanosecond, half a nanosecond off the
     // grid on which every clock and reset edge falls.
