@@ -195,7 +195,7 @@ The converter's pins are listed in the following table.
 | VREFP, VREFN | in | references, 1.3 V and 0.5 V, with 10 ohm and 1 nF of board decoupling |
 | IBIAS | in | 10 uA bias current into the chip |
 | CLK | in | 4 MHz, 50 % duty |
-| RSTN | in | asynchronous reset of the controller, active low |
+| RSTN | in | asynchronous reset of the controller, active low, held for at least two rising edges of CLK |
 | SEL[1:0] | in | test-bus select, applied in acquisition only |
 | CODE[9:0], VALID | out | conversion result, updated at the rising edge of clock 0 |
 | TBP, TBN | out | analog test bus, at most 10 pF each of pad, protection and probe |
