@@ -44,6 +44,16 @@ build/mx2_merged.spice: build/mx2.gds scripts/merge_fingers.py
 png: build/mx2.gds
 	$(PYTHON) scripts/layout_png.py build/mx2.gds doc/mx2_layout.png 900
 
+# ---------------------------------------------------------- datasheet
+# DNL, INL and spectrum plots from the model records of the last sign-off
+# run of the converter
+build/plotenv/bin/python:
+	python3 -m venv build/plotenv
+	build/plotenv/bin/pip install -q --no-cache-dir matplotlib
+
+plots: build/plotenv/bin/python
+	build/plotenv/bin/python scripts/datasheet_plots.py build/signoff/olan_doubler/spec/model doc
+
 # ---------------------------------------------------------- converter
 # DC conversions on transistors at code centres 128, 520 and 960
 convert: rtl pex
