@@ -1,0 +1,263 @@
+// ------------------------------------------------------------------
+// olan_doubler_analog.sv  real-number S/H, doubler and comparators
+// ------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module olan_doubler_analog (
+    input  logic clk,
+    input  real  vin,
+    input  logic en_acq,
+    input  logic en_p2,
+    input  logic en_p4,
+    input  logic en_lat,
+    input  logic en_p13,
+    input  logic en_p1,
+    output logic dp,
+    output logic dn
+);
+
+    localparam int MAX_POINTS = 32;
+
+    // ---------------------------------------------------------- parameters
+    // Defaults give the ideal converter; +params=FILE overrides them.
+    real vref                = 0.8;
+    real threshold_high      = 0.2;
+    real threshold_low       = -0.2;
+    real ninth_shift         = 0.0;
+    real sh_gain             = 1.0;
+    real sh_offset           = 0.0;
+    real doubling_gain       = 1.0;
+    real loop_offset         = 0.0;
+    real feedback_sh         = 0.85;
+    real feedback_mx2        = 0.45;
+    real tau_sh              = 0.0;
+    real tau_mx2             = 0.0;
+    real slew_sh             = 0.0;
+    real slew_mx2            = 0.0;
+    real phase_time          = 115e-9;
+    real noise_track         = 0.0;
+    real noise_p1            = 0.0;
+    real noise_p3            = 0.0;
+    real noise_p2            = 0.0;
+    real noise_p4            = 0.0;
+    real gain_level [MAX_POINTS];
+    real gain_value [MAX_POINTS];
+    int  gain_points         = 0;
+    int  seed                = 1;
+
+    // ---------------------------------------------------------- state
+    // y1 is the S/H output and y2 the doubler output, both differential.
+    // residue_first is the residue after the first doubling of a frame.
+    real y1              = 0.0;
+    real y2              = 0.0;
+    real residue_first   = 0.0;
+    real cs_first        = 0.0;
+    real cs_second       = 0.0;
+    real cf_charge       = 0.0;
+    int  decision_count  = 0;
+    logic first_pending  = 1'b0;
+    logic phase_acq, phase_p2, phase_p4, phase_lat;
+    logic phase_p13, phase_p1;
+
+    // ---------------------------------------------------------- parameter file
+    function automatic void read_parameters(input string path);
+        int    fd, status, character;
+        string key;
+        real   value, level;
+
+        fd = $fopen(path, "r");
+        if (fd == 0)
+            $fatal(1, "olan_doubler_model: cannot open parameter file %s", path);
+
+        while (!$feof(fd)) begin
+            status = $fscanf(fd, "%s", key);
+            if (status != 1)
+                break;
+
+            // comment lines
+            if (key[0] == "#") begin
+                character = $fgetc(fd);
+                while (character != "\n" && character != -1)
+                    character = $fgetc(fd);
+                continue;
+            end
+
+            // table rows take a level and a value
+            if (key == "ota_gain") begin
+                status = $fscanf(fd, "%f %f", level, value);
+                if (status != 2 || gain_points >= MAX_POINTS)
+                    $fatal(1, "olan_doubler_model: bad ota_gain row in %s", path);
+                gain_level[gain_points] = level;
+                gain_value[gain_points] = value;
+                gain_points++;
+                continue;
+            end
+
+            status = $fscanf(fd, "%f", value);
+            if (status != 1)
+                $fatal(1, "olan_doubler_model: no value for %s in %s", key, path);
+            if (key == "vref")                  vref = value;
+            else if (key == "threshold_high")   threshold_high = value;
+            else if (key == "threshold_low")    threshold_low = value;
+            else if (key == "ninth_shift")      ninth_shift = value;
+            else if (key == "sh_gain")          sh_gain = value;
+            else if (key == "sh_offset")        sh_offset = value;
+            else if (key == "doubling_gain")    doubling_gain = value;
+            else if (key == "loop_offset")      loop_offset = value;
+            else if (key == "feedback_sh")      feedback_sh = value;
+            else if (key == "feedback_mx2")     feedback_mx2 = value;
+            else if (key == "tau_sh")           tau_sh = value;
+            else if (key == "tau_mx2")          tau_mx2 = value;
+            else if (key == "slew_sh")          slew_sh = value;
+            else if (key == "slew_mx2")         slew_mx2 = value;
+            else if (key == "phase_time")       phase_time = value;
+            else if (key == "noise_track")      noise_track = value;
+            else if (key == "noise_p1")         noise_p1 = value;
+            else if (key == "noise_p3")         noise_p3 = value;
+            else if (key == "noise_p2")         noise_p2 = value;
+            else if (key == "noise_p4")         noise_p4 = value;
+            else
+                $fatal(1, "olan_doubler_model: unknown parameter %s in %s", key, path);
+        end
+        $fclose(fd);
+
+        for (int i = 1; i < gain_points; i++)
+            if (gain_level[i] <= gain_level[i - 1])
+                $fatal(1, "olan_doubler_model: ota_gain rows must rise in level");
+    endfunction
+
+    initial begin
+        string path;
+        if ($value$plusargs("params=%s", path))
+            read_parameters(path);
+        void'($value$plusargs("seed=%d", seed));
+    end
+
+    // ---------------------------------------------------------- OTA
+    // Inverse open-loop gain at a differential output level, from the
+    // table by linear interpolation; zero (infinite gain) without one.
+    function automatic real inverse_gain(input real level);
+        real share;
+        if (gain_points == 0)
+            return 0.0;
+        if (level <= gain_level[0])
+            return 1.0 / gain_value[0];
+        for (int i = 1; i < gain_points; i++)
+            if (level <= gain_level[i]) begin
+                share = (level - gain_level[i - 1]) / (gain_level[i] - gain_level[i - 1]);
+                return 1.0 / (gain_value[i - 1] + share * (gain_value[i] - gain_value[i - 1]));
+            end
+        return 1.0 / gain_value[gain_points - 1];
+    endfunction
+
+    // Output after one phase that starts from the reset level: slewing
+    // at the slew rate until the step is within the linear range, then
+    // exponential settling for the rest of the phase.
+    function automatic real settle(input real target, input real tau, input real slew);
+        real step, linear, remaining, error;
+        if (tau <= 0.0)
+            return target;
+        step = (target < 0.0) ? -target : target;
+        linear = slew * tau;
+        if (slew > 0.0 && step > linear) begin
+            remaining = phase_time - (step - linear) / slew;
+            if (remaining < 0.0)
+                remaining = 0.0;
+            error = linear * $exp(-remaining / tau);
+        end else begin
+            error = step * $exp(-phase_time / tau);
+        end
+        return (target < 0.0) ? target + error : target - error;
+    endfunction
+
+    // Gain at a level relative to mid-scale, where the measured gains
+    // already hold the finite-gain error.
+    function automatic real level_factor(input real level, input real feedback);
+        return 1.0 - (inverse_gain(level) - inverse_gain(0.0)) / feedback;
+    endfunction
+
+    // ---------------------------------------------------------- noise
+    function automatic real gaussian(input real sigma);
+        if (sigma <= 0.0)
+            return 0.0;
+        return sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
+    endfunction
+
+    // ---------------------------------------------------------- S/H
+    function automatic real hold(input real level);
+        real held;
+        held = settle(level, tau_sh, slew_sh);
+        return sh_gain * held * level_factor(held, feedback_sh) + sh_offset;
+    endfunction
+
+    // ---------------------------------------------------------- phi1 end
+    // Cs takes Y1 in P1 and P3; the comparators latch on Y1 after phi1.
+    always @(negedge clk) begin
+        if (phase_p13 && phase_p1)
+            cs_first = y1 + gaussian(noise_p1);
+        else if (phase_p13)
+            cs_second = y1 + gaussian(noise_p3);
+
+        phase_acq = en_acq;
+        phase_p2  = en_p2;
+        phase_p4  = en_p4;
+        phase_lat = en_lat;
+
+        if (phase_lat) begin
+            decision_count++;
+            dp = (y1 > threshold_high + ((decision_count == 9) ? ninth_shift : 0.0));
+            dn = (y1 > threshold_low);
+        end
+    end
+
+    // ---------------------------------------------------------- phi2 end
+    always @(posedge clk) begin
+        real transfer, sum;
+        int  d;
+
+        d = (dp && dn) ? 1 : ((!dp && !dn) ? -1 : 0);
+
+        // acquisition: the S/H samples the input
+        if (phase_acq) begin
+            y1 = hold(vin + gaussian(noise_track));
+            decision_count = 0;
+            first_pending = 1'b1;
+        end
+
+        // P2: Cf takes the charge of Cs less the reference
+        if (phase_p2) begin
+            transfer = cs_first - d * vref;
+            cf_charge = settle(transfer, tau_mx2, slew_mx2)
+                * (1.0 - (1.0 / feedback_mx2 - 1.0) * (inverse_gain(transfer) - inverse_gain(0.0)))
+                + gaussian(noise_p2);
+            y2 = cf_charge;
+        end
+
+        // P4: Cs flipped to the output takes back Cf's charge, and the
+        // S/H samples the residue
+        if (phase_p4) begin
+            sum = settle(cs_second + cf_charge, tau_mx2, slew_mx2);
+            y2 = doubling_gain * sum * level_factor(sum, feedback_mx2) + loop_offset;
+            if (first_pending) begin
+                residue_first = y2;
+                first_pending = 1'b0;
+            end
+            y1 = hold(y2 + gaussian(noise_p4));
+        end
+
+        phase_p13 = en_p13;
+        phase_p1  = en_p1;
+    end
+
+    initial begin
+        dp = 1'b0;
+        dn = 1'b0;
+        phase_acq = 1'b0;
+        phase_p2  = 1'b0;
+        phase_p4  = 1'b0;
+        phase_lat = 1'b0;
+        phase_p13 = 1'b0;
+        phase_p1  = 1'b0;
+    end
+
+endmodule

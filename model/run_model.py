@@ -1,0 +1,295 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# run_model.py  block runs, then the converter model in Icarus
+# ------------------------------------------------------------------
+"""Command bench of the real-number model.
+
+For the corner and seed that signoff gives, four short ngspice runs
+measure the blocks, their figures become the model's parameter file, and
+the model converts a slow ramp, a sine near Nyquist and the residue
+inputs of the transistor run. Figures are printed as name = number.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODEL_SOURCES = ["rtl/controller.sv", "model/olan_doubler_analog.sv",
+                 "model/olan_doubler_model.sv", "model/tb_model.sv"]
+
+# ---------------------------------------------------------- residue inputs
+# Differential inputs of residue.sp in order, with the decision that the
+# deck forces on each. The d = 0 pair gives the offsets and gains, the
+# other four are compared.
+RESIDUE_INPUTS = [(-0.1, 0), (0.1, 0), (0.5, 1), (0.79, 1), (-0.5, -1), (-0.79, -1)]
+PAIR = (0, 1)
+COMPARED = (2, 3, 4, 5)
+
+# ---------------------------------------------------------- model runs
+HITS_PER_CODE = 16
+RAMP_LOW = -0.81
+RAMP_HIGH = 0.81
+SINE_SAMPLES = 2048
+SINE_CYCLES = 1023
+SINE_AMPLITUDE = 0.78
+
+# Feedback factors of the two networks, and the settled part of each
+# 125 ns phase after the non-overlap and the reset release
+FEEDBACK_SH = 0.85
+FEEDBACK_MX2 = 0.45
+PHASE_TIME = 115e-9
+
+
+class RunError(Exception):
+    pass
+
+
+# ---------------------------------------------------------- ngspice
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RunError("not set: " + ", ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+def write_deck(env, name, params=""):
+    """Complete a deck body of model/ with the corner and the cells."""
+    path = os.path.join(env["SIGNOFF_DIR"], name + ".sp")
+    lines = [
+        "OLAN-doubler model parameters, " + name,
+        ".include " + env["SIGNOFF_HEADER"],
+        ".include " + env["SIGNOFF_NETLIST"],
+        ".include " + os.path.join(ROOT, "cells", "sha.spice"),
+        params,
+        ".include " + os.path.join(ROOT, "model", name + ".sp"),
+        ".end",
+    ]
+    with open(path, "w") as deck:
+        deck.write("\n".join(lines) + "\n")
+    return path
+
+
+def run_decks(env, decks):
+    """Run the decks two at a time, each on one thread; return their logs."""
+    pending = list(decks)
+    running = []
+    logs = {}
+    failed = []
+    while pending or running:
+        while pending and len(running) < 2:
+            name = pending.pop(0)
+            log_path = os.path.join(env["SIGNOFF_DIR"], name + ".log")
+            log = open(log_path, "w")
+            process = subprocess.Popen(["ngspice", "-b", decks[name]], stdout=log,
+                                       stderr=subprocess.STDOUT, cwd=env["SIGNOFF_DIR"])
+            running.append((name, process, log, log_path))
+        time.sleep(0.05)
+        for item in list(running):
+            name, process, log, log_path = item
+            if process.poll() is None:
+                continue
+            running.remove(item)
+            log.close()
+            with open(log_path) as handle:
+                text = handle.read()
+            logs[name] = text
+            if process.returncode != 0 or (name + ": done") not in text:
+                failed.append(name)
+    if failed:
+        raise RunError("ngspice run failed: " + ", ".join(failed))
+    return logs
+
+
+def number(text, name):
+    match = re.search(r"^" + re.escape(name) + r"\s*=\s*(\S+)", text, re.M)
+    if not match:
+        raise RunError("no figure " + name)
+    return float(match.group(1))
+
+
+# ---------------------------------------------------------- parameters
+def residue_samples(text):
+    samples = {}
+    pattern = (r"^input (\d+) vin = (\S+) y1_p1 = (\S+) y1_p3 = (\S+) y2 = (\S+)")
+    for match in re.finditer(pattern, text, re.M):
+        index = int(match.group(1))
+        samples[index] = [float(value) for value in match.group(3, 4, 5)]
+    if sorted(samples) != list(range(len(RESIDUE_INPUTS))):
+        raise RunError("residue run gave samples " + str(sorted(samples)))
+    return samples
+
+
+def parameters(logs):
+    """Model parameters, each with the run that gave it."""
+    residue = logs["residue"]
+    samples = residue_samples(residue)
+    first, second = PAIR
+    v_first, v_second = RESIDUE_INPUTS[first][0], RESIDUE_INPUTS[second][0]
+
+    # S/H gain and offset: the mean of Y1 in P1 and P3 against the input
+    held = {k: (samples[k][0] + samples[k][1]) / 2 for k in samples}
+    sh_gain = (held[second] - held[first]) / (v_second - v_first)
+    sh_offset = (held[first] + held[second] - sh_gain * (v_first + v_second)) / 2
+
+    # doubling gain and loop offset: residue against Y1(P1) + Y1(P3)
+    total = {k: samples[k][0] + samples[k][1] for k in samples}
+    residue_of = {k: samples[k][2] for k in samples}
+    doubling_gain = (residue_of[second] - residue_of[first]) / (total[second] - total[first])
+    loop_offset = (residue_of[first] + residue_of[second]
+                   - doubling_gain * (total[first] + total[second])) / 2
+
+    # OTA gain table and bandwidth
+    ota = logs["ota_gain"]
+    table = [(float(level), float(gain)) for level, gain in
+             re.findall(r"^gain_point (\S+) (\S+)", ota, re.M)]
+    if len(table) < 2:
+        raise RunError("ota_gain gave no gain table")
+    unity = number(ota, "unity_hz")
+    slew = number(residue, "slew_rate")
+
+    rows = [
+        ("# residue.sp, d = 0 pair and the pins", None),
+        ("sh_gain", sh_gain),
+        ("sh_offset", sh_offset),
+        ("doubling_gain", doubling_gain),
+        ("loop_offset", loop_offset),
+        ("vref", number(residue, "vref")),
+        ("# residue.sp, steepest Y2 edge in P4, taken for both OTAs", None),
+        ("slew_mx2", slew),
+        ("slew_sh", slew),
+        ("# ota_gain.sp, unity-gain frequency with 1.5 pF a side", None),
+        ("tau_mx2", 1 / (2 * math.pi * FEEDBACK_MX2 * unity)),
+        ("tau_sh", 1 / (2 * math.pi * FEEDBACK_SH * unity)),
+        ("# network feedback factors and settled phase time of the design", None),
+        ("feedback_mx2", FEEDBACK_MX2),
+        ("feedback_sh", FEEDBACK_SH),
+        ("phase_time", PHASE_TIME),
+        ("# threshold.sp", None),
+        ("threshold_high", number(logs["threshold"], "threshold_high")),
+        ("threshold_low", number(logs["threshold"], "threshold_low")),
+        ("# noise.sp, rms across the sampling capacitor, an estimate", None),
+    ]
+    for term in ["track", "p1", "p3", "p2", "p4"]:
+        rows.append(("noise_" + term, number(logs["noise"], "noise_" + term)))
+    rows.append(("# ota_gain.sp, differential output level and open-loop gain", None))
+    for level, gain in table:
+        rows.append(("ota_gain", "%.6g %.6g" % (level, gain)))
+    return rows, residue_of
+
+
+def write_parameters(path, rows, noise=True):
+    with open(path, "w") as handle:
+        for name, value in rows:
+            if value is None:
+                handle.write(name + "\n")
+            elif name.startswith("noise_") and not noise:
+                handle.write("%-16s %.9g\n" % (name, 0.0))
+            elif isinstance(value, str):
+                handle.write("%-16s %s\n" % (name, value))
+            else:
+                handle.write("%-16s %.9g\n" % (name, value))
+
+
+# ---------------------------------------------------------- model
+def build_model(directory):
+    target = os.path.join(directory, "model.vvp")
+    sources = [os.path.join(ROOT, source) for source in MODEL_SOURCES]
+    result = subprocess.run(["iverilog", "-g2012", "-o", target] + sources,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RunError("iverilog: " + result.stderr.strip())
+    return target
+
+
+def run_model(vvp, arguments):
+    result = subprocess.run(["vvp", "-n", vvp] + arguments, capture_output=True, text=True)
+    if result.returncode != 0 or "FATAL" in result.stdout or "FATAL" in result.stderr:
+        raise RunError("model run failed: " + (result.stdout + result.stderr).strip()[-400:])
+
+
+def measure(kind, record):
+    """The project's linearity and spectrum measurement of a record."""
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "linearity.py"),
+                             kind, record], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RunError("measure/linearity.py %s failed: %s"
+                       % (kind, (result.stdout + result.stderr).strip()[-400:]))
+    return result.stdout
+
+
+# ---------------------------------------------------------- main
+def main():
+    env = environment()
+    directory = env["SIGNOFF_DIR"]
+    seed = os.environ.get("SIGNOFF_SEED") or "1"
+    failures = []
+
+    inputs = "\n".join(".param v%d = %g" % (k, value) for k, (value, _) in enumerate(RESIDUE_INPUTS))
+    decks = {"residue": write_deck(env, "residue", inputs)}
+    for name in ["ota_gain", "threshold", "noise"]:
+        decks[name] = write_deck(env, name)
+    logs = run_decks(env, decks)
+    rows, transistor_residue = parameters(logs)
+    parameter_path = os.path.join(directory, "model_parameters.txt")
+    quiet_path = os.path.join(directory, "model_parameters_noiseless.txt")
+    write_parameters(parameter_path, rows)
+    write_parameters(quiet_path, rows, noise=False)
+    for name, value in rows:
+        if name in ("sh_offset", "loop_offset"):
+            print("%s_mv = %.4f" % (name, value * 1e3))
+
+    vvp = build_model(directory)
+
+    # residue after the first doubling, noiseless, against the transistors
+    inputs_path = os.path.join(directory, "residue_inputs.txt")
+    with open(inputs_path, "w") as handle:
+        for k in COMPARED:
+            handle.write("%.9f\n" % RESIDUE_INPUTS[k][0])
+    residue_record = os.path.join(directory, "residue_model.txt")
+    run_model(vvp, ["+params=" + quiet_path, "+mode=inputs", "+inputs=" + inputs_path,
+                    "+record=" + residue_record])
+    with open(residue_record) as handle:
+        model_residue = [float(line.split()[1]) for line in handle if line.strip()]
+    if len(model_residue) != len(COMPARED):
+        raise RunError("the model gave %d residues for %d inputs" % (len(model_residue), len(COMPARED)))
+    errors = [abs(model_residue[i] - transistor_residue[k]) for i, k in enumerate(COMPARED)]
+    print("residue_error_mv = %.4f" % (max(errors) * 1e3))
+
+    # slow ramp for code density
+    ramp_record = os.path.join(directory, "ramp_record.txt")
+    run_model(vvp, ["+params=" + parameter_path, "+seed=" + seed, "+mode=ramp",
+                    "+samples=%d" % (1024 * HITS_PER_CODE), "+low=%g" % RAMP_LOW,
+                    "+high=%g" % RAMP_HIGH, "+record=" + ramp_record])
+    try:
+        sys.stdout.write(measure("density", ramp_record))
+    except RunError as error:
+        failures.append(str(error))
+
+    # coherent sine near Nyquist
+    sine_record = os.path.join(directory, "sine_record.txt")
+    run_model(vvp, ["+params=" + parameter_path, "+seed=" + seed, "+mode=sine",
+                    "+samples=%d" % SINE_SAMPLES, "+cycles=%d" % SINE_CYCLES,
+                    "+amplitude=%g" % SINE_AMPLITUDE, "+record=" + sine_record])
+    try:
+        sys.stdout.write(measure("sndr", sine_record))
+    except RunError as error:
+        failures.append(str(error))
+
+    times = os.times()
+    print("cpu_s = %.1f" % (times.user + times.system + times.children_user + times.children_system))
+    for failure in failures:
+        print("model: " + failure, file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except RunError as error:
+        print("model: " + str(error), file=sys.stderr)
+        sys.exit(1)
