@@ -6,7 +6,7 @@ CONFIG  := signoff/olan_doubler.toml
 VIN     ?= -0.599219,0.013281,0.700781
 CORNER  ?= tt
 
-.PHONY: all rtl gds pex png convert ron crossings test clean
+.PHONY: all rtl gds pex png convert ron crossings model r12 test clean
 
 all: rtl gds pex
 
@@ -60,6 +60,20 @@ crossings: rtl pex
 	mkdir -p build
 	$(SIGNOFF) sim crossings/olan_doubler.toml $(CROSSINGS) --out build/crossings \
 		> build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+
+# ---------------------------------------------------------- model
+MODEL_SOURCES := rtl/controller.sv model/olan_doubler_analog.sv \
+                 model/olan_doubler_model.sv model/tb_model.sv
+
+model: build/model.vvp
+
+build/model.vvp: $(MODEL_SOURCES)
+	mkdir -p build
+	iverilog -g2012 -Wall -o $@ $(MODEL_SOURCES)
+
+# upper threshold of the ninth decision swept on the otherwise ideal model
+r12: build/model.vvp
+	python3 model/r12.py build/model.vvp build/r12
 
 # ---------------------------------------------------------- tests
 # own tests and every sign-off configuration

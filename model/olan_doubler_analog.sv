@@ -42,7 +42,10 @@ module olan_doubler_analog (
     real noise_p4            = 0.0;
     real gain_level [MAX_POINTS];
     real gain_value [MAX_POINTS];
+    real gain_inverse [MAX_POINTS];
+    real gain_step           = 1.0;
     int  gain_points         = 0;
+    real inverse_mid         = 0.0;
     int  seed                = 1;
 
     // ---------------------------------------------------------- state
@@ -121,33 +124,44 @@ module olan_doubler_analog (
         end
         $fclose(fd);
 
-        for (int i = 1; i < gain_points; i++)
-            if (gain_level[i] <= gain_level[i - 1])
-                $fatal(1, "olan_doubler_model: ota_gain rows must rise in level");
+        if (gain_points == 1)
+            $fatal(1, "olan_doubler_model: ota_gain needs at least two rows");
+        if (gain_points > 1) begin
+            gain_step = (gain_level[gain_points - 1] - gain_level[0]) / (gain_points - 1);
+            for (int i = 0; i < gain_points; i++) begin
+                if (gain_step <= 0.0 || gain_value[i] <= 0.0
+                        || $abs(gain_level[i] - gain_level[0] - i * gain_step) > 1e-3 * gain_step)
+                    $fatal(1, "olan_doubler_model: ota_gain rows must rise in even steps with positive gain");
+                gain_inverse[i] = 1.0 / gain_value[i];
+            end
+        end
     endfunction
 
     initial begin
         string path;
         if ($value$plusargs("params=%s", path))
             read_parameters(path);
+        inverse_mid = inverse_gain(0.0);
         void'($value$plusargs("seed=%d", seed));
     end
 
     // ---------------------------------------------------------- OTA
-    // Inverse open-loop gain at a differential output level, from the
-    // table by linear interpolation; zero (infinite gain) without one.
+    // Inverse open-loop gain at a differential output level, by linear
+    // interpolation in the table, whose levels are evenly spaced so the
+    // row is found without a search; zero (infinite gain) without one.
     function automatic real inverse_gain(input real level);
-        real share;
+        real position, share;
+        int  row;
         if (gain_points == 0)
             return 0.0;
-        if (level <= gain_level[0])
-            return 1.0 / gain_value[0];
-        for (int i = 1; i < gain_points; i++)
-            if (level <= gain_level[i]) begin
-                share = (level - gain_level[i - 1]) / (gain_level[i] - gain_level[i - 1]);
-                return 1.0 / (gain_value[i - 1] + share * (gain_value[i] - gain_value[i - 1]));
-            end
-        return 1.0 / gain_value[gain_points - 1];
+        position = (level - gain_level[0]) / gain_step;
+        if (position <= 0.0)
+            return gain_inverse[0];
+        if (position >= gain_points - 1)
+            return gain_inverse[gain_points - 1];
+        row = int'($floor(position));
+        share = position - row;
+        return gain_inverse[row] + share * (gain_inverse[row + 1] - gain_inverse[row]);
     endfunction
 
     // Output after one phase that starts from the reset level: slewing
@@ -173,7 +187,7 @@ module olan_doubler_analog (
     // Gain at a level relative to mid-scale, where the measured gains
     // already hold the finite-gain error.
     function automatic real level_factor(input real level, input real feedback);
-        return 1.0 - (inverse_gain(level) - inverse_gain(0.0)) / feedback;
+        return 1.0 - (inverse_gain(level) - inverse_mid) / feedback;
     endfunction
 
     // ---------------------------------------------------------- noise
@@ -228,7 +242,7 @@ module olan_doubler_analog (
         if (phase_p2) begin
             transfer = cs_first - d * vref;
             cf_charge = settle(transfer, tau_mx2, slew_mx2)
-                * (1.0 - (1.0 / feedback_mx2 - 1.0) * (inverse_gain(transfer) - inverse_gain(0.0)))
+                * (1.0 - (1.0 / feedback_mx2 - 1.0) * (inverse_gain(transfer) - inverse_mid))
                 + gaussian(noise_p2);
             y2 = cf_charge;
         end

@@ -151,14 +151,25 @@ while k < 6
 end
 
 * ---------------------------------------------------------- slew rate
-* steepest Y2 edge in the P4 of the largest residue
-let dy2 = abs(deriv(y2))
-let tfrom = tstart + 3 * tinput + 3 * tclk
-let tto = tfrom + 0.5 * tclk
-let slew = 1e99
-meas tran slew max dy2 from=$&tfrom to=$&tto
-if slew > 1e90
+* Mean slope of Y2 from 10 to 60 % of the largest residue in its P4.
+* The slope of the waveform itself is not used, because it follows the
+* time step at this tolerance.
+let t0 = tstart + 3 * tinput
+let tfrom = t0 + 3.5 * tclk
+let tfinal = t0 + 4 * tclk - 2n
+let final = 1e99
+let t10 = 1e99
+let t60 = 1e99
+meas tran final find y2 at=$&tfinal
+let level10 = 0.1 * final
+let level60 = 0.6 * final
+meas tran t10 when y2=$&level10 cross=1 from=$&tfrom
+meas tran t60 when y2=$&level60 cross=1 from=$&tfrom
+if (final > 1e90) | (t10 > 1e90) | (t60 > 1e90)
   let failed = 1
+  let slew = 0
+else
+  let slew = 0.5 * final / (t60 - t10)
 end
 echo "slew_rate = $&slew"
 

@@ -15,7 +15,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL_SOURCES = ["rtl/controller.sv", "model/olan_doubler_analog.sv",
@@ -30,9 +29,12 @@ PAIR = (0, 1)
 COMPARED = (2, 3, 4, 5)
 
 # ---------------------------------------------------------- model runs
-HITS_PER_CODE = 16
-RAMP_LOW = -0.81
-RAMP_HIGH = 0.81
+# The ramp runs 22 LSB beyond each end of the range, because one sample
+# of the transistors' offsets put the converter 8 LSB off centre.
+HITS_PER_CODE = 12
+RAMP_LOW = -0.835
+RAMP_HIGH = 0.835
+LSB = 1.6 / 1024
 SINE_SAMPLES = 2048
 SINE_CYCLES = 1023
 SINE_AMPLITUDE = 0.78
@@ -75,33 +77,18 @@ def write_deck(env, name, params=""):
 
 
 def run_decks(env, decks):
-    """Run the decks two at a time, each on one thread; return their logs."""
-    pending = list(decks)
-    running = []
+    """Run the decks one after another, each on one thread, and return
+    their logs. signoff already runs two corners or samples at once."""
     logs = {}
-    failed = []
-    while pending or running:
-        while pending and len(running) < 2:
-            name = pending.pop(0)
-            log_path = os.path.join(env["SIGNOFF_DIR"], name + ".log")
-            log = open(log_path, "w")
-            process = subprocess.Popen(["ngspice", "-b", decks[name]], stdout=log,
-                                       stderr=subprocess.STDOUT, cwd=env["SIGNOFF_DIR"])
-            running.append((name, process, log, log_path))
-        time.sleep(0.05)
-        for item in list(running):
-            name, process, log, log_path = item
-            if process.poll() is None:
-                continue
-            running.remove(item)
-            log.close()
-            with open(log_path) as handle:
-                text = handle.read()
-            logs[name] = text
-            if process.returncode != 0 or (name + ": done") not in text:
-                failed.append(name)
-    if failed:
-        raise RunError("ngspice run failed: " + ", ".join(failed))
+    for name, deck in decks.items():
+        log_path = os.path.join(env["SIGNOFF_DIR"], name + ".log")
+        with open(log_path, "w") as log:
+            result = subprocess.run(["ngspice", "-b", deck], stdout=log,
+                                    stderr=subprocess.STDOUT, cwd=env["SIGNOFF_DIR"])
+        with open(log_path) as handle:
+            logs[name] = handle.read()
+        if result.returncode != 0 or (name + ": done") not in logs[name]:
+            raise RunError("ngspice run %s failed, see %s" % (name, log_path))
     return logs
 
 
@@ -226,7 +213,7 @@ def measure(kind, record):
 def main():
     env = environment()
     directory = env["SIGNOFF_DIR"]
-    seed = os.environ.get("SIGNOFF_SEED") or "1"
+    seed = os.environ.get("SIGNOFF_SEED") or "0"
     failures = []
 
     inputs = "\n".join(".param v%d = %g" % (k, value) for k, (value, _) in enumerate(RESIDUE_INPUTS))
@@ -263,7 +250,7 @@ def main():
     # slow ramp for code density
     ramp_record = os.path.join(directory, "ramp_record.txt")
     run_model(vvp, ["+params=" + parameter_path, "+seed=" + seed, "+mode=ramp",
-                    "+samples=%d" % (1024 * HITS_PER_CODE), "+low=%g" % RAMP_LOW,
+                    "+samples=%d" % round(HITS_PER_CODE * (RAMP_HIGH - RAMP_LOW) / LSB), "+low=%g" % RAMP_LOW,
                     "+high=%g" % RAMP_HIGH, "+record=" + ramp_record])
     try:
         sys.stdout.write(measure("density", ramp_record))
