@@ -6,7 +6,7 @@ CONFIG  := signoff/olan_doubler.toml
 VIN     ?= -0.599219,0.013281,0.700781
 CORNER  ?= tt
 
-.PHONY: all rtl gds pex png convert ron crossings model r12 test clean
+.PHONY: all rtl gds pex png convert ron crossings model r12 flow test clean
 
 all: rtl gds pex
 
@@ -74,6 +74,11 @@ build/model.vvp: $(MODEL_SOURCES)
 # upper threshold of the ninth decision swept on the otherwise ideal model
 r12: build/model.vvp
 	python3 model/r12.py build/model.vvp build/r12
+
+# ---------------------------------------------------------- controller layout
+# the controller through ORFS on sky130hd, routed and timed
+flow:
+	sh scripts/flow.sh
 
 # ---------------------------------------------------------- tests
 # own tests and every sign-off configuration

@@ -98,23 +98,25 @@ The OTA2 noise that the S/H samples in P4 is the largest term, followed by the O
 
 ### 2.4 Crossings
 
-`make crossings` runs each block's shortest bench once at the corners that the specification's ranges allow beyond the three of CI, on nominal devices with the extracted stage. It was run in two parts on 2026-12-22, and three runs were stopped unfinished to leave the machine to CI. The following table gives the results.
+`make crossings` runs each block's shortest bench once at the corners that the specification's ranges allow beyond the three of CI, on nominal devices with the extracted stage. It was run in two parts on 2026-12-22 on Magic's finger-by-finger netlist. Three runs that were stopped unfinished then were run again with `signoff sim crossings/olan_doubler.toml BENCH --corner CORNER` at commit da08eb2, on the netlist with merged fingers: ota_loop at ff, 125 C, 1.62 V and at ss, -40 C, 1.62 V with passives low, and ota_startup at ff, -40 C, 1.98 V after its hold switch was mended (doc/failures, the note on the start-up hold switch). The following table gives the results.
 
 | Bench | ss, 125 C, 1.62 V | ff, 125 C, 1.62 V | ff, -40 C, 1.98 V | ss, -40 C, 1.62 V, R and C low | ff, 125 C, 1.98 V, R and C high |
 |---|---|---|---|---|---|
 | mx2_gain, gain error (%) | 0.0192 | 0.0188 | 0.0177 | 0.0227 | 0.0168 |
 | mx2_gain, phases twice as long (%) | 0.0206 | 0.0207 | 0.0193 | 0.0229 | 0.0184 |
-| ota_loop, loop gain / PM / CM PM | 90.8 dB / 67.8 / 64.3 deg | stopped after 16 CPU-minutes | 102.7 dB / 84.1 / 66.2 deg | stopped after 16 CPU-minutes | 94.7 dB / 83.1 / 68.3 deg |
-| ota_startup (us) | 0.548 | 0.557 | not finished | 0.616 | 0.693 |
+| ota_loop, loop gain / PM / CM PM | 90.8 dB / 67.8 / 64.3 deg | 91.2 dB / 75.0 / 63.3 deg | 102.7 dB / 84.1 / 66.2 deg | no operating point, not measured | 94.7 dB / 83.1 / 68.3 deg |
+| ota_startup (us) | 0.548 | 0.557 | 0.613 | 0.616 | 0.693 |
 | comparator threshold error (mV) | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
 | phasegen non-overlap / lead (ns), short pulses | 4.03 / 2.19, 0 | 4.23 / 2.18, 0 | 4.55 / 2.35, 0 | 3.98 / 2.16, 0 | 5.74 / 2.95, 0 |
 | converter, code at 520 | 520 | 520 | 520 | 520 | 520 |
 
-Every finished run met its row. The comparator's threshold error reads at the resolution of its 2 mV ramp step.
+Every run that gave a figure met its row. The loop bench at ss, -40 C, 1.62 V with passives low found no operating point; its DC servo settles into a railed state there while the transient benches at the same crossing work (doc/failures, the note on the loop bench at that crossing). The comparator's threshold error reads at the resolution of its 2 mV ramp step.
 
 ### 2.5 Drawn stage
 
 `layout/mx2.tcl` draws the whole MX2 stage in Magic from the kit's device generators. Cs and Cf are four 11 um MIM units each, in a common-centroid array inside a ring of dummy units, with ground shields between its columns. Each switch and its twin are mirrored about the stage's axis, and the OTA's input pair and CMFB pairs are common-centroid. The summing nodes and the Cf top plates run over a ground trunk and between ground tracks, because their coupling to other nets does not cancel in the four phases. The stage covers 97 548 um2 with 3 906 fF of wiring capacitance, and `signoff run signoff/mx2.toml` finds no DRC error in KLayout's deck or Magic's full rules and an LVS match. The picture below is made by `make png` (scripts/layout_png.py) from the built GDS.
+
+Magic writes each finger of a drawn transistor as its own device, 221 in all where the schematic has 73. The converter's benches simulate the stage from `make pex`, which takes Magic's netlist (`signoff extract`) and writes each set of parallel fingers back as one device with the summed width and junction geometry and nf set to the finger count (scripts/merge_fingers.py). Every capacitor of the extraction is kept. The kit bins on the width of one finger and scales mismatch with the whole gate area, so the merged device keeps both. With mismatch off, mx2_gain at tt read 0.01636, 0.01759 and 0.01578 % for the three d regions on Magic's netlist and 0.01658, 0.01687 and 0.01594 % on the merged one, in two thirds of the time (scratch runs of the mx2_gain deck of a9cd96e, reltol 1e-4 and a 2 ns step, nominal devices). In a DC run at tt, an lvt PMOS of 64 um in 8 fingers carried exactly 8 times the current of one 8 um finger, and 0.6 % less than one 64 um finger. The stage's own configuration keeps Magic's netlist.
 
 ![MX2 stage](doc/mx2_layout.png)
 
@@ -150,16 +152,16 @@ Every run is one ngspice thread. The following table gives the time between each
 
 The bench table sums to 6774 CPU-seconds. The rest of the 116.5 CPU-minutes is the stage's own configuration (DRC, LVS, extraction and its short bench), the two planted faults and the project's own tests.
 
-The four benches that the CI cost rested on were timed against the landed version of the first transistor-level landing (commit 47052ea), one run of each at tt, all eight started together in one sitting on this machine after the CI run, with /usr/bin/time. The following table gives the ratio of CPU time in each pair.
+The four benches that the CI cost rested on were timed against the landed version of the first transistor-level landing (commit 47052ea), one run of each at tt, in one sitting on this machine with /usr/bin/time and nothing else running. Each old run was started together with its new counterpart on a core of its own (taskset), and the new run was repeated until the old one ended, so both met the same load; the ratio is the old CPU time over the mean of the new runs. The following table gives the result for commit da08eb2.
 
 | Bench | Ratio, old over new | What changed |
 |---|---|---|
-| converter | 3.7 | reltol 5e-3 with KLU and the step left to the simulator, shorter run |
-| comparator | 2.6 | narrower ramp in coarser steps |
-| phasegen | 3.3 | reltol 1e-3 with KLU, shorter run |
-| mx2_gain | 1.3 | reltol 1e-4 with KLU, but now on the extracted stage and four clocks per input |
+| converter | 5.5 | reltol 5e-3 with KLU and the step left to the simulator, shorter run, stage with merged fingers |
+| comparator | 3.1 | narrower ramp in coarser steps |
+| phasegen | 4.9 | reltol 1e-3 with KLU, shorter run |
+| mx2_gain | 2.8 | reltol 2e-4 with KLU and a 5 ns step, stage with merged fingers, but on the extracted stage and with four clocks per input |
 
-Weighted by the old run counts the four together are 2.1 times cheaper, short of the threefold cut that was asked for, because the extracted stage has 221 transistors where the schematic has 73 lines and costs every bench that holds it. The converter also runs 32 cases where it ran 20, for the new select, test-bus and idle rows.
+Weighted by the old run counts (20 converter runs, 24 each of comparator and mx2_gain, 3 of phasegen) the four together are 3.6 times cheaper. Two earlier sittings, all eight runs started at once and each run once while a ninth simulation shared the machine, gave 3.6 and 2.9; there the new runs, which end first, met more of the load than the old ones. The converter now runs 32 cases where it ran 20, for the new select, test-bus and idle rows.
 
 ## 3 Use
 
@@ -193,7 +195,7 @@ The converter's pins are listed in the following table.
 | VREFP, VREFN | in | references, 1.3 V and 0.5 V, with 10 ohm and 1 nF of board decoupling |
 | IBIAS | in | 10 uA bias current into the chip |
 | CLK | in | 4 MHz, 50 % duty |
-| RSTN | in | asynchronous reset of the controller, active low |
+| RSTN | in | asynchronous reset of the controller, active low, held for at least two rising edges of CLK |
 | SEL[1:0] | in | test-bus select, applied in acquisition only |
 | CODE[9:0], VALID | out | conversion result, updated at the rising edge of clock 0 |
 | TBP, TBN | out | analog test bus, at most 10 pF each of pad, protection and probe |
