@@ -20,45 +20,45 @@ module olan_doubler_analog (
 
     // ---------------------------------------------------------- parameters
     // Defaults give the ideal converter; +params=FILE overrides them.
-    real vref                = 0.8;
-    real threshold_high      = 0.2;
-    real threshold_low       = -0.2;
-    real ninth_shift         = 0.0;
-    real sh_gain             = 1.0;
-    real sh_offset           = 0.0;
-    real doubling_gain       = 1.0;
-    real loop_offset         = 0.0;
-    real feedback_sh         = 0.85;
-    real feedback_mx2        = 0.45;
-    real tau_sh              = 0.0;
-    real tau_mx2             = 0.0;
-    real slew_sh             = 0.0;
-    real slew_mx2            = 0.0;
-    real phase_time          = 115e-9;
-    real noise_track         = 0.0;
-    real noise_p1            = 0.0;
-    real noise_p3            = 0.0;
-    real noise_p2            = 0.0;
-    real noise_p4            = 0.0;
-    real gain_level [MAX_POINTS];
-    real gain_value [MAX_POINTS];
-    real gain_inverse [MAX_POINTS];
-    real gain_step           = 1.0;
-    int  gain_points         = 0;
-    real inverse_mid         = 0.0;
-    int  seed                = 1;
+    real  vref                    = 0.8;
+    real  threshold_high          = 0.2;
+    real  threshold_low           = -0.2;
+    real  ninth_shift             = 0.0;
+    real  sh_gain                 = 1.0;
+    real  sh_offset               = 0.0;
+    real  doubling_gain           = 1.0;
+    real  loop_offset             = 0.0;
+    real  feedback_sh             = 0.85;
+    real  feedback_mx2            = 0.45;
+    real  tau_sh                  = 0.0;
+    real  tau_mx2                 = 0.0;
+    real  slew_sh                 = 0.0;
+    real  slew_mx2                = 0.0;
+    real  phase_time              = 115e-9;
+    real  noise_track             = 0.0;
+    real  noise_p1                = 0.0;
+    real  noise_p3                = 0.0;
+    real  noise_p2                = 0.0;
+    real  noise_p4                = 0.0;
+    real  gain_level[MAX_POINTS];
+    real  gain_value[MAX_POINTS];
+    real  gain_inverse[MAX_POINTS];
+    real  gain_step               = 1.0;
+    int   gain_points             = 0;
+    real  inverse_mid             = 0.0;
+    int   seed                    = 1;
 
     // ---------------------------------------------------------- state
     // y1 is the S/H output and y2 the doubler output, both differential.
     // residue_first is the residue after the first doubling of a frame.
-    real y1              = 0.0;
-    real y2              = 0.0;
-    real residue_first   = 0.0;
-    real cs_first        = 0.0;
-    real cs_second       = 0.0;
-    real cf_charge       = 0.0;
-    int  decision_count  = 0;
-    logic first_pending  = 1'b0;
+    real  y1                      = 0.0;
+    real  y2                      = 0.0;
+    real  residue_first           = 0.0;
+    real  cs_first                = 0.0;
+    real  cs_second               = 0.0;
+    real  cf_charge               = 0.0;
+    int   decision_count          = 0;
+    logic first_pending           = 1'b0;
     logic phase_acq, phase_p2, phase_p4, phase_lat;
     logic phase_p13, phase_p1;
 

@@ -22,16 +22,16 @@ MODEL_SOURCES = ["rtl/controller.sv", "model/olan_doubler_analog.sv",
 
 # ---------------------------------------------------------- residue inputs
 # Differential inputs of residue.sp in order, with the decision that the
-# deck forces on each. The d = 0 pair gives the offsets and gains, the
-# other four are compared.
-RESIDUE_INPUTS = [(-0.1, 0), (0.1, 0), (0.5, 1), (0.79, 1), (-0.5, -1), (-0.79, -1)]
+# deck forces on each. The d = 0 pair gives the offsets and the doubling
+# gain, the other four are compared.
+RESIDUE_INPUTS = [(-0.15, 0), (0.15, 0), (0.5, 1), (0.79, 1), (-0.5, -1), (-0.79, -1)]
 PAIR = (0, 1)
 COMPARED = (2, 3, 4, 5)
 
 # ---------------------------------------------------------- model runs
 # The ramp runs 22 LSB beyond each end of the range, because one sample
 # of the transistors' offsets put the converter 8 LSB off centre.
-HITS_PER_CODE = 12
+HITS_PER_CODE = 16
 RAMP_LOW = -0.835
 RAMP_HIGH = 0.835
 LSB = 1.6 / 1024
@@ -118,18 +118,6 @@ def parameters(logs):
     first, second = PAIR
     v_first, v_second = RESIDUE_INPUTS[first][0], RESIDUE_INPUTS[second][0]
 
-    # S/H gain and offset: the mean of Y1 in P1 and P3 against the input
-    held = {k: (samples[k][0] + samples[k][1]) / 2 for k in samples}
-    sh_gain = (held[second] - held[first]) / (v_second - v_first)
-    sh_offset = (held[first] + held[second] - sh_gain * (v_first + v_second)) / 2
-
-    # doubling gain and loop offset: residue against Y1(P1) + Y1(P3)
-    total = {k: samples[k][0] + samples[k][1] for k in samples}
-    residue_of = {k: samples[k][2] for k in samples}
-    doubling_gain = (residue_of[second] - residue_of[first]) / (total[second] - total[first])
-    loop_offset = (residue_of[first] + residue_of[second]
-                   - doubling_gain * (total[first] + total[second])) / 2
-
     # OTA gain table and bandwidth
     ota = logs["ota_gain"]
     table = [(float(level), float(gain)) for level, gain in
@@ -139,14 +127,36 @@ def parameters(logs):
     unity = number(ota, "unity_hz")
     slew = number(residue, "slew_rate")
 
+    # S/H gain from the OTA's mid-scale gain in the hold network, and its
+    # offset from Y1 in P3, after a phase and a half of hold. A gain fitted
+    # to the pair would carry the deck's tolerance, tens of microvolts on
+    # Y1, as a few 1e-4.
+    mid_gain = min(table, key=lambda row: abs(row[0]))[1]
+    sh_gain = 1 / (1 + 1 / (mid_gain * FEEDBACK_SH))
+    held = {k: samples[k][1] for k in samples}
+    sh_offset = (held[first] + held[second] - sh_gain * (v_first + v_second)) / 2
+
+    # Doubling gain and loop offset from the pair's residues against the
+    # model's own S/H output. Y1 read in P1 scattered by up to 0.3 mV at
+    # this tolerance, which a fit to Y1(P1) + Y1(P3) took into the gain.
+    # A wrong S/H offset moves the loop offset by the opposite amount, so
+    # the first residue does not depend on it.
+    residue_of = {k: samples[k][2] for k in samples}
+    doubling_gain = ((residue_of[second] - residue_of[first])
+                     / (2 * sh_gain * (v_second - v_first)))
+    held_mean = sh_gain * (v_first + v_second) / 2 + sh_offset
+    loop_offset = ((residue_of[first] + residue_of[second]) / 2
+                   - doubling_gain * 2 * held_mean)
+
     rows = [
-        ("# residue.sp, d = 0 pair and the pins", None),
+        ("# ota_gain.sp, mid-scale gain in the S/H hold network", None),
         ("sh_gain", sh_gain),
+        ("# residue.sp, d = 0 pair and the pins", None),
         ("sh_offset", sh_offset),
         ("doubling_gain", doubling_gain),
         ("loop_offset", loop_offset),
         ("vref", number(residue, "vref")),
-        ("# residue.sp, steepest Y2 edge in P4, taken for both OTAs", None),
+        ("# residue.sp, mean slope of the largest residue in P4, taken for both OTAs", None),
         ("slew_mx2", slew),
         ("slew_sh", slew),
         ("# ota_gain.sp, unity-gain frequency with 1.5 pF a side", None),

@@ -4,12 +4,13 @@
 * Body of a deck that model/run_model.py completes with the corner
 * header and the cells.  Each comparator sees its own ramp through its
 * threshold, one step a strobe, and the threshold is the input at the
-* last rise of its output, less half a step.
+* last rise of its output, less half a step.  Steps of 5 mV suffice,
+* because a threshold moves a code only when it is about 100 mV off.
 
 * ---------------------------------------------------------- timing
 .param vth_nom   = 0.2
 .param span      = 0.05
-.param step      = 2.5m
+.param step      = 5m
 .param period    = 250n
 .param tramp_vdd = 1u
 .param tfirst    = 1.6u

@@ -229,3 +229,25 @@ The S/H acquires on phi2 of clocks 62, 63 and 0 to 43, and samples at the end of
 | `scripts/` | the schematic rule check, the test runner, the run-time table, the layout picture and the stage bench's switch lines |
 | `doc/` | the review table, the layout picture and a note for each design failure |
 | `tests/` | the project's own tests and their cases, and the planted faults |
+
+## 7 Real-number model
+
+The model (`model/olan_doubler_model.sv`) holds the project's controller unchanged and a real-number analog part (`model/olan_doubler_analog.sv`) that acts on the controller's enables at the phase edges, as the phase generator's latches do. The S/H samples the input at the end of each acquisition phi2 and the residue at the end of P4, Cs takes Y1 at the end of P1 and P3, the comparators latch on Y1 after phi1 in the clocks with en_lat, and the residue Y2 = Y1(P1) + Y1(P3) - d Vref forms at the end of P4. The OTA's finite gain enters by output level from a table, each phase settles with slewing and a time constant, and every sample takes Gaussian noise from `$dist_normal` with the seed of `+seed=N`. Injection and its mismatch enter through the measured S/H and loop offsets and the measured doubling gain. Without `+params=FILE` every error is zero and the codes are exactly those of section 5, which 300 random inputs confirmed. A testbench reads `u_analog.y1` (S/H output), `u_analog.y2` and `u_analog.residue_first` (residue after the first doubling) hierarchically.
+
+The bench `model` (`model/run_model.py`) runs four short decks at its corner and mismatch seed, writes the parameter file, runs the model in Icarus and prints the figures. The following table gives the source of each parameter.
+
+| Parameter | Deck | Source |
+|---|---|---|
+| S/H offset, doubling gain, loop offset | `residue.sp` | S/H, drawn MX2, phase generator, comparators and test bus, the d = 0 pair at plus and minus 0.15 V |
+| Vref | `residue.sp` | VREFP - VREFN at the pins at the end of P2 |
+| slew rate | `residue.sp` | mean slope of the largest residue from 10 to 60 % in P4 |
+| OTA gain over the output, S/H gain | `ota_gain.sp` | AC gain at nine output levels from -0.8 to 0.8 V, closed through a feedback of 0.45 |
+| settling time constants | `ota_gain.sp` | unity-gain frequency with 1.5 pF a side, over the feedback factors 0.45 and 0.85 |
+| comparator thresholds | `threshold.sp` | strobed ramp of 5 mV steps through each threshold |
+| sampled noise | `noise.sp` | .noise across Ch, Cs and Cf in each frozen phase, an estimate |
+
+The residue figure compares the noiseless model with the transistors after the first doubling on four other inputs of the same run (plus and minus 0.5 and 0.79 V, residues up to 0.78 V). DNL, INL and missing codes come from a ramp over plus and minus 0.835 V with 16 hits a code, and SNDR from a sine of 1023 cycles in 2048 samples at 0.78 V amplitude, both measured by `measure/linearity.py`.
+
+### 7.1 Threshold tolerance
+
+`make r12` raises the upper threshold of the ninth decision from 0 to 150 mV above Vref/4 in 10 mV steps on the otherwise ideal model, converts a ramp four codes wide in steps of 1/128 LSB, and counts codes that differ from the ideal model's. The run gave no code error up to 100 mV and the first at 110 mV (6 of 512 codes, each 1 LSB), so the upper threshold tolerates 100 mV, 60 mV more than the specification's limit of 40 mV.
