@@ -179,6 +179,13 @@ def parameters(logs):
     return rows, residue_of
 
 
+def residue_error_mv(model, transistors):
+    """Largest residue difference in mV, input by input."""
+    if not model or len(model) != len(transistors):
+        raise RunError("the model gave %d residues for %d inputs" % (len(model), len(transistors)))
+    return max(abs(a - b) for a, b in zip(model, transistors)) * 1e3
+
+
 def write_parameters(path, rows, noise=True):
     with open(path, "w") as handle:
         for name, value in rows:
@@ -252,10 +259,8 @@ def main():
                     "+record=" + residue_record])
     with open(residue_record) as handle:
         model_residue = [float(line.split()[1]) for line in handle if line.strip()]
-    if len(model_residue) != len(COMPARED):
-        raise RunError("the model gave %d residues for %d inputs" % (len(model_residue), len(COMPARED)))
-    errors = [abs(model_residue[i] - transistor_residue[k]) for i, k in enumerate(COMPARED)]
-    print("residue_error_mv = %.4f" % (max(errors) * 1e3))
+    compared = [transistor_residue[k] for k in COMPARED]
+    print("residue_error_mv = %.4f" % residue_error_mv(model_residue, compared))
 
     # slow ramp for code density
     ramp_record = os.path.join(directory, "ramp_record.txt")
