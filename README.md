@@ -248,6 +248,17 @@ The bench `model` (`model/run_model.py`) runs four short decks at its corner and
 
 The residue figure compares the noiseless model with the transistors after the first doubling on four other inputs of the same run (plus and minus 0.5 and 0.79 V, residues up to 0.78 V). DNL, INL and missing codes come from a ramp over plus and minus 0.835 V with 16 hits a code, and SNDR from a sine of 1023 cycles in 2048 samples at 0.78 V amplitude, both measured by `measure/linearity.py`.
 
+The following table gives the figures of `signoff sim signoff/olan_doubler.toml model` on this version, one run at each corner on nominal devices and two mismatch samples at tt and ff_hot. CPU time is that of the command and its children, taken while other runs shared the machine; alone at tt it was 63 s, about 40 s for the four decks and 20 s for the ramp in Icarus.
+
+| Run | Residue error (mV) | DNL (LSB) | INL (LSB) | Missing codes | SNDR (dB) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 0.150 | 0.375 | 0.404 | 0 | 59.36 | 63 |
+| tt, samples 1 and 2 | 0.206 to 0.221 | 0.438 | 0.287 to 0.347 | 0 | 59.57 to 59.72 | 85 to 89 |
+| ss_cold | 0.199 | 0.375 | 0.276 | 0 | 60.36 | 84 |
+| ff_hot | 0.182 | 0.563 | 0.438 | 0 | 57.91 | 77 |
+FF_HOT_SAMPLES
+The DNL and INL of these records are set mostly by the sampled noise, about 0.24 LSB rms at the input at tt from the .noise terms. With 16 hits a code, that noise moves each transition of the record by an estimated 0.1 LSB rms, and the worst of 1022 codes reads 0.4 to 0.6 LSB. The same ramp on the noiseless model at tt gives a DNL of 0.062 LSB and an INL of 0.047 LSB.
+
 ### 7.1 Threshold tolerance
 
 `make r12` raises the upper threshold of the ninth decision from 0 to 150 mV above Vref/4 in 10 mV steps on the otherwise ideal model, converts a ramp four codes wide in steps of 1/128 LSB, and counts codes that differ from the ideal model's. The run gave no code error up to 100 mV and the first at 110 mV (6 of 512 codes, each 1 LSB), so the upper threshold tolerates 100 mV, 60 mV more than the specification's limit of 40 mV.
