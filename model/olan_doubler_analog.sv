@@ -19,7 +19,7 @@ module olan_doubler_analog (
     localparam int MAX_POINTS = 32;
 
     // ---------------------------------------------------------- parameters
-    // Defaults give the ideal converter; +params=FILE overrides them.
+    // Defaults give the ideal converter, and +params=FILE overrides them.
     real  vref                    = 0.8;
     real  threshold_high          = 0.2;
     real  threshold_low           = -0.2;
@@ -148,7 +148,7 @@ module olan_doubler_analog (
     // ---------------------------------------------------------- OTA
     // Inverse open-loop gain at a differential output level, by linear
     // interpolation in the table, whose levels are evenly spaced so the
-    // row is found without a search; zero (infinite gain) without one.
+    // row is found without a search. Without a table the gain is infinite.
     function automatic real inverse_gain(input real level);
         real position, share;
         int  row;
@@ -205,7 +205,7 @@ module olan_doubler_analog (
     endfunction
 
     // ---------------------------------------------------------- phi1 end
-    // Cs takes Y1 in P1 and P3; the comparators latch on Y1 after phi1.
+    // Cs takes Y1 in P1 and P3, and the comparators latch on Y1 after phi1.
     always @(negedge clk) begin
         if (phase_p13 && phase_p1)
             cs_first = y1 + gaussian(noise_p1);

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------
 * Body of a deck that model/run_model.py completes with the corner
 * header and the cells.  The OTA closes through behavioural feedback of
-* factor beta, which sets each output level; the AC run then gives the
+* factor beta, which sets each output level, and the AC run then gives the
 * small-signal gain at that level as the output over the OTA's own
 * input, so neither the offset nor the solver's tolerance enters.
 .option reltol=1e-4

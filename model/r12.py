@@ -2,11 +2,7 @@
 # ------------------------------------------------------------------
 # r12.py  ninth-decision upper threshold sweep on the ideal model
 # ------------------------------------------------------------------
-"""Raise the upper threshold of the ninth decision in steps and report
-the first shift that changes a code of the otherwise ideal model.
-
-Usage: r12.py MODEL_VVP WORK_DIR
-"""
+"""Usage: r12.py MODEL_VVP WORK_DIR"""
 
 import os
 import subprocess
@@ -15,11 +11,11 @@ import sys
 # A ramp four codes wide in steps of 1/128 LSB moves the ninth residue,
 # which carries the input 256 times amplified, by about 3 mV a step, so
 # a window of wrong decisions 10 mV wide cannot fall between samples.
-LOW = 0.1
-CODES = 4
-SAMPLES = 512
+LOW       = 0.1
+CODES     = 4
+SAMPLES   = 512
 SHIFTS_MV = range(0, 160, 10)
-LSB = 1.6 / 1024
+LSB       = 1.6 / 1024
 
 
 def run(vvp, work, name, shift):

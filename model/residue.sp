@@ -4,7 +4,7 @@
 * Body of a deck that model/run_model.py completes with the corner
 * header, the cells and cells/sha.spice.  Each input takes four clocks:
 * two of acquisition, P1/P2, P3/P4.  Decisions are forced, so every
-* input keeps the d of its region; the comparators still load Y1.
+* input keeps the d of its region, and the comparators still load Y1.
 
 * A residue within 1 mV needs far less than the gain bench's 2e-4.
 .option reltol=1e-3 vntol=1e-6 abstol=1e-12
@@ -68,7 +68,7 @@ Renacq  eacq_src enacq 1k
 Renp2   ep2_src  enp2  1k
 Renp4   ep4_src  enp4  1k
 
-* phi1 enables, 2 ns after the falling edge before their clock; CF_X
+* phi1 enables, 2 ns after the falling edge before their clock, so CF_X
 * stays open in P3 only
 Venp13 ep13_src 0 pwl(0 0 {tramp} {vdd})
 Venp1  ep1_src  0 pulse(0 {vdd} {tstart - tclk/2 + 2n} 0.2n 0.2n {3*tclk - 0.4n} {tinput})

@@ -2,14 +2,6 @@
 # ------------------------------------------------------------------
 # run_model.py  block runs, then the converter model in Icarus
 # ------------------------------------------------------------------
-"""Command bench of the real-number model.
-
-For the corner and seed that signoff gives, four short ngspice runs
-measure the blocks, their figures become the model's parameter file, and
-the model converts a slow ramp, a sine near Nyquist and the residue
-inputs of the transistor run. Figures are printed as name = number.
-"""
-
 import math
 import os
 import re
@@ -25,25 +17,25 @@ MODEL_SOURCES = ["rtl/controller.sv", "model/olan_doubler_analog.sv",
 # deck forces on each. The d = 0 pair gives the offsets and the doubling
 # gain, the other four are compared.
 RESIDUE_INPUTS = [(-0.15, 0), (0.15, 0), (0.5, 1), (0.79, 1), (-0.5, -1), (-0.79, -1)]
-PAIR = (0, 1)
+PAIR     = (0, 1)
 COMPARED = (2, 3, 4, 5)
 
 # ---------------------------------------------------------- model runs
 # The ramp runs 22 LSB beyond each end of the range, because one sample
 # of the transistors' offsets put the converter 8 LSB off centre.
-HITS_PER_CODE = 16
-RAMP_LOW = -0.835
-RAMP_HIGH = 0.835
-LSB = 1.6 / 1024
-SINE_SAMPLES = 2048
-SINE_CYCLES = 1023
+HITS_PER_CODE  = 16
+RAMP_LOW       = -0.835
+RAMP_HIGH      = 0.835
+LSB            = 1.6 / 1024
+SINE_SAMPLES   = 2048
+SINE_CYCLES    = 1023
 SINE_AMPLITUDE = 0.78
 
 # Feedback factors of the two networks, and the settled part of each
 # 125 ns phase after the non-overlap and the reset release
-FEEDBACK_SH = 0.85
+FEEDBACK_SH  = 0.85
 FEEDBACK_MX2 = 0.45
-PHASE_TIME = 115e-9
+PHASE_TIME   = 115e-9
 
 
 class RunError(Exception):

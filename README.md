@@ -252,12 +252,13 @@ The following table gives the figures of `signoff sim signoff/olan_doubler.toml 
 
 | Run | Residue error (mV) | DNL (LSB) | INL (LSB) | Missing codes | SNDR (dB) | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt | 0.150 | 0.375 | 0.404 | 0 | 59.36 | 63 |
-| tt, samples 1 and 2 | 0.206 to 0.221 | 0.438 | 0.287 to 0.347 | 0 | 59.57 to 59.72 | 85 to 89 |
-| ss_cold | 0.199 | 0.375 | 0.276 | 0 | 60.36 | 84 |
-| ff_hot | 0.182 | 0.563 | 0.438 | 0 | 57.91 | 77 |
-FF_HOT_SAMPLES
-The DNL and INL of these records are set mostly by the sampled noise, about 0.24 LSB rms at the input at tt from the .noise terms. With 16 hits a code, that noise moves each transition of the record by an estimated 0.1 LSB rms, and the worst of 1022 codes reads 0.4 to 0.6 LSB. The same ramp on the noiseless model at tt gives a DNL of 0.062 LSB and an INL of 0.047 LSB.
+| tt | 0.150 | 0.438 | 0.404 | 0 | 59.33 | 70 |
+| tt, samples 1 and 2 | 0.206 to 0.221 | 0.438 | 0.287 to 0.347 | 0 | 59.53 to 59.64 | 70 to 78 |
+| ss_cold | 0.199 | 0.375 | 0.288 | 0 | 60.36 | 66 |
+| ff_hot | 0.182 | 0.563 | 0.438 | 0 | 57.78 | 73 |
+| ff_hot, samples 1 and 2 | 0.244 to 0.432 | 0.562 to 0.688 | 0.465 to 0.479 | 0 | 57.77 to 57.83 | 71 to 75 |
+
+The DNL and INL of these records are set mostly by the sampled noise, about 0.24 LSB rms at the input at tt from the .noise terms. With 16 hits a code, that noise moves each transition of the record by an estimated 0.1 LSB rms, and the worst of 1022 codes reads 0.4 to 0.7 LSB. The same ramp on the noiseless model at tt gives a DNL of 0.062 LSB and an INL of 0.047 LSB.
 
 ### 7.1 Threshold tolerance
 
