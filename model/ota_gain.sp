@@ -5,7 +5,9 @@
 * header and the cells.  The OTA closes through behavioural feedback of
 * factor beta, which sets each output level, and the AC run then gives the
 * small-signal gain at that level as the output over the OTA's own
-* input, so neither the offset nor the solver's tolerance enters.
+* input, so neither the offset nor the solver's tolerance enters.  The
+* ota cell stands for both OTAs, since the drawn stage's netlist holds
+* OTA2 flattened.
 .option reltol=1e-4
 
 .param beta  = 0.45

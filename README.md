@@ -241,7 +241,7 @@ The bench `model` (`model/run_model.py`) runs four short decks at its corner and
 | S/H offset, doubling gain, loop offset | `residue.sp` | S/H, drawn MX2, phase generator, comparators and test bus, the d = 0 pair at plus and minus 0.15 V |
 | Vref | `residue.sp` | VREFP - VREFN at the pins at the end of P2 |
 | slew rate | `residue.sp` | mean slope of the largest residue from 10 to 60 % in P4 |
-| OTA gain over the output, S/H gain | `ota_gain.sp` | AC gain at nine output levels from -0.8 to 0.8 V, closed through a feedback of 0.45 |
+| OTA gain over the output, S/H gain | `ota_gain.sp` | AC gain of the ota cell at nine output levels from -0.8 to 0.8 V, closed through a feedback of 0.45 |
 | settling time constants | `ota_gain.sp` | unity-gain frequency with 1.5 pF a side, over the feedback factors 0.45 and 0.85 |
 | comparator thresholds | `threshold.sp` | strobed ramp of 5 mV steps through each threshold |
 | sampled noise | `noise.sp` | .noise across Ch, Cs and Cf in each frozen phase, an estimate |
