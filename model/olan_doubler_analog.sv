@@ -59,6 +59,8 @@ module olan_doubler_analog (
     real  cf_charge               = 0.0;
     int   decision_count          = 0;
     logic first_pending           = 1'b0;
+    logic input_pending           = 1'b0;
+    real  acquired                = 0.0;
     logic phase_acq, phase_p2, phase_p4, phase_lat;
     logic phase_p13, phase_p1;
 
@@ -206,10 +208,17 @@ module olan_doubler_analog (
 
     // ---------------------------------------------------------- phi1 end
     // Cs takes Y1 in P1 and P3, and the comparators latch on Y1 after phi1.
+    // Cs also follows Y1 in every phi1 of acquisition, which no residue
+    // sees, so only a P1 that a P2 follows is taken.
     always @(negedge clk) begin
-        if (phase_p13 && phase_p1)
+        if (input_pending && phase_p13 && en_p2) begin
+            y1 = hold(acquired + gaussian(noise_track));
+            input_pending = 1'b0;
+        end
+
+        if (phase_p13 && phase_p1 && en_p2)
             cs_first = y1 + gaussian(noise_p1);
-        else if (phase_p13)
+        else if (phase_p13 && !phase_p1)
             cs_second = y1 + gaussian(noise_p3);
 
         phase_acq = en_acq;
@@ -231,9 +240,14 @@ module olan_doubler_analog (
 
         d = (dp && dn) ? 1 : ((!dp && !dn) ? -1 : 0);
 
-        // acquisition: the S/H samples the input
+        // Acquisition: the S/H follows the input in every clock of the
+        // window, and only the last sample is held. Y1 shows it at once to
+        // first order, and the full hold with its noise is formed once, at
+        // the end of the first P1, to keep the run short.
         if (phase_acq) begin
-            y1 = hold(vin + gaussian(noise_track));
+            acquired = vin;
+            input_pending = 1'b1;
+            y1 = sh_gain * vin + sh_offset;
             decision_count = 0;
             first_pending = 1'b1;
         end
