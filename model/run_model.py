@@ -23,7 +23,7 @@ COMPARED = (2, 3, 4, 5)
 # ---------------------------------------------------------- model runs
 # The ramp runs 22 LSB beyond each end of the range, because one sample
 # of the transistors' offsets put the converter 8 LSB off centre.
-HITS_PER_CODE  = 24
+HITS_PER_CODE  = 20
 RAMP_LOW       = -0.835
 RAMP_HIGH      = 0.835
 LSB            = 1.6 / 1024
