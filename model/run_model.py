@@ -230,6 +230,8 @@ def main():
     for name in ["ota_gain", "threshold", "noise"]:
         decks[name] = write_deck(env, name)
     logs = run_decks(env, decks)
+    times = os.times()
+    deck_seconds = times.children_user + times.children_system
     rows, transistor_residue = parameters(logs)
     parameter_path = os.path.join(directory, "model_parameters.txt")
     quiet_path = os.path.join(directory, "model_parameters_noiseless.txt")
@@ -275,6 +277,7 @@ def main():
         failures.append(str(error))
 
     times = os.times()
+    print("cpu_decks_s = %.1f" % deck_seconds)
     print("cpu_s = %.1f" % (times.user + times.system + times.children_user + times.children_system))
     for failure in failures:
         print("model: " + failure, file=sys.stderr)

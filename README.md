@@ -232,7 +232,7 @@ The S/H acquires on phi2 of clocks 62, 63 and 0 to 43, and samples at the end of
 
 ## 7 Real-number model
 
-The model (`model/olan_doubler_model.sv`) holds the project's controller unchanged and a real-number analog part (`model/olan_doubler_analog.sv`) that acts on the controller's enables at the phase edges, as the phase generator's latches do. The S/H samples the input at the end of each acquisition phi2 and the residue at the end of P4, Cs takes Y1 at the end of P1 and P3, the comparators latch on Y1 after phi1 in the clocks with en_lat, and the residue Y2 = Y1(P1) + Y1(P3) - d Vref forms at the end of P4. The OTA's finite gain enters by output level from a table, each phase settles with slewing and a time constant, and every sample takes Gaussian noise from `$dist_normal` with the seed of `+seed=N`. Injection and its mismatch enter through the measured S/H and loop offsets and the measured doubling gain. Without `+params=FILE` every error is zero and the codes are exactly those of section 5, which 300 random inputs confirmed. A testbench reads `u_analog.y1` (S/H output), `u_analog.y2` and `u_analog.residue_first` (residue after the first doubling) hierarchically.
+The model (`model/olan_doubler_model.sv`) holds the project's controller unchanged and a real-number analog part (`model/olan_doubler_analog.sv`) that acts on the controller's enables at the phase edges, as the phase generator's latches do. The S/H holds the input from the end of the acquisition window and the residue from the end of each P4, Cs takes Y1 at the end of P1 and P3, the comparators latch on Y1 after phi1 in the clocks with en_lat, and the residue Y2 = Y1(P1) + Y1(P3) - d Vref forms at the end of P4. The OTA's finite gain enters by output level from a table, each phase settles with slewing and a time constant, and every sample takes Gaussian noise from `$dist_normal` with the seed of `+seed=N`. Injection and its mismatch enter through the measured S/H and loop offsets and the measured doubling gain. Without `+params=FILE` every error is zero and the codes are exactly those of section 5, which 300 random inputs confirmed. A testbench reads `u_analog.y1` (S/H output), `u_analog.y2` and `u_analog.residue_first` (residue after the first doubling) hierarchically.
 
 The bench `model` (`model/run_model.py`) runs four short decks at its corner and mismatch seed, writes the parameter file, runs the model in Icarus and prints the figures. The following table gives the source of each parameter.
 
@@ -246,19 +246,19 @@ The bench `model` (`model/run_model.py`) runs four short decks at its corner and
 | comparator thresholds | `threshold.sp` | strobed ramp of 5 mV steps through each threshold |
 | sampled noise | `noise.sp` | .noise across Ch, Cs and Cf in each frozen phase, an estimate |
 
-The residue figure compares the noiseless model with the transistors after the first doubling on four other inputs of the same run (plus and minus 0.5 and 0.79 V, residues up to 0.78 V). DNL, INL and missing codes come from a ramp over plus and minus 0.835 V with 16 hits a code, and SNDR from a sine of 1023 cycles in 2048 samples at 0.78 V amplitude, both measured by `measure/linearity.py`.
+The residue figure compares the noiseless model with the transistors after the first doubling on four other inputs of the same run (plus and minus 0.5 and 0.79 V, residues up to 0.78 V). DNL, INL and missing codes come from a ramp over plus and minus 0.835 V with 20 hits a code, and SNDR from a sine of 1023 cycles in 2048 samples at 0.78 V amplitude, both measured by `measure/linearity.py`.
 
-The following table gives the figures of `signoff sim signoff/olan_doubler.toml model` on this version, one run at each corner on nominal devices and two mismatch samples at tt and ff_hot. CPU time is that of the command and its children, taken while other runs shared the machine; alone at tt it was 63 s, about 40 s for the four decks and 20 s for the ramp in Icarus.
+The following table gives the figures of `signoff sim signoff/olan_doubler.toml model` on this version, one run at each corner on nominal devices and two mismatch samples at tt and ff_hot. CPU time is that of the command and its children (printed as cpu_s), and it rose by up to a half while other runs shared the machine. Alone at tt two runs took 59 and 68 s, of which the four decks took 37 s in the first (cpu_decks_s).
 
 | Run | Residue error (mV) | DNL (LSB) | INL (LSB) | Missing codes | SNDR (dB) | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt | 0.150 | 0.438 | 0.404 | 0 | 59.33 | 70 |
-| tt, samples 1 and 2 | 0.206 to 0.221 | 0.438 | 0.287 to 0.347 | 0 | 59.53 to 59.64 | 70 to 78 |
-| ss_cold | 0.199 | 0.375 | 0.288 | 0 | 60.36 | 66 |
-| ff_hot | 0.182 | 0.563 | 0.438 | 0 | 57.78 | 73 |
-| ff_hot, samples 1 and 2 | 0.244 to 0.432 | 0.562 to 0.688 | 0.465 to 0.479 | 0 | 57.77 to 57.83 | 71 to 75 |
+| tt | 0.150 | 0.400 | 0.373 | 0 | 59.33 | 59 |
+| tt, samples 1 and 2 | 0.206 to 0.221 | 0.350 to 0.450 | 0.297 to 0.300 | 0 | 59.34 to 59.57 | 86 to 92 |
+| ss_cold | 0.199 | 0.350 | 0.245 | 0 | 60.28 | 68 |
+| ff_hot | 0.182 | 0.400 | 0.388 | 0 | 57.93 | 68 |
+| ff_hot, samples 1 and 2 | 0.244 to 0.432 | 0.450 to 0.500 | 0.422 to 0.444 | 0 | 57.80 to 57.81 | 65 to 67 |
 
-The DNL and INL of these records are set mostly by the sampled noise, about 0.24 LSB rms at the input at tt from the .noise terms. With 16 hits a code, that noise moves each transition of the record by an estimated 0.1 LSB rms, and the worst of 1022 codes reads 0.4 to 0.7 LSB. The same ramp on the noiseless model at tt gives a DNL of 0.062 LSB and an INL of 0.047 LSB.
+The DNL and INL of these records are set mostly by the sampled noise, about 0.24 LSB rms at the input at tt from the .noise terms. With 20 hits a code, that noise moves each transition of the record by an estimated 0.08 LSB rms, and the worst of 1022 codes reads 0.35 to 0.5 LSB. The same ramp on the noiseless model at tt gives a DNL of 0.050 LSB and an INL of 0.069 LSB.
 
 ### 7.1 Threshold tolerance
 
