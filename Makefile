@@ -6,7 +6,7 @@ CONFIG  := signoff/olan_doubler.toml
 VIN     ?= -0.599219,0.013281,0.700781
 CORNER  ?= tt
 
-.PHONY: all rtl gds pex png convert ron crossings model r12 flow test clean
+.PHONY: all rtl gds pex png plots convert ron crossings model r12 flow test clean
 
 all: rtl gds pex
 

@@ -30,9 +30,11 @@ XBIAS ibias vrefp vrefn vcmi vcmo vthp vthn ib1 ib2 ib3 ib4 vdda vssa bias
 Vhi   hi 0 {von}
 Vlo   lo 0 {voff}
 
-* Summing nodes with no DC path in a phase get a noiseless 1 Tohm to
+* Summing nodes with no DC path in a phase get a noiseless 1 Gohm to
 * VCMI and, where the OTA is in a loop, another across the feedback
-* capacitor, which sets the operating point and is open above 1 Hz.
+* capacitor, which sets the operating point and is open above 200 Hz.
+* With 1 Tohm the junction leakage at ff_hot pulled the summing nodes
+* to about 0.1 V.
 
 * ---------------------------------------------------------- track
 * SH_RST and SH_IN on, input at mid-scale through the 100 ohm source
@@ -55,10 +57,10 @@ Rh1vp h1_vinp vcmo 1meg noisy=0
 Rh1vn h1_vinn vcmo 1meg noisy=0
 Rh1rp h1_resp vcmo 1meg noisy=0
 Rh1rn h1_resn vcmo 1meg noisy=0
-Rh1xp xh1.xp vcmi 1e12 noisy=0
-Rh1xn xh1.xn vcmi 1e12 noisy=0
-Rh1fp xh1.ba xh1.xn 1e12 noisy=0
-Rh1fn xh1.bb xh1.xp 1e12 noisy=0
+Rh1xp xh1.xp vcmi 1e9 noisy=0
+Rh1xn xh1.xn vcmi 1e9 noisy=0
+Rh1fp xh1.ba xh1.xn 1e9 noisy=0
+Rh1fn xh1.bb xh1.xp 1e9 noisy=0
 Bp1 n_p1 0 v = (v(xp1.sa) - v(xp1.xn)) - (v(xp1.sb) - v(xp1.xp))
 
 XH3 h3_vinp h3_vinn h3_resp h3_resn h3_y1p h3_y1n vcmi vcmo ib1
@@ -69,10 +71,10 @@ Rh3vp h3_vinp vcmo 1meg noisy=0
 Rh3vn h3_vinn vcmo 1meg noisy=0
 Rh3rp h3_resp vcmo 1meg noisy=0
 Rh3rn h3_resn vcmo 1meg noisy=0
-Rh3xp xh3.xp vcmi 1e12 noisy=0
-Rh3xn xh3.xn vcmi 1e12 noisy=0
-Rh3fp xh3.ba xh3.xn 1e12 noisy=0
-Rh3fn xh3.bb xh3.xp 1e12 noisy=0
+Rh3xp xh3.xp vcmi 1e9 noisy=0
+Rh3xn xh3.xn vcmi 1e9 noisy=0
+Rh3fp xh3.ba xh3.xn 1e9 noisy=0
+Rh3fn xh3.bb xh3.xp 1e9 noisy=0
 Bp3 n_p3 0 v = (v(xp3.sa) - v(xp3.xn)) - (v(xp3.sb) - v(xp3.xp))
 
 * ---------------------------------------------------------- P2
@@ -81,10 +83,10 @@ XP2 p2_inp p2_inn p2_y2p p2_y2n vrefp vrefn vcmi vcmo ib2
 + lo hi lo hi lo hi lo hi hi lo lo hi hi hi lo lo hi vdda vssa mx2
 Rp2ip p2_inp vcmo 1meg noisy=0
 Rp2in p2_inn vcmo 1meg noisy=0
-Rp2xp xp2.xp vcmi 1e12 noisy=0
-Rp2xn xp2.xn vcmi 1e12 noisy=0
-Rp2fp xp2.ga xp2.xn 1e12 noisy=0
-Rp2fn xp2.gb xp2.xp 1e12 noisy=0
+Rp2xp xp2.xp vcmi 1e9 noisy=0
+Rp2xn xp2.xn vcmi 1e9 noisy=0
+Rp2fp xp2.ga xp2.xn 1e9 noisy=0
+Rp2fn xp2.gb xp2.xp 1e9 noisy=0
 Bp2 n_p2 0 v = (v(xp2.ga) - v(xp2.fa)) - (v(xp2.gb) - v(xp2.fb))
 
 * ---------------------------------------------------------- P4
@@ -93,10 +95,10 @@ XP4 p4_inp p4_inn p4_y2p p4_y2n vrefp vrefn vcmi vcmo ib2
 + lo hi lo hi lo hi lo hi lo hi hi lo hi lo hi hi lo vdda vssa mx2
 Rp4ip p4_inp vcmo 1meg noisy=0
 Rp4in p4_inn vcmo 1meg noisy=0
-Rp4xp xp4.xp vcmi 1e12 noisy=0
-Rp4xn xp4.xn vcmi 1e12 noisy=0
-Rp4fp xp4.sa xp4.xn 1e12 noisy=0
-Rp4fn xp4.sb xp4.xp 1e12 noisy=0
+Rp4xp xp4.xp vcmi 1e9 noisy=0
+Rp4xn xp4.xn vcmi 1e9 noisy=0
+Rp4fp xp4.sa xp4.xn 1e9 noisy=0
+Rp4fn xp4.sb xp4.xp 1e9 noisy=0
 XS4 s4_vinp s4_vinn p4_y2p p4_y2n s4_y1p s4_y1n vcmi vcmo ib1
 + hi lo lo hi hi lo lo hi vdda vssa sha
 Rs4vp s4_vinp vcmo 1meg noisy=0
