@@ -4,8 +4,9 @@
 # ------------------------------------------------------------------
 """Run time of each bench from the file times of its run folders.
 
-A run's deck is written as it starts and its log last written as ngspice
-ends.  Each run is one thread, so the span is its CPU time only while no
+A deck bench's run.sp is written as it starts and its run.log last
+written as ngspice ends; a command bench's command.log.cmd is written as
+it starts and its command.log as the command ends.  Each run is one thread, so the span is its CPU time only while no
 more runs than cores were going; the table calls it wall time.
 """
 import sys
@@ -16,11 +17,18 @@ class TimeError(Exception):
     pass
 
 
+# (file written at the start, file written at the end) of each bench kind
+RUN_FILES = [("run.sp", "run.log"), ("command.log.cmd", "command.log")]
+
+
 def run_seconds(folder):
-    deck = folder / "run.sp"
-    log = folder / "run.log"
-    if not deck.is_file() or not log.is_file():
-        raise TimeError(f"{folder} lacks run.sp or run.log")
+    for start_name, end_name in RUN_FILES:
+        deck = folder / start_name
+        log = folder / end_name
+        if deck.is_file() and log.is_file():
+            break
+    else:
+        raise TimeError(f"{folder} lacks run.sp and run.log, or command.log.cmd and command.log")
     seconds = log.stat().st_mtime - deck.stat().st_mtime
     if seconds < 0:
         raise TimeError(f"{folder}: the log is older than the deck")

@@ -12,12 +12,13 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import bench_times  # noqa: E402
 
 
-def make_run(folder, start, end):
+def make_run(folder, start, end, files=("run.sp", "run.log")):
     folder.mkdir(parents=True)
-    (folder / "run.sp").write_text("deck\n")
-    (folder / "run.log").write_text("log\n")
-    os.utime(folder / "run.sp", (start, start))
-    os.utime(folder / "run.log", (end, end))
+    first, last = files
+    (folder / first).write_text("deck\n")
+    (folder / last).write_text("log\n")
+    os.utime(folder / first, (start, start))
+    os.utime(folder / last, (end, end))
 
 
 @pytest.mark.parametrize("order", [(30.0, 75.0), (75.0, 30.0)])
@@ -29,6 +30,19 @@ def test_longest_and_total_in_both_orders(tmp_path, order):
     table = bench_times.bench_times(tmp_path)
     assert table["converter"] == (2, pytest.approx(75.0), pytest.approx(105.0))
     assert table["noise"] == (1, pytest.approx(2.0), pytest.approx(2.0))
+
+
+def test_command_bench_from_its_command_files(tmp_path):
+    make_run(tmp_path / "model" / "tt", 100.0, 160.0, ("command.log.cmd", "command.log"))
+    table = bench_times.bench_times(tmp_path)
+    assert table["model"] == (1, pytest.approx(60.0), pytest.approx(60.0))
+
+
+def test_command_bench_without_its_log_fails(tmp_path):
+    make_run(tmp_path / "model" / "tt", 100.0, 160.0, ("command.log.cmd", "command.log"))
+    (tmp_path / "model" / "tt" / "command.log").unlink()
+    with pytest.raises(bench_times.TimeError):
+        bench_times.bench_times(tmp_path)
 
 
 def test_missing_log_fails(tmp_path):
