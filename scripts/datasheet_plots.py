@@ -10,20 +10,30 @@ whose ramp has the largest INL, over every corner and sample, gives the
 linearity plot, and the same run's sine gives the spectrum. Each plot
 names the run in its title.
 
+It also prints the offset and gain error of each run's ramp against the
+converter's ideal transfer. The ramp of the model bench steps from
+RAMP_LOW to RAMP_HIGH of model/run_model.py, sample k at
+low + (high - low) (k + 1/2) / N, so code c begins at
+low + (high - low) B(c) / N, where B(c) is the number of hits below c.
+Code c ideally begins at -0.8 V + (c - 1/4) LSB (the quarter-LSB offset of
+the code mapping). The offset error is the mean of the errors of the first
+and last inner transitions, T(1) and T(1023), in LSB; the gain error is
+the span T(1023) - T(1) over its ideal, less one, in percent.
+
 usage: datasheet_plots.py RUNS_FOLDER OUT_FOLDER
 """
 import math
 import os
 import sys
 
-import matplotlib
-import numpy
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "measure"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
 import linearity  # noqa: E402
+from run_model import LSB, RAMP_HIGH, RAMP_LOW  # noqa: E402
+
+FULL_SCALE_LOW = -0.8
+MAPPING_OFFSET = 0.25
 
 WIDTH_IN  = 6.4
 HEIGHT_IN = 3.6
@@ -48,7 +58,59 @@ def worst_run(runs_folder):
     return worst
 
 
+def transfer_errors(codes):
+    """(offset error in LSB, gain error in percent) of a model ramp."""
+    count = len(codes)
+    below = 0
+    first = last = None
+    hits = [0] * linearity.CODES
+    for code in codes:
+        hits[code] += 1
+    for code in range(linearity.CODES):
+        if code == 1:
+            first = below
+        if code == linearity.LAST:
+            last = below
+        below += hits[code]
+    if hits[0] == 0 or hits[linearity.LAST] == 0:
+        raise linearity.RecordError("the ramp does not reach both end codes")
+    span = RAMP_HIGH - RAMP_LOW
+
+    def level(hits_below):
+        return RAMP_LOW + span * hits_below / count
+
+    def ideal(code):
+        return FULL_SCALE_LOW + (code - MAPPING_OFFSET) * LSB
+
+    error_first = (level(first) - ideal(1)) / LSB
+    error_last = (level(last) - ideal(linearity.LAST)) / LSB
+    gain = ((level(last) - level(first)) / (ideal(linearity.LAST) - ideal(1)) - 1) * 100
+    return (error_first + error_last) / 2, gain
+
+
+def transfer_table(runs_folder):
+    """Markdown rows of offset and gain error for each model run."""
+    lines = ["| Model run | Offset error (LSB) | Gain error (%) |", "|---|---|---|"]
+    for name in sorted(os.listdir(runs_folder)):
+        ramp = os.path.join(runs_folder, name, "ramp_record.txt")
+        if not os.path.isfile(ramp):
+            continue
+        record = linearity.read_record(ramp)
+        offset, gain = transfer_errors(record.codes)
+        lines.append(f"| {name} | {offset:.2f} | {gain:.3f} |")
+    return "\n".join(lines)
+
+
+def pyplot():
+    """matplotlib's pyplot without a display; only the plots need it."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+    return matplotlib.pyplot
+
+
 def plot_linearity(folder, name, out_path):
+    plt = pyplot()
     record = linearity.read_record(os.path.join(folder, "ramp_record.txt"))
     result = linearity.code_density(record.codes, record.kind)
     codes = sorted(result.dnl)
@@ -72,6 +134,8 @@ def plot_linearity(folder, name, out_path):
 
 
 def plot_spectrum(folder, name, out_path):
+    import numpy
+    plt = pyplot()
     record = linearity.read_record(os.path.join(folder, "sine_record.txt"))
     count = record.samples
     mean = math.fsum(record.codes) / count
@@ -108,10 +172,12 @@ def main(argv):
         inl, dnl, name, folder = worst_run(runs_folder)
         plot_linearity(folder, name, os.path.join(out_folder, "linearity.png"))
         plot_spectrum(folder, name, os.path.join(out_folder, "spectrum.png"))
+        table = transfer_table(runs_folder)
     except (OSError, linearity.RecordError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
     print(f"datasheet_plots: run {name}, INL {inl:.3f} LSB, DNL {dnl:.3f} LSB")
+    print(table)
     return 0
 
 
