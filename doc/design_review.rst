@@ -43,8 +43,8 @@ run" belongs to later work and stands in ``signoff/pending``.
        loses the top six codes and an input of 0.85 V converts to 1017.
      - high
      - Swing budget of 0.45 to 1.35 V per side at 1.62 V with A0 held there.
-     - ``converter`` beyond full scale (own row); model ramp over the end
-       codes not yet run
+     - ``converter`` beyond full scale (own row); ``model`` ramp 22 LSB
+       beyond both end codes, with the missing-codes row
    * - R4
      - At ss_cold and 1.62 V standard devices do not conduct at 0.9 V; with
        body effect an lvt PMOS keeps about 0.1 V of overdrive.
@@ -89,7 +89,7 @@ run" belongs to later work and stands in ``signoff/pending``.
      - medium
      - The controller starts at clock 40 after reset; both ``mx2_gain``
        input pairs of a region share one transient; CPU time is recorded.
-     - the CI run, with CPU time per bench in the datasheet
+     - the CI run, with CPU time per bench in the README
    * - R10
      - A SEL step during P4 shares 1.5 pF of pad at 0 V with Y2 and drops the
        residue by about 40 %.
@@ -112,7 +112,7 @@ run" belongs to later work and stands in ``signoff/pending``.
        tenth decision.
      - medium
      - The tolerance is stated as 100 mV, 60 mV beyond the 40 mV limit.
-     - model threshold sweep, not yet run
+     - ``make r12``, the model threshold sweep: first code error at 110 mV
 
 2 Second reading of the plan
 ============================

@@ -172,7 +172,7 @@ make convert
 make test
 ```
 
-`make convert CORNER=ss_cold VIN=0.9` converts other inputs at another corner, `make gds` builds the stage's GDS into build/, `make png` redraws its picture and `make crossings` runs the crossings. `.ci/run` installs the Debian packages that these need and then runs `make test`.
+`make convert CORNER=ss_cold VIN=0.9` converts other inputs at another corner, `make gds` builds the stage's GDS into build/, `make png` redraws its picture and `make crossings` runs the crossings. `make flow` takes the controller through the OpenROAD flow, `make r12` runs the threshold sweep of section 7.1, and `make plots` draws the datasheet's linearity and spectrum plots from the model records of the last `make test`. `.ci/run` installs the Debian packages that these need and then runs `make test`.
 
 The project needs these tools, which the machine provides:
 
@@ -180,10 +180,11 @@ The project needs these tools, which the machine provides:
 |---|---|
 | `signoff` | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 with d_cosim and its Icarus bridge | every bench, with the controller co-simulated |
-| Icarus Verilog 13 | builds the controller for d_cosim |
+| Icarus Verilog 13 | the controller for d_cosim, the model, the controller's bench and reset test |
 | Magic, Netgen and KLayout | the drawn stage, its DRC, LVS and extraction, and its picture |
-| SKY130 (sky130A) under `$PDK_ROOT` | device models and generators |
-| Python 3 with venv | the project's own tests (pytest is installed into `build/venv`) |
+| OpenROAD, Yosys and OpenROAD-flow-scripts (`$FLOW_HOME`) | the controller's flow on sky130hd |
+| SKY130 (sky130A) under `$PDK_ROOT` | device models, generators and standard cells |
+| Python 3 with venv | the project's own tests (pytest into `build/venv`), and the datasheet plots (matplotlib into `build/plotenv`) |
 
 ## 4 Pins
 
@@ -223,11 +224,14 @@ The S/H acquires on phi2 of clocks 62, 63 and 0 to 43, and samples at the end of
 | `cells/` | one SPICE subcircuit a block: ota, sha, mx2, comparator, phasegen, testbus, bias, the top olan_doubler, and the wire load |
 | `layout/mx2.tcl` | the drawing of the MX2 stage |
 | `rtl/controller.sv` | the controller |
-| `benches/` | ngspice benches, and the switch lines of the stage's own bench (written by `scripts/stage_phases.py`) |
+| `benches/` | ngspice benches, the controller's self-checking bench and reset test with their runner, and the switch lines of the stage's own bench (written by `scripts/stage_phases.py`) |
+| `model/` | the real-number model, its testbench, the bench that takes its parameters from block runs, and the threshold sweep of section 7.1 |
+| `measure/linearity.py` | code-density DNL, INL and missing codes, and SNDR of code records |
+| `flow/` | the controller's constraints and settings for the OpenROAD flow on sky130hd |
 | `signoff/` | the sign-off configurations (the converter, and the drawn stage alone), the locked limits and the open items (`signoff/pending`) |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
-| `scripts/` | the schematic rule check, the test runner, the run-time table, the layout picture and the stage bench's switch lines |
-| `doc/` | the review table, the layout picture and a note for each design failure |
+| `scripts/` | the schematic rule check, the test runner, the run-time table, the finger merge, the flow runner, the layout picture and the datasheet plots |
+| `doc/` | the datasheet with its plots, the review table, the layout picture and a note for each design failure |
 | `tests/` | the project's own tests and their cases, and the planted faults |
 
 ## 7 Real-number model
