@@ -178,7 +178,8 @@ the OTA and the CI cost.
        hold the drawn stage simulate its extraction with the fingers of
        each transistor merged into one device. Side by side the four
        benches are 3.6 times cheaper a run, weighted by the old run counts.
-     - side-by-side timing in the README; the CPU time of the whole CI run
+     - side-by-side timing in the README; the CI run of fd80a03 with the
+       drawn stage and the model took 104.6 CPU-minutes
    * - L2
      - ``ota_loop`` built its networks from its own copies of the switches
        and capacitors, which had drifted from the cells once, and
@@ -259,3 +260,18 @@ the OTA and the CI cost.
        enough; offset storage through level-shifting capacitors met the
        row in a trial on copies of the cells and is not built yet.
      - ``mx2_gain`` row ``input_offset`` (open)
+   * - L12
+     - The loop bench's DC servo could drive the summing nodes 1 V from
+       VCMI, and with the merged-finger stage the operating point settled
+       railed at ss_cold and did not end at ff_hot.
+     - high
+     - The servo swings 0.1 V at most, enough for any offset.
+     - ``ota_loop`` at every corner in the CI run of fd80a03
+   * - L13
+     - The first model-moving fault broke the S/H so far that the model's
+       ramp missed the end codes, so the row gave no value and the fault
+       was not counted as caught.
+     - medium
+     - The planted fault is now the S/H's OTA on the VCMI tap, which keeps
+       the converter converting and moves the residue agreement past 1 mV.
+     - fault ``sha_ota_cm_tap`` in the CI run of fd80a03

@@ -20,47 +20,59 @@ A sample-and-hold (S/H) holds the input, the doubler (MX2) forms the residue 2V 
 
 ## 2 Results
 
-Every figure below names its source. "Extracted" means the drawn MX2 stage (OTA2, its switches, Cs and Cf) as extracted by Magic with capacitance, inside a bench whose other blocks are transistor-level schematics with estimated wire loads. "Schematic" means transistor-level SPICE of every block. Unless a row says otherwise, the figures come from the CI run of ae54934 on 2026-12-22, `.ci/run` in a fresh clone with the stock ngspice on 8 cores (an earlier run of d35359b gave the same figures), which ran `signoff run` on both configurations and ended SIGNOFF PASS for the drawn stage (`signoff/mx2.toml`) and SIGNOFF OPEN for the converter (`signoff/olan_doubler.toml`), whose failing items all stand in `signoff/pending`. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 125 C, 1.98 V, resistors and capacitors low); rows with samples use 8 fixed mismatch seeds at each corner. Nothing comes from the real-number model, which is not written yet. The sign-off's own table calls every converter row "on the schematic", because the other blocks of each bench are not drawn, also where the bench holds the extracted stage.
+Every figure below names its source. "Extracted" means the drawn MX2 stage (OTA2, its switches, Cs and Cf) as extracted by Magic with capacitance, inside a bench whose other blocks are transistor-level schematics with estimated wire loads. "Schematic" means transistor-level SPICE of every block, and "model" the real-number model of section 7, whose parameters come from transistor runs (with the extracted stage) at the same corner and seed. Unless a row says otherwise, the figures come from the CI run of fd80a03 on 2026-12-22, `.ci/run` in a fresh clone with the stock ngspice on 8 cores, which ran `signoff run` on both configurations and ended SIGNOFF PASS for the drawn stage (`signoff/mx2.toml`) and SIGNOFF OPEN for the converter (`signoff/olan_doubler.toml`), whose failing items all stand in `signoff/pending`. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 125 C, 1.98 V, resistors and capacitors low). Rows with samples use 8 fixed mismatch seeds at each corner. The sign-off's own table calls every converter row "on the schematic", because the other blocks of each bench are not drawn, also where the bench holds the extracted stage. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum.
 
 The rows of the specification are listed in the following table. Margin is the distance of the worst value from the limit.
 
 | Row | Limit | Worst | Where | Margin | Source | Status |
 |---|---|---|---|---|---|---|
-| Multiply-by-two gain error | at most 0.04 % | 0.03027 % | ss_cold sample 4 | 0.009735 % | extracted | met |
-| OTA DC loop gain | at least 80 dB | 90.20 dB | ff_hot | 10.20 dB | extracted | met |
+| Multiply-by-two gain error | at most 0.04 % | 0.02857 % | ss_cold sample 2 | 0.01143 % | extracted | met |
+| OTA DC loop gain | at least 80 dB | 90.29 dB | ff_hot | 10.29 dB | extracted | met |
 | Comparator threshold error | at most 40 mV | 11.01 mV | ff_hot sample 7 | 28.99 mV | schematic | met |
-| Codes for three DC inputs, every corner | at most 2 LSB | 0 LSB | tt vin=-0.599219 | 2.000 LSB | extracted | met |
-| Codes at the typical corner | at most 2 LSB | 0 LSB | tt vin=-0.599219 | 2.000 LSB | extracted | met |
-| Analog power at typical | at most 3 mW | 1.694 mW | tt vin=0.013281 | 1.306 mW | extracted | met |
-| DNL with 8 seeds, missing codes, INL, model residue | at most 0.9 LSB |  |  |  |  | not measured |
-| SNDR near Nyquist (stretch) | at least 57 dB |  |  |  |  | not measured (stretch) |
-| Input noise, an estimate from .noise (stretch) | at most 0.3 LSB | 0.337 LSB | ff_hot | -0.03699 LSB | extracted | missed (stretch) |
+| Codes for three DC inputs, every corner | at most 2 LSB | 0 LSB | every run | 2 LSB | extracted | met |
+| Codes at the typical corner | at most 2 LSB | 0 LSB | every run | 2 LSB | extracted | met |
+| Analog power at typical | at most 3 mW | 1.694 mW | tt | 1.306 mW | extracted | met |
+| DNL with 8 seeds | at most 0.9 LSB | 0.5001 LSB | ff_hot sample 2 | 0.3999 LSB | model | met |
+| Missing codes with 8 seeds | at most 0 | 0 | every run | 0 | model | met |
+| INL | at most 1 LSB | 0.3877 LSB | ff_hot | 0.6123 LSB | model | met |
+| Model residue against the transistors | at most 1 mV | 0.1989 mV | ss_cold | 0.8011 mV | model and extracted | met |
+| Controller bench failures | at most 0 | 0 | no corner | 0 | model | met |
+| Unknown outputs after reset | at most 0 | 0 | no corner | 0 | gate netlist and RTL | met |
+| Controller setup slack | at least 0 ns | 6.693 ns | flow corners | 6.693 ns | routed | met |
+| Controller hold slack | at least 0 ns | 0.200 ns | flow corners | 0.200 ns | routed | met |
+| Controller routing violations | at most 0 | 0 | | 0 | routed | met |
+| SNDR near Nyquist (stretch) | at least 57 dB | 57.93 dB | ff_hot | 0.93 dB | model | met (stretch) |
+| Input noise, an estimate from .noise (stretch) | at most 0.3 LSB | 0.3433 LSB | ff_hot | -0.0433 LSB | extracted | missed (stretch) |
+
+The model rows with samples also print INL and the residue error for each seed. Over the 24 seeds the INL reached 0.566 LSB (ff_hot sample 4) and the residue error 0.902 mV (ss_cold sample 4), against the rows' nominal figures above.
 
 Stability, start-up and the project's own rows are listed in the following table.
 
 | Row | Limit | Worst | Where | Margin | Source | Status |
 |---|---|---|---|---|---|---|
-| OTA differential phase margin | at least 60 deg | 70.80 deg | ss_cold | 10.80 deg | extracted | met |
-| OTA common-mode phase margin | at least 50 deg | 54.65 deg | ff_hot | 4.645 deg | extracted | met |
-| OTA start-up, nominal | at most 2 us | 0.6377 us | ss_cold | 1.362 us | extracted | met |
-| OTA start-up with 8 seeds | at most 2 us |  | ss_cold samples |  | extracted | open: 2 of 24 runs stop with the common mode outside the 10 mV band |
-| OTA output common mode with 8 seeds | at most 10 mV | 10.3 mV and more | ss_cold samples |  | extracted | open: the same 2 of 24 runs |
-| Converter input-referred offset with 8 seeds | at most 4 LSB | 10.12 LSB | ff_hot sample 2 | -6.115 LSB | extracted | missed |
-| Inputs 0.1 V beyond full scale | at most 0 LSB | 0 LSB | tt vin=-0.9 | 0 LSB | extracted | met |
-| Comparator decisions at rail-level inputs | at most 0 | 0 | tt sample 1 | 0 | schematic | met |
-| Mid-scale code, controller delay 0.1 and 10 ns | at most 0 LSB | 0 LSB | ff_hot ctl_delay=1e-10 vin=0.013281 | 0 LSB | extracted | met |
-| Mid-scale code, SEL stepped to 01, 10, 11 | at most 0 LSB | 0 LSB | tt sel_step=8e-07 sel_to=1 vin=0.013281 | 0 LSB | extracted | met |
-| Mid-scale code, residue on the bus into 10 pF | at most 0 LSB | 0 LSB | tt sel_step=8e-07 sel_to=1 vin=0.013281 | 0 LSB | extracted | met |
-| Y2 outside the doublings, highest | at most 1.35 V | 0.9554 V | ss_cold vin=0.700781 | 0.3946 V | extracted | met |
-| Y2 outside the doublings, lowest | at least 0.45 V | 0.846 V | ss_cold vin=0.700781 | 0.396 V | extracted | met |
+| OTA differential phase margin | at least 60 deg | 70.61 deg | ss_cold | 10.61 deg | extracted | met |
+| OTA common-mode phase margin | at least 50 deg | 54.64 deg | ff_hot | 4.64 deg | extracted | met |
+| OTA start-up, nominal | at most 2 us | 0.6378 us | ss_cold | 1.362 us | extracted | met |
+| OTA start-up with 8 seeds | at most 2 us | 1.079 us | ss_cold sample 8 | 0.921 us | extracted | open: 2 of 24 runs stop with the common mode outside the 10 mV band |
+| OTA output common mode with 8 seeds | at most 10 mV | 10.35 mV | ss_cold sample 5 | -0.35 mV | extracted | open: also 10.07 mV at ff_hot sample 8 |
+| Converter input-referred offset with 8 seeds | at most 4 LSB | 10.06 LSB | ff_hot sample 4 | -6.06 LSB | extracted | missed, 18 of 24 over |
+| Inputs 0.1 V beyond full scale | at most 0 LSB | 0 LSB | every run | 0 LSB | extracted | met |
+| Comparator decisions at rail-level inputs | at most 0 | 0 | every run | 0 | schematic | met |
+| Mid-scale code, controller delay 0.1 and 10 ns | at most 0 LSB | 0 LSB | ff_hot, both delays | 0 LSB | extracted | met |
+| Mid-scale code, SEL stepped to 01, 10, 11 | at most 0 LSB | 0 LSB | tt, 15 steps | 0 LSB | extracted | met |
+| Mid-scale code, residue on the bus into 10 pF | at most 0 LSB | 0 LSB | tt | 0 LSB | extracted | met |
+| Y2 outside the doublings, highest | at most 1.35 V | 0.9557 V | ss_cold vin=0.700781 | 0.3943 V | extracted | met |
+| Y2 outside the doublings, lowest | at least 0.45 V | 0.8481 V | ss_cold vin=0.700781 | 0.3981 V | extracted | met |
 | Ramp current into VREFP | at most 1 mA | 0.01932 mA | ff_hot vin=0.013281 | 0.9807 mA | extracted | met |
-| Ramp current into VINP | at most 1 mA | 0.0007606 mA | ff_hot vin=0.700781 | 0.9992 mA | extracted | met |
-| Phase non-overlap | at least 3 ns | 3.306 ns | ff_hot | 0.3064 ns | schematic | met |
-| Early-phase lead | at least 1.5 ns | 1.710 ns | ff_hot | 0.2103 ns | schematic | met |
-| Switch-line pulses shorter than a phase | at most 0 | 0 | tt | 0 | schematic | met |
-| Reference decode errors | at most 0 | 0 | tt | 0 | schematic | met |
-| Switch-line logic errors | at most 0 | 0 | tt | 0 | schematic | met |
+| Ramp current into VINP | at most 1 mA | 0.0007594 mA | ff_hot vin=0.700781 | 0.9992 mA | extracted | met |
+| Phase non-overlap | at least 3 ns | 3.306 ns | ff_hot | 0.306 ns | schematic | met |
+| Early-phase lead | at least 1.5 ns | 1.710 ns | ff_hot | 0.210 ns | schematic | met |
+| Switch-line pulses shorter than a phase | at most 0 | 0 | every run | 0 | schematic | met |
+| Reference decode errors | at most 0 | 0 | every run | 0 | schematic | met |
+| Switch-line logic errors | at most 0 | 0 | every run | 0 | schematic | met |
 | Drawn stage alone on bench phases, gain error (signoff/mx2.toml) | at most 0.04 % | 0.02435 % | ff_hot | 0.01565 % | extracted | met |
+
+The four planted faults were each caught in that run: the CF_X line on the main phase by the early-phase lead, the tenth decision taken one edge early by the controller bench, the S/H's OTA on the VCMI tap by the model's residue agreement, and a CF_X gate on MXRST in the drawing by LVS.
 
 ### 2.1 Gain error of the doubling
 
@@ -75,11 +87,11 @@ The terms were separated by runs that vary one of them, all on nominal devices.
 | schematic stage | 0.0112 % | the same with `--schematic` |
 | extracted stage with its 6 fF of coupling to XN, XP, FA and FB removed | 0.0073 % | scratch copy of that deck |
 
-The largest term is the wiring capacitance between the summing nodes, the Cf top plates and the nets beside them (Cs and Cf bottom plates, VCMI and the reset line), about 0.015 %. Capacitance from these nodes to ground cancels in the four phases, but coupling to a node that moves with the residue does not. On that three-clock bench the longer phases took 0.005 % off at ss_cold, but most of it was the step into P1 that the bench made and the converter does not; on the present bench the longer phases changed the error by under 0.002 % at every crossing (section 2.4), so settling is a minor term. The finite gain of OTA2 (A0 of at least 98 dB over the swing at every corner, from `ota_loop`) gives under 0.004 %. Mismatch moves the d = +1 pair most, and the worst sample at ss_cold reaches 0.030 %.
+The largest term is the wiring capacitance between the summing nodes, the Cf top plates and the nets beside them (Cs and Cf bottom plates, VCMI and the reset line), about 0.015 %. Capacitance from these nodes to ground cancels in the four phases, but coupling to a node that moves with the residue does not. On that three-clock bench the longer phases took 0.005 % off at ss_cold, but most of it was the step into P1 that the bench made and the converter does not; on the present bench the longer phases changed the error by under 0.002 % at every crossing (section 2.4), so settling is a minor term. The finite gain of OTA2 (A0 of at least 98 dB over the swing at every corner, from `ota_loop`) gives under 0.004 %. With mismatch the worst sample reaches 0.0286 % (ss_cold sample 2) in the CI run.
 
 ### 2.2 Offset
 
-Neither stage stores its OTA's offset, so the converter is offset by about twice the S/H offset plus three times the OTA2 offset in every doubling. `mx2_gain` prints both per sample, and the project's row holds their input-referred sum to 4 LSB. The OTA was resized against mismatch (input offset about 2.5 mV sigma, from 5.5 mV), which is not enough. A trial on copies of the cells, kept out of the product, stored each OTA's offset through 2 pF level-shifting capacitors during its reset and gave 0.007 to 0.072 LSB with at most 0.005 % gain error at ss_cold over 8 samples (doc/failures, notes on offset storage). It is not built yet, because it adds two capacitors and about fifteen switches to each stage and a new drawing of MX2.
+Neither stage stores its OTA's offset, so the converter is offset by about twice the S/H offset plus three times the OTA2 offset in every doubling. `mx2_gain` prints both per sample, and the project's row holds their input-referred sum to 4 LSB. The OTA was resized against mismatch (input offset about 2.5 mV sigma, from 5.5 mV), which is not enough. A trial on copies of the cells, kept out of the product, stored each OTA's offset through 2 pF level-shifting capacitors during its reset and gave 0.007 to 0.072 LSB with at most 0.005 % gain error at ss_cold over 8 samples (doc/failures, notes on offset storage). It is not built yet, because it adds two capacitors and about fifteen switches to each stage and a new drawing of MX2. The model's ramps give the same offsets independently. Their first and last code transitions (`make plots`) put each seed's offset within 0.25 LSB of the `mx2_gain` figure, from 1.65 LSB (ff_hot sample 5) to 10.15 LSB (ff_hot sample 4), and within 0.2 LSB of zero on nominal devices.
 
 ### 2.3 Noise
 
@@ -94,7 +106,7 @@ ngspice has no periodic noise analysis, so the input noise is an estimate from .
 | P4, across Ch (OTA2 sampled by the S/H) | 362 | 276 | 460 |
 | input-referred, LSB rms | 0.218 | 0.162 | 0.278 |
 
-The OTA2 noise that the S/H samples in P4 is the largest term, followed by the OTA1 noise that Cs samples in P1 and P3.
+The OTA2 noise that the S/H samples in P4 is the largest term, followed by the OTA1 noise that Cs samples in P1 and P3. With the extracted stage the CI run gave 0.240, 0.169 and 0.343 LSB rms at tt, ss_cold and ff_hot, so ff_hot misses the stretch goal of 0.3 LSB.
 
 ### 2.4 Crossings
 
@@ -110,7 +122,7 @@ The OTA2 noise that the S/H samples in P4 is the largest term, followed by the O
 | phasegen non-overlap / lead (ns), short pulses | 4.03 / 2.19, 0 | 4.23 / 2.18, 0 | 4.55 / 2.35, 0 | 3.98 / 2.16, 0 | 5.74 / 2.95, 0 |
 | converter, code at 520 | 520 | 520 | 520 | 520 | 520 |
 
-Every run that gave a figure met its row. The loop bench at ss, -40 C, 1.62 V with passives low found no operating point; its DC servo settles into a railed state there while the transient benches at the same crossing work (doc/failures, the note on the loop bench at that crossing). The comparator's threshold error reads at the resolution of its 2 mV ramp step.
+Every run that gave a figure met its row. The loop bench at ss, -40 C, 1.62 V with passives low found no operating point; its DC servo settles into a railed state there while the transient benches at the same crossing work (doc/failures, the note on the loop bench at that crossing). The comparator's threshold error reads at the resolution of its 2 mV ramp step. The loop bench's servo was later limited to 0.1 V, which mended its operating point at ss_cold and ff_hot in CI and gave the same figures at tt (doc/failures, the note on the loop bench settling railed at the CI corners). A scratch run at ss, -40 C, 1.62 V with passives low then failed gmin and source stepping again and was stopped in the transient operating point, so that crossing is still not measured. The loop figures in the table above were not rerun with the new servo.
 
 ### 2.5 Drawn stage
 
@@ -138,19 +150,23 @@ The summing-node switches are single nfet_01v8_lvt devices of 1 um at 0.6 V, 2.5
 
 ### 2.7 Run time
 
-Every run is one ngspice thread. The following table gives the time between each run's deck and the end of its log, printed by `scripts/bench_times.py` at the end of that CI run. It is wall time with at most eight runs at once on 8 cores, so it is close to each run's CPU time. The whole CI run took 16.5 minutes and 116.5 CPU-minutes, as `scripts/run_tests.sh` prints it at its end.
+Every run is one ngspice thread. The following table gives the time between the start and the end of each run (a deck's run.sp and run.log, a command bench's command.log.cmd and command.log), printed by `scripts/bench_times.py` at the end of that CI run. It is wall time with at most eight runs at once on 8 cores, so it is close to each run's CPU time. The whole CI run took 15.3 minutes and 104.6 CPU-minutes, as `scripts/run_tests.sh` prints it at its end. On a 2-core machine that is about 52 minutes of CI.
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| comparator | 24 | 7 | 156 |
-| converter | 32 | 285 | 1787 |
-| mx2_gain | 24 | 151 | 2747 |
-| noise | 3 | 63 | 170 |
-| ota_loop | 3 | 570 | 1019 |
-| ota_startup | 27 | 35 | 706 |
-| phasegen | 3 | 66 | 189 |
+| comparator | 24 | 9 | 172 |
+| controller | 1 | 0 | 0 |
+| converter | 32 | 177 | 1271 |
+| flow | 1 | 90 | 90 |
+| model | 27 | 73 | 1625 |
+| mx2_gain | 24 | 84 | 1638 |
+| noise | 3 | 17 | 48 |
+| ota_loop | 3 | 324 | 562 |
+| ota_startup | 27 | 15 | 303 |
+| phasegen | 3 | 55 | 154 |
+| reset | 1 | 8 | 8 |
 
-The bench table sums to 6774 CPU-seconds. The rest of the 116.5 CPU-minutes is the stage's own configuration (DRC, LVS, extraction and its short bench), the two planted faults and the project's own tests.
+The bench table sums to 5871 s. The rest of the 104.6 CPU-minutes is the stage's own configuration (DRC, LVS, extraction and its short bench), the four planted faults and the project's own tests. The controller bench checks 156 codes in 0.3 s.
 
 The four benches that the CI cost rested on were timed against the landed version of the first transistor-level landing (commit 47052ea), one run of each at tt, in one sitting on this machine with /usr/bin/time and nothing else running. Each old run was started together with its new counterpart on a core of its own (taskset), and the new run was repeated until the old one ended, so both met the same load; the ratio is the old CPU time over the mean of the new runs. The following table gives the result for commit da08eb2.
 
@@ -252,17 +268,18 @@ The bench `model` (`model/run_model.py`) runs four short decks at its corner and
 
 The residue figure compares the noiseless model with the transistors after the first doubling on four other inputs of the same run (plus and minus 0.5 and 0.79 V, residues up to 0.78 V). DNL, INL and missing codes come from a ramp over plus and minus 0.835 V with 20 hits a code, and SNDR from a sine of 1023 cycles in 2048 samples at 0.78 V amplitude, both measured by `measure/linearity.py`.
 
-The following table gives the figures of `signoff sim signoff/olan_doubler.toml model` on this version, one run at each corner on nominal devices and two mismatch samples at tt and ff_hot. CPU time is that of the command and its children (printed as cpu_s), and it rose by up to a half while other runs shared the machine. Alone at tt two runs took 59 and 68 s, of which the four decks took 37 s in the first (cpu_decks_s).
+The following table gives the figures of the model bench in the CI run of fd80a03, one run at each corner on nominal devices and 8 mismatch seeds at each corner. CPU time is that of the command and its children (printed as cpu_s), with two runs at once on 8 cores. The four decks took 34 to 36 s of each nominal run (cpu_decks_s).
 
 | Run | Residue error (mV) | DNL (LSB) | INL (LSB) | Missing codes | SNDR (dB) | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt | 0.150 | 0.400 | 0.373 | 0 | 59.33 | 59 |
-| tt, samples 1 and 2 | 0.206 to 0.221 | 0.350 to 0.450 | 0.297 to 0.300 | 0 | 59.34 to 59.57 | 86 to 92 |
-| ss_cold | 0.199 | 0.350 | 0.245 | 0 | 60.28 | 68 |
-| ff_hot | 0.182 | 0.400 | 0.388 | 0 | 57.93 | 68 |
-| ff_hot, samples 1 and 2 | 0.244 to 0.432 | 0.450 to 0.500 | 0.422 to 0.444 | 0 | 57.80 to 57.81 | 65 to 67 |
+| tt | 0.150 | 0.400 | 0.373 | 0 | 59.33 | 56 |
+| tt, 8 seeds | 0.069 to 0.395 | 0.350 to 0.450 | 0.297 to 0.442 | 0 | 59.34 to 59.63 | 59 to 73 |
+| ss_cold | 0.199 | 0.350 | 0.245 | 0 | 60.28 | 58 |
+| ss_cold, 8 seeds | 0.099 to 0.902 | 0.300 to 0.400 | 0.263 to 0.410 | 0 | 60.13 to 60.71 | 58 to 62 |
+| ff_hot | 0.182 | 0.400 | 0.388 | 0 | 57.93 | 56 |
+| ff_hot, 8 seeds | 0.106 to 0.489 | 0.400 to 0.500 | 0.349 to 0.566 | 0 | 57.80 to 58.04 | 54 to 59 |
 
-The DNL and INL of these records are set mostly by the sampled noise, about 0.24 LSB rms at the input at tt from the .noise terms. With 20 hits a code, that noise moves each transition of the record by an estimated 0.08 LSB rms, and the worst of 1022 codes reads 0.35 to 0.5 LSB. The same ramp on the noiseless model at tt gives a DNL of 0.050 LSB and an INL of 0.069 LSB.
+The DNL and INL of these records are set mostly by the sampled noise, about 0.24 LSB rms at the input at tt from the .noise terms. With 20 hits a code, that noise moves each transition of the record by an estimated 0.08 LSB rms, and the worst of 1022 codes reads 0.35 to 0.5 LSB. The same ramp on the noiseless parameter files of the CI run's nominal folders, rerun outside CI with vvp and `measure/linearity.py`, gave a DNL of 0.050 LSB and an INL of 0.049 to 0.069 LSB at the three corners.
 
 ### 7.1 Threshold tolerance
 

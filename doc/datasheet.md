@@ -48,7 +48,31 @@ The converter is specified over the conditions in the following table.
 | VREFP, VREFN | | 1.3, 0.5 | | V |
 | Bias current into IBIAS | | 10 | | uA |
 
-«FILL characteristics»
+## 4 Electrical characteristics
+
+The figures in this section come from the CI run of fd80a03 on 2026-12-22, `.ci/run` in a fresh clone, which ran `signoff run` on both sign-off configurations, unless a row names another run. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 125 C, 1.98 V, resistors and capacitors low). Min and max cover the three corners and, where a row runs with mismatch, 8 fixed mismatch seeds at each corner. Typical is the tt corner on nominal devices where the row has such a run, and otherwise the median of the 8 tt seeds. Every model run means the three corners on nominal devices and the 24 seeds, 27 runs. "Extracted" marks a bench that holds the drawn MX2 stage as extracted, with the other blocks as transistor-level schematics with estimated wire loads. "Model" marks the real-number model, whose parameters come from transistor runs at the same corner and seed.
+
+The converter's characteristics are listed in the following table.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Resolution | | | 10 | | bit | |
+| Conversion rate | CLK 4 MHz | | 62.5 | | kS/s | |
+| Latency, sampling instant to CODE | | | 20 | | CLK periods | |
+| Offset error, magnitude | 24 seeds | 1.69 | 5.33 | 10.06 | LSB | extracted, `mx2_gain` |
+| Offset error | nominal devices | 0.02 | 0.20 | 0.20 | LSB | model |
+| Gain error, full scale | every model run | -0.078 | -0.020 | 0.029 | % | model |
+| Gain error of the multiply-by-two | 24 seeds | 0.0171 | 0.0177 | 0.0286 | % | extracted, `mx2_gain` |
+| DNL | every model run | 0.30 | 0.40 | 0.50 | LSB | model |
+| INL | every model run | 0.24 | 0.37 | 0.57 | LSB | model |
+| Missing codes | every model run | | 0 | 0 | | model |
+| SNDR | 31.2 kHz, 0.78 V amplitude, every model run | 57.80 | 59.33 | 60.71 | dB | model |
+| Input noise | estimate from .noise | 0.169 | 0.240 | 0.343 | LSB rms | extracted |
+| Comparator threshold error | 24 seeds | 1.0 | 5.0 | 11.0 | mV | schematic |
+| Analog power | mid-scale input | 1.469 | 1.694 | 1.966 | mW | extracted, `converter` |
+| OTA start-up after the supply ramp | nominal devices | 0.451 | 0.574 | 0.638 | us | extracted, `ota_startup` |
+
+The input-referred offset error under mismatch is formed from the S/H offset and the loop offset that `mx2_gain` measures on transistors for each seed, as the S/H offset plus (S/H offset + loop offset)(1 - 2^-9), because each cycle adds the loop offset and one more S/H offset to the residue. The table gives its magnitude. It is large because neither stage stores its OTA's offset (section 11). The model's offset error on nominal devices is the mean error of the first and last code transitions of its ramp, positive where codes begin above the ideal input. The offset and full-scale gain errors of the model are printed by `make plots` for each run. The full-scale gain error compares the span from the first to the last code transition of the model's ramp with its ideal 1021 LSB, and it follows the reference VREFP - VREFN directly. The multiply-by-two gain error is that of one doubling, measured on transistor pairs of inputs with the same decision, and it sets the DNL at the major transitions. DNL and INL are measured by code density with endpoint correction on a ramp of 20 hits a code, where the sampled noise moves each transition by about 0.08 LSB rms, so the figures are mostly noise. The input noise is an estimate, because ngspice has no periodic noise analysis, and it sums the noise across Ch, Cs and Cf frozen in each phase. The analog power counts VDDA and both reference pins over one conversion and leaves out the controller.
 
 ## 5 Conversion timing
 
@@ -64,15 +88,31 @@ With D the sum of d(k) 2^(10-k), CODE = (D + 1024) >> 1. That mapping reads only
 
 ## 6 Linearity
 
-«FILL linearity»
+The DNL and INL of the model run with the largest INL over every corner and seed (ff_hot, seed 4) are plotted against code below. The model holds the transistors' S/H and loop offsets, doubling gain, OTA gain over the output swing, settling and slewing, comparator thresholds and sampled noise of that corner and seed. The same ramp on the noiseless parameter files that the model bench writes, rerun from the CI run's folders of the three corners, gave a DNL of 0.050 LSB and an INL of 0.049 to 0.069 LSB, near the resolution of a ramp of 20 hits a code. The plotted errors are therefore mostly the noise of the record. The dashed lines are the specification's limits of 0.9 LSB for DNL and 1 LSB for INL.
+
+![DNL and INL against code](linearity.png)
+
+The plot is made by `make plots` (scripts/datasheet_plots.py) from the ramp records that the model bench left in the sign-off's run folders.
 
 ## 7 Spectrum
 
-«FILL spectrum»
+The spectrum below is that of the same model run, a coherent sine of 1023 cycles in 2048 samples (31.2 kHz at 62.5 kS/s) at 0.78 V amplitude. Its SNDR is 57.94 dB. Over every model run the SNDR lies between 57.80 and 60.71 dB, where ideal 10-bit quantization gives 62.0 dB, and the sampled noise takes most of the difference.
+
+![Spectrum near Nyquist](spectrum.png)
+
+The plot is made by the same script from the sine record of that run.
 
 ## 8 Power
 
-«FILL power»
+The analog power of one conversion at mid-scale input is given in the following table. It counts VDDA and both reference pins and leaves out the controller, which the benches simulate as logic.
+
+| Corner | Power (mW) |
+|---|---|
+| tt (27 C, 1.8 V) | 1.694 |
+| ss_cold (-40 C, 1.62 V) | 1.469 |
+| ff_hot (125 C, 1.98 V) | 1.966 |
+
+The specification limits the analog power at the typical corner to 3 mW.
 
 ## 9 Drawn stage
 
@@ -95,5 +135,18 @@ Each bus pin sits behind about 400 kohm of res_high_po and may carry at most 10 
 
 No input, reference or clock pin may rise above VDDA + 0.3 V, because the p+ junctions of the PMOS switches at VREFP and at the input would forward-bias into their n-wells. Ramp those pins with VDDA or after it.
 
-«FILL not verified»
+## 11 Not yet verified
+
+The following items are open, each with its figure in `signoff/pending`.
+
+| Item | State |
+|---|---|
+| Offset error under mismatch | Up to 10.06 LSB against the project's own limit of 4 LSB, because neither OTA's offset is stored. An offset-storage trial on copies of the cells reached 0.007 to 0.072 LSB, but it is not built into the cells or the drawing. |
+| OTA output common mode under mismatch | 2 of 24 seeds settle just outside the 10 mV band about VCMO (10.35 mV at ss_cold seed 5 and 10.07 mV at ff_hot seed 8), so their start-up rows give no time. |
+| Loop stability at ss, -40 C, 1.62 V with resistors and capacitors low | Not measured, because the loop bench finds no operating point there. The transient benches work at that corner. |
+| Input noise | The estimate reaches 0.343 LSB rms at ff_hot against the specification's stretch goal of 0.3 LSB. |
+| Layout | Only the MX2 stage is drawn. The S/H, comparators, phase generator, bias, test bus, top level and pads are simulated as schematics with estimated wire loads, and the controller is routed alone. |
+| Linearity on transistors | DNL, INL and SNDR come from the model. The transistors convert three DC inputs and two over-range inputs at each corner, and the model's first residue agrees with theirs within 0.20 mV on nominal devices and within 0.90 mV over the 24 seeds. |
+
+The controller's SEL synchronizer has no reset, so RSTN must be held for at least two rising edges of CLK (section 2).
 
