@@ -144,6 +144,7 @@ The following items are open, each with its figure in `signoff/pending`.
 | Offset error under mismatch | Up to 10.06 LSB against the project's own limit of 4 LSB, because neither OTA's offset is stored. An offset-storage trial on copies of the cells reached 0.007 to 0.072 LSB, but it is not built into the cells or the drawing. |
 | OTA output common mode under mismatch | 2 of 24 seeds settle just outside the 10 mV band about VCMO (10.35 mV at ss_cold seed 5 and 10.07 mV at ff_hot seed 8), so their start-up rows give no time. |
 | Loop stability at ss, -40 C, 1.62 V with resistors and capacitors low | Not measured, because the loop bench finds no operating point there. The transient benches work at that corner. |
+| Multiply-by-two gain error margin | The design target of half the specification's 0.04 % is met at tt only. The worst seed reads 0.0286 % at ss_cold, because wiring couples the summing nodes and Cf top plates to nets that move with the residue. |
 | Input noise | The estimate reaches 0.343 LSB rms at ff_hot against the specification's stretch goal of 0.3 LSB. |
 | Layout | Only the MX2 stage is drawn. The S/H, comparators, phase generator, bias, test bus, top level and pads are simulated as schematics with estimated wire loads, and the controller is routed alone. |
 | Linearity on transistors | DNL, INL and SNDR come from the model. The transistors convert three DC inputs and two over-range inputs at each corner, and the model's first residue agrees with theirs within 0.20 mV on nominal devices and within 0.90 mV over the 24 seeds. |
