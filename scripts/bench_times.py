@@ -5,9 +5,10 @@
 """Run time of each bench from the file times of its run folders.
 
 A deck bench's run.sp is written as it starts and its run.log last
-written as ngspice ends; a command bench's command.log.cmd is written as
-it starts and its command.log as the command ends.  Each run is one thread, so the span is its CPU time only while no
-more runs than cores were going; the table calls it wall time.
+written as ngspice ends. A command bench's command.log.cmd is written as
+it starts and its command.log as the command ends. Each run is one
+thread, so the span is its CPU time only while no more runs than cores
+were going; the table calls it wall time.
 """
 import sys
 from pathlib import Path

@@ -40,39 +40,36 @@ HEIGHT_IN = 3.6
 DPI       = 100
 
 
-def worst_run(runs_folder):
-    """(INL, DNL, name, folder) of the run with the largest INL."""
-    worst = None
+def ramp_runs(runs_folder):
+    """(name, folder, record) of every run folder with a ramp record."""
+    runs = []
     for name in sorted(os.listdir(runs_folder)):
         folder = os.path.join(runs_folder, name)
         ramp = os.path.join(folder, "ramp_record.txt")
-        if not os.path.isfile(ramp):
-            continue
-        record = linearity.read_record(ramp)
+        if os.path.isfile(ramp):
+            runs.append((name, folder, linearity.read_record(ramp)))
+    if not runs:
+        raise linearity.RecordError(f"no ramp record under {runs_folder}")
+    return runs
+
+
+def worst_run(runs):
+    """(INL, DNL, name, folder) of the run with the largest INL."""
+    worst = None
+    for name, folder, record in runs:
         result = linearity.code_density(record.codes, record.kind)
         entry = (result.worst_inl, result.worst_dnl, name, folder)
         if worst is None or entry[0] > worst[0]:
             worst = entry
-    if worst is None:
-        raise linearity.RecordError(f"no ramp record under {runs_folder}")
     return worst
 
 
 def transfer_errors(codes):
     """(offset error in LSB, gain error in percent) of a model ramp."""
     count = len(codes)
-    below = 0
-    first = last = None
-    hits = [0] * linearity.CODES
-    for code in codes:
-        hits[code] += 1
-    for code in range(linearity.CODES):
-        if code == 1:
-            first = below
-        if code == linearity.LAST:
-            last = below
-        below += hits[code]
-    if hits[0] == 0 or hits[linearity.LAST] == 0:
+    at_low = codes.count(0)
+    at_high = codes.count(linearity.LAST)
+    if at_low == 0 or at_high == 0:
         raise linearity.RecordError("the ramp does not reach both end codes")
     span = RAMP_HIGH - RAMP_LOW
 
@@ -82,20 +79,18 @@ def transfer_errors(codes):
     def ideal(code):
         return FULL_SCALE_LOW + (code - MAPPING_OFFSET) * LSB
 
-    error_first = (level(first) - ideal(1)) / LSB
-    error_last = (level(last) - ideal(linearity.LAST)) / LSB
-    gain = ((level(last) - level(first)) / (ideal(linearity.LAST) - ideal(1)) - 1) * 100
+    first = level(at_low)
+    last = level(count - at_high)
+    error_first = (first - ideal(1)) / LSB
+    error_last = (last - ideal(linearity.LAST)) / LSB
+    gain = ((last - first) / (ideal(linearity.LAST) - ideal(1)) - 1) * 100
     return (error_first + error_last) / 2, gain
 
 
-def transfer_table(runs_folder):
+def transfer_table(runs):
     """Markdown rows of offset and gain error for each model run."""
     lines = ["| Model run | Offset error (LSB) | Gain error (%) |", "|---|---|---|"]
-    for name in sorted(os.listdir(runs_folder)):
-        ramp = os.path.join(runs_folder, name, "ramp_record.txt")
-        if not os.path.isfile(ramp):
-            continue
-        record = linearity.read_record(ramp)
+    for name, _, record in runs:
         offset, gain = transfer_errors(record.codes)
         lines.append(f"| {name} | {offset:.2f} | {gain:.3f} |")
     return "\n".join(lines)
@@ -169,10 +164,11 @@ def main(argv):
         return 2
     runs_folder, out_folder = argv[1], argv[2]
     try:
-        inl, dnl, name, folder = worst_run(runs_folder)
+        runs = ramp_runs(runs_folder)
+        inl, dnl, name, folder = worst_run(runs)
         plot_linearity(folder, name, os.path.join(out_folder, "linearity.png"))
         plot_spectrum(folder, name, os.path.join(out_folder, "spectrum.png"))
-        table = transfer_table(runs_folder)
+        table = transfer_table(runs)
     except (OSError, linearity.RecordError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1

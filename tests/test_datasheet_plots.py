@@ -12,10 +12,13 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import datasheet_plots  # noqa: E402
 
 LSB = 1.6 / 1024
-SAMPLES = 1024 * 20 * 1.04375  # 20 hits a code over the 1.67 V ramp, as in the model bench
+sys.path.insert(0, str(ROOT / "model"))
+from run_model import HITS_PER_CODE, RAMP_HIGH, RAMP_LOW  # noqa: E402
+
+SAMPLES = round(HITS_PER_CODE * (RAMP_HIGH - RAMP_LOW) / LSB)
 
 
-def ramp_codes(gain=1.0, offset_lsb=0.0, samples=int(SAMPLES)):
+def ramp_codes(gain=1.0, offset_lsb=0.0, samples=SAMPLES):
     """Codes of a converter with the ideal mapping, a gain and an offset,
     on the model bench's ramp."""
     low, high = datasheet_plots.RAMP_LOW, datasheet_plots.RAMP_HIGH
