@@ -179,7 +179,8 @@ the OTA and the CI cost.
        each transistor merged into one device. Side by side the four
        benches are 3.6 times cheaper a run, weighted by the old run counts.
      - side-by-side timing in the README; the CI run of fd80a03 with the
-       drawn stage and the model took 104.6 CPU-minutes
+       drawn stage and the model took 104.6 CPU-minutes, that of 2757b3e
+       100.4
    * - L2
      - ``ota_loop`` built its networks from its own copies of the switches
        and capacitors, which had drifted from the cells once, and

@@ -20,7 +20,7 @@ A sample-and-hold (S/H) holds the input, the doubler (MX2) forms the residue 2V 
 
 ## 2 Results
 
-Every figure below names its source. "Extracted" means the drawn MX2 stage (OTA2, its switches, Cs and Cf) as extracted by Magic with capacitance, inside a bench whose other blocks are transistor-level schematics with estimated wire loads. "Schematic" means transistor-level SPICE of every block, and "model" the real-number model of section 7, whose parameters come from transistor runs (with the extracted stage) at the same corner and seed. Unless a row says otherwise, the figures come from the CI run of fd80a03 on 2026-12-22, `.ci/run` in a fresh clone with the stock ngspice on 8 cores, which ran `signoff run` on both configurations and ended SIGNOFF PASS for the drawn stage (`signoff/mx2.toml`) and SIGNOFF OPEN for the converter (`signoff/olan_doubler.toml`), whose failing items all stand in `signoff/pending`. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 125 C, 1.98 V, resistors and capacitors low). Rows with samples use 8 fixed mismatch seeds at each corner. The sign-off's own table calls every converter row "on the schematic", because the other blocks of each bench are not drawn, also where the bench holds the extracted stage. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum.
+Every figure below names its source. "Extracted" means the drawn MX2 stage (OTA2, its switches, Cs and Cf) as extracted by Magic with capacitance, inside a bench whose other blocks are transistor-level schematics with estimated wire loads. "Schematic" means transistor-level SPICE of every block, and "model" the real-number model of section 7, whose parameters come from transistor runs (with the extracted stage) at the same corner and seed. Unless a row says otherwise, the figures come from the CI run of fd80a03 on 2026-12-22 (the CI run of the later 2757b3e, which changed no circuit and no limit, printed identical values for every row), `.ci/run` in a fresh clone with the stock ngspice on 8 cores, which ran `signoff run` on both configurations and ended SIGNOFF PASS for the drawn stage (`signoff/mx2.toml`) and SIGNOFF OPEN for the converter (`signoff/olan_doubler.toml`), whose failing items all stand in `signoff/pending`. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 125 C, 1.98 V, resistors and capacitors low). Rows with samples use 8 fixed mismatch seeds at each corner. The sign-off's own table calls every converter row "on the schematic", because the other blocks of each bench are not drawn, also where the bench holds the extracted stage. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum.
 
 The rows of the specification are listed in the following table. Margin is the distance of the worst value from the limit.
 
@@ -150,23 +150,23 @@ The summing-node switches are single nfet_01v8_lvt devices of 1 um at 0.6 V, 2.5
 
 ### 2.7 Run time
 
-Every run is one ngspice thread. The following table gives the time between the start and the end of each run (a deck's run.sp and run.log, a command bench's command.log.cmd and command.log), printed by `scripts/bench_times.py` at the end of that CI run. It is wall time with at most eight runs at once on 8 cores, so it is close to each run's CPU time. The whole CI run took 15.3 minutes and 104.6 CPU-minutes, as `scripts/run_tests.sh` prints it at its end. On a 2-core machine that is about 52 minutes of CI.
+Every run is one ngspice thread. The following table gives the time between the start and the end of each run (a deck's run.sp and run.log, a command bench's command.log.cmd and command.log), printed by `scripts/bench_times.py` at the end of the CI run of 2757b3e, `.ci/run` with CI=true in a fresh clone with shared/ copied beside it and an empty HOME, on 8 cores. It is wall time with at most eight runs at once on 8 cores, so it is close to each run's CPU time. That CI run took 14.8 minutes and 100.4 CPU-minutes, as `scripts/run_tests.sh` prints it at its end. On a 2-core machine that is about 52 minutes of CI.
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| comparator | 24 | 9 | 172 |
+| comparator | 24 | 7 | 160 |
 | controller | 1 | 0 | 0 |
-| converter | 32 | 177 | 1271 |
-| flow | 1 | 90 | 90 |
-| model | 27 | 73 | 1625 |
-| mx2_gain | 24 | 84 | 1638 |
-| noise | 3 | 17 | 48 |
-| ota_loop | 3 | 324 | 562 |
-| ota_startup | 27 | 15 | 303 |
-| phasegen | 3 | 55 | 154 |
-| reset | 1 | 8 | 8 |
+| converter | 32 | 179 | 1237 |
+| flow | 1 | 88 | 88 |
+| model | 27 | 70 | 1737 |
+| mx2_gain | 24 | 65 | 1397 |
+| noise | 3 | 17 | 42 |
+| ota_loop | 3 | 319 | 528 |
+| ota_startup | 27 | 14 | 286 |
+| phasegen | 3 | 58 | 157 |
+| reset | 1 | 9 | 9 |
 
-The bench table sums to 5871 s. The rest of the 104.6 CPU-minutes is the stage's own configuration (DRC, LVS, extraction and its short bench), the four planted faults and the project's own tests. The controller bench checks 156 codes in 0.3 s.
+The bench table sums to 5641 s (94 CPU-minutes). The rest of the 100.4 CPU-minutes is the stage's own configuration (DRC, LVS, extraction and its short bench), the four planted faults and the project's own tests. The controller bench checks 156 codes in 0.3 s.
 
 The four benches that the CI cost rested on were timed against the landed version of the first transistor-level landing (commit 47052ea), one run of each at tt, in one sitting on this machine with /usr/bin/time and nothing else running. Each old run was started together with its new counterpart on a core of its own (taskset), and the new run was repeated until the old one ended, so both met the same load; the ratio is the old CPU time over the mean of the new runs. The following table gives the result for commit da08eb2.
 

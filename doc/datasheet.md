@@ -50,7 +50,7 @@ The converter is specified over the conditions in the following table.
 
 ## 4 Electrical characteristics
 
-The figures in this section come from the CI run of fd80a03 on 2026-12-22, `.ci/run` in a fresh clone, which ran `signoff run` on both sign-off configurations, unless a row names another run. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 125 C, 1.98 V, resistors and capacitors low). Min and max cover the three corners and, where a row runs with mismatch, 8 fixed mismatch seeds at each corner. Typical is the tt corner on nominal devices where the row has such a run, and otherwise the median of the 8 tt seeds. Every model run means the three corners on nominal devices and the 24 seeds, 27 runs. "Extracted" marks a bench that holds the drawn MX2 stage as extracted, with the other blocks as transistor-level schematics with estimated wire loads. "Model" marks the real-number model, whose parameters come from transistor runs at the same corner and seed.
+The figures in this section come from the CI run of fd80a03 on 2026-12-22, `.ci/run` in a fresh clone, which ran `signoff run` on both sign-off configurations, unless a row names another run. The CI run of 2757b3e printed identical values. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 125 C, 1.98 V, resistors and capacitors low). Min and max cover the three corners and, where a row runs with mismatch, 8 fixed mismatch seeds at each corner. Typical is the tt corner on nominal devices where the row has such a run, and otherwise the median of the 8 tt seeds. Every model run means the three corners on nominal devices and the 24 seeds, 27 runs. "Extracted" marks a bench that holds the drawn MX2 stage as extracted, with the other blocks as transistor-level schematics with estimated wire loads. "Model" marks the real-number model, whose parameters come from transistor runs at the same corner and seed.
 
 The converter's characteristics are listed in the following table.
 
