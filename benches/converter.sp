@@ -60,20 +60,20 @@ Ctbn tbn 0 10p
 
 * ---------------------------------------------------------- converter
 XDUT vinp vinn vrefp vrefn ibias clk
-+ enacq enp2 enp4 enlat enp13 enp1 sela0 sela1 dp dn tbp tbn vdda vssa olan_doubler
++ enacq enp2 enp4 enlat enp13 enp1 encross sela0 sela1 dp dn tbp tbn vdda vssa olan_doubler
 
 * ---------------------------------------------------------- controller
 aread [clk rstn dp dn sel1 sel0] [d_clk d_rstn d_dp d_dn d_sel1 d_sel0] to_logic
 .model to_logic adc_bridge in_low=0.8 in_high=0.8 rise_delay=100p fall_delay=100p
 
 actl [d_clk d_rstn d_dp d_dn d_sel1 d_sel0]
-+ [d_enacq d_enp2 d_enp4 d_enlat d_enp13 d_enp1 d_sela1 d_sela0
++ [d_enacq d_enp2 d_enp4 d_enlat d_enp13 d_enp1 d_encross d_sela1 d_sela0
 +  d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid] controller
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/controller.vvp"] delay={ctl_delay}
 
 * enables reach the phase generator through a gate output resistance
-adrive [d_enacq d_enp2 d_enp4 d_enlat d_enp13 d_enp1 d_sela1 d_sela0]
-+ [ea ep2 ep4 el ep13 ep1 es1 es0] to_pin
+adrive [d_enacq d_enp2 d_enp4 d_enlat d_enp13 d_enp1 d_encross d_sela1 d_sela0]
++ [ea ep2 ep4 el ep13 ep1 ex es1 es0] to_pin
 .model to_pin dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 Rea   ea   enacq 1k
 Rep2  ep2  enp2  1k
@@ -81,6 +81,7 @@ Rep4  ep4  enp4  1k
 Rel   el   enlat 1k
 Rep13 ep13 enp13 1k
 Rep1  ep1  enp1  1k
+Rex   ex   encross 1k
 Res1  es1  sela1 1k
 Res0  es0  sela0 1k
 

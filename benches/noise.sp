@@ -42,7 +42,7 @@ Vin   in_src 0 0.9 ac 1
 Rinp  in_src t_vinp 100
 Rinn  in_src t_vinn 100
 XTRK t_vinp t_vinn t_resp t_resn t_y1p t_y1n vcmi vcmo ib1
-+ hi lo hi lo lo hi lo hi vdda vssa sha
++ hi lo hi lo lo hi lo hi lo hi vdda vssa sha
 Rtrp t_resp vcmo 1meg noisy=0
 Rtrn t_resn vcmo 1meg noisy=0
 Btrk n_track 0 v = (v(xtrk.ba) - v(xtrk.xn)) - (v(xtrk.bb) - v(xtrk.xp))
@@ -50,7 +50,7 @@ Btrk n_track 0 v = (v(xtrk.ba) - v(xtrk.xn)) - (v(xtrk.bb) - v(xtrk.xp))
 * ---------------------------------------------------------- P1 and P3
 * S/H in hold drives Cs through CS_IN; MX_RST holds the summing node
 XH1 h1_vinp h1_vinn h1_resp h1_resn h1_y1p h1_y1n vcmi vcmo ib1
-+ lo hi lo hi lo hi hi lo vdda vssa sha
++ lo hi lo hi lo hi lo hi hi lo vdda vssa sha
 XP1 h1_y1p h1_y1n p1_y2p p1_y2n vrefp vrefn vcmi vcmo ib2
 + hi lo hi lo lo hi lo hi lo hi lo hi hi lo hi hi lo vdda vssa mx2
 Rh1vp h1_vinp vcmo 1meg noisy=0
@@ -64,7 +64,7 @@ Rh1fn xh1.bb xh1.xp 1e9 noisy=0
 Bp1 n_p1 0 v = (v(xp1.sa) - v(xp1.xn)) - (v(xp1.sb) - v(xp1.xp))
 
 XH3 h3_vinp h3_vinn h3_resp h3_resn h3_y1p h3_y1n vcmi vcmo ib1
-+ lo hi lo hi lo hi hi lo vdda vssa sha
++ lo hi lo hi lo hi lo hi hi lo vdda vssa sha
 XP3 h3_y1p h3_y1n p3_y2p p3_y2n vrefp vrefn vcmi vcmo ib2
 + hi lo hi lo lo hi lo hi lo hi lo hi lo lo hi hi lo vdda vssa mx2
 Rh3vp h3_vinp vcmo 1meg noisy=0
@@ -100,7 +100,7 @@ Rp4xn xp4.xn vcmi 1e9 noisy=0
 Rp4fp xp4.sa xp4.xn 1e9 noisy=0
 Rp4fn xp4.sb xp4.xp 1e9 noisy=0
 XS4 s4_vinp s4_vinn p4_y2p p4_y2n s4_y1p s4_y1n vcmi vcmo ib1
-+ hi lo lo hi hi lo lo hi vdda vssa sha
++ hi lo lo hi hi lo lo hi lo hi vdda vssa sha
 Rs4vp s4_vinp vcmo 1meg noisy=0
 Rs4vn s4_vinn vcmo 1meg noisy=0
 Bp4 n_p4 0 v = (v(xs4.ba) - v(xs4.xn)) - (v(xs4.bb) - v(xs4.xp))

@@ -85,7 +85,7 @@ Vmc   MC  0 dc 0 ac 0
 * MX2 in P2, test bus off
 Xenv_p2d Y1P_p2d Y1N_p2d Y2P_p2d Y2N_p2d VCMI_p2d VCMO_p2d VRP_p2d VRN_p2d IB1_p2d IB2_p2d 0 0 VDDA VSSA env
 Xsha_p2d VSSA VSSA Y2P_p2d Y2N_p2d Y1P_p2d Y1N_p2d VCMI_p2d VCMO_p2d IB1_p2d
-+ 0 VDDA 0 VDDA 0 VDDA VDDA 0 VDDA VSSA sha
++ 0 VDDA 0 VDDA 0 VDDA 0 VDDA VDDA 0 VDDA VSSA sha
 Xmx2_p2d Y1P_p2d Y1N_p2d Y2P_p2d Y2N_p2d VRP_p2d VRN_p2d VCMI_p2d VCMO_p2d IB2_p2d
 + 0 VDDA 0 VDDA VDDA 0 0 VDDA 0 VDDA
 + 0 VDDA VDDA 0 VDDA 0 VDDA VDDA VSSA mx2
@@ -116,7 +116,7 @@ Rxn_p2dh  SXN_p2dh xsha_p2d.xn 100Meg
 * MX2 in P2, test bus on Y2
 Xenv_p2s Y1P_p2s Y1N_p2s Y2P_p2s Y2N_p2s VCMI_p2s VCMO_p2s VRP_p2s VRN_p2s IB1_p2s IB2_p2s VDDA 0 VDDA VSSA env
 Xsha_p2s VSSA VSSA Y2P_p2s Y2N_p2s Y1P_p2s Y1N_p2s VCMI_p2s VCMO_p2s IB1_p2s
-+ 0 VDDA 0 VDDA 0 VDDA VDDA 0 VDDA VSSA sha
++ 0 VDDA 0 VDDA 0 VDDA 0 VDDA VDDA 0 VDDA VSSA sha
 Xmx2_p2s Y1P_p2s Y1N_p2s Y2P_p2s Y2N_p2s VRP_p2s VRN_p2s VCMI_p2s VCMO_p2s IB2_p2s
 + 0 VDDA 0 VDDA VDDA 0 0 VDDA 0 VDDA
 + 0 VDDA VDDA 0 VDDA 0 VDDA VDDA VSSA mx2
@@ -147,7 +147,7 @@ Rxn_p2sh  SXN_p2sh xsha_p2s.xn 100Meg
 * MX2 in P4, test bus off
 Xenv_p4d Y1P_p4d Y1N_p4d Y2P_p4d Y2N_p4d VCMI_p4d VCMO_p4d VRP_p4d VRN_p4d IB1_p4d IB2_p4d 0 0 VDDA VSSA env
 Xsha_p4d VSSA VSSA Y2P_p4d Y2N_p4d Y1P_p4d Y1N_p4d VCMI_p4d VCMO_p4d IB1_p4d
-+ VDDA 0 0 VDDA VDDA 0 0 VDDA VDDA VSSA sha
++ VDDA 0 0 VDDA VDDA 0 0 VDDA 0 VDDA VDDA VSSA sha
 Xmx2_p4d Y1P_p4d Y1N_p4d Y2P_p4d Y2N_p4d VRP_p4d VRN_p4d VCMI_p4d VCMO_p4d IB2_p4d
 + 0 VDDA 0 VDDA 0 VDDA 0 VDDA 0 VDDA
 + 0 VDDA VDDA 0 VDDA VDDA 0 VDDA VSSA mx2
@@ -171,7 +171,7 @@ Rxn_p4d  SXN_p4d xmx2_p4d.xn 100Meg
 * MX2 in P4, test bus on Y2
 Xenv_p4s Y1P_p4s Y1N_p4s Y2P_p4s Y2N_p4s VCMI_p4s VCMO_p4s VRP_p4s VRN_p4s IB1_p4s IB2_p4s VDDA 0 VDDA VSSA env
 Xsha_p4s VSSA VSSA Y2P_p4s Y2N_p4s Y1P_p4s Y1N_p4s VCMI_p4s VCMO_p4s IB1_p4s
-+ VDDA 0 0 VDDA VDDA 0 0 VDDA VDDA VSSA sha
++ VDDA 0 0 VDDA VDDA 0 0 VDDA 0 VDDA VDDA VSSA sha
 Xmx2_p4s Y1P_p4s Y1N_p4s Y2P_p4s Y2N_p4s VRP_p4s VRN_p4s VCMI_p4s VCMO_p4s IB2_p4s
 + 0 VDDA 0 VDDA 0 VDDA 0 VDDA 0 VDDA
 + 0 VDDA VDDA 0 VDDA VDDA 0 VDDA VSSA mx2
@@ -195,7 +195,7 @@ Rxn_p4s  SXN_p4s xmx2_p4s.xn 100Meg
 * S/H in hold, MX2 sampling in P1, test bus off
 Xenv_hd Y1P_hd Y1N_hd Y2P_hd Y2N_hd VCMI_hd VCMO_hd VRP_hd VRN_hd IB1_hd IB2_hd 0 0 VDDA VSSA env
 Xsha_hd VSSA VSSA Y2P_hd Y2N_hd Y1P_hd Y1N_hd VCMI_hd VCMO_hd IB1_hd
-+ 0 VDDA 0 VDDA 0 VDDA 0 VDDA VDDA VSSA sha
++ 0 VDDA 0 VDDA 0 VDDA 0 VDDA 0 VDDA VDDA VSSA sha
 Xmx2_hd Y1P_hd Y1N_hd Y2P_hd Y2N_hd VRP_hd VRN_hd VCMI_hd VCMO_hd IB2_hd
 + VDDA 0 VDDA 0 0 VDDA 0 VDDA 0 VDDA
 + 0 VDDA VDDA 0 VDDA VDDA 0 VDDA VSSA mx2
@@ -219,7 +219,7 @@ Rxn_hd  SXN_hd xsha_hd.xn 100Meg
 * S/H in hold, MX2 sampling in P1, test bus on Y1
 Xenv_hs Y1P_hs Y1N_hs Y2P_hs Y2N_hs VCMI_hs VCMO_hs VRP_hs VRN_hs IB1_hs IB2_hs 0 VDDA VDDA VSSA env
 Xsha_hs VSSA VSSA Y2P_hs Y2N_hs Y1P_hs Y1N_hs VCMI_hs VCMO_hs IB1_hs
-+ 0 VDDA 0 VDDA 0 VDDA 0 VDDA VDDA VSSA sha
++ 0 VDDA 0 VDDA 0 VDDA 0 VDDA 0 VDDA VDDA VSSA sha
 Xmx2_hs Y1P_hs Y1N_hs Y2P_hs Y2N_hs VRP_hs VRN_hs VCMI_hs VCMO_hs IB2_hs
 + VDDA 0 VDDA 0 0 VDDA 0 VDDA 0 VDDA
 + 0 VDDA VDDA 0 VDDA VDDA 0 VDDA VSSA mx2

@@ -47,14 +47,14 @@ Vtr   TR   0 {trel}
 * it, the charge of a mid-scale hold; copy lo starts with both at ground.
 Xenv_hi Y1P_hi Y1N_hi Y2P_hi Y2N_hi VCMI_hi VCMO_hi VRP_hi VRN_hi IB1_hi IB2_hi 0 0 VDDA VSSA env
 Xsha_hi VSSA VSSA Y2P_hi Y2N_hi Y1P_hi Y1N_hi VCMI_hi VCMO_hi IB1_hi
-+ 0 VDDA 0 VDDA 0 VDDA VDDA 0 VDDA VSSA sha
++ 0 VDDA 0 VDDA 0 VDDA 0 VDDA VDDA 0 VDDA VSSA sha
 Xmx2_hi Y1P_hi Y1N_hi Y2P_hi Y2N_hi VRP_hi VRN_hi VCMI_hi VCMO_hi IB2_hi
 + VDDA 0 VDDA 0 0 VDDA 0 VDDA 0 VDDA
 + 0 VDDA VDDA 0 VDDA VDDA 0 VDDA VSSA mx2
 
 Xenv_lo Y1P_lo Y1N_lo Y2P_lo Y2N_lo VCMI_lo VCMO_lo VRP_lo VRN_lo IB1_lo IB2_lo 0 0 VDDA VSSA env
 Xsha_lo VSSA VSSA Y2P_lo Y2N_lo Y1P_lo Y1N_lo VCMI_lo VCMO_lo IB1_lo
-+ 0 VDDA 0 VDDA 0 VDDA VDDA 0 VDDA VSSA sha
++ 0 VDDA 0 VDDA 0 VDDA 0 VDDA VDDA 0 VDDA VSSA sha
 Xmx2_lo Y1P_lo Y1N_lo Y2P_lo Y2N_lo VRP_lo VRN_lo VCMI_lo VCMO_lo IB2_lo
 + VDDA 0 VDDA 0 0 VDDA 0 VDDA 0 VDDA
 + 0 VDDA VDDA 0 VDDA VDDA 0 VDDA VSSA mx2
@@ -121,19 +121,22 @@ if ylp > 0.05 | yln > 0.05 | xlp > 0.05 | xln > 0.05
 end
 
 * settling of the output common mode after the release
+* Start-up is judged against each start's own final common mode, and that
+* final value against VCMO separately, so an offset under mismatch does
+* not hide the start-up time or the other way round.
 let worst = 0
 let cmworst = 0
+let tlate = 2.5u
 foreach k hi lo
   let cmerr = (v(y1p_$k) + v(y1n_$k))/2 - v(vcmo_$k)
-  let err = abs(cmerr)
-  let last = err[length(err) - 1]
-  let lastmv = cmerr[length(cmerr) - 1]*1e3
-  let dmend = v(y1p_$k) - v(y1n_$k)
-  let dmlast = dmend[length(dmend) - 1]
-  if last > 0.01
-    echo "error: $k start ends $&last V away from VCMO"
+  let final = cmerr[length(cmerr) - 1]
+  let late = 1
+  meas tran late find cmerr at=tlate
+  if abs(final - late) > 1e-3
+    echo "error: $k start still moves by $&late to $&final V after 2.5 us"
     set failed = 1
   end
+  let err = abs(cmerr - final)
   let tset = -1
   meas tran tset when err=0.01 cross=last
   if tset < 0
@@ -144,12 +147,15 @@ foreach k hi lo
   if ts < 0
     let ts = 0
   end
-  echo "start $k: common mode within 10 mV from $&tset s on, $&lastmv mV from VCMO at the end, differential $&dmlast V"
+  let lastmv = final*1e3
+  let dmend = v(y1p_$k) - v(y1n_$k)
+  let dmlast = dmend[length(dmend) - 1]
+  echo "start $k: common mode within 10 mV of its final value from $&tset s on, $&lastmv mV from VCMO at the end, differential $&dmlast V"
   if ts > worst
     let worst = ts
   end
-  if last > cmworst
-    let cmworst = last
+  if abs(final) > cmworst
+    let cmworst = abs(final)
   end
 end
 let settle = worst*1e6

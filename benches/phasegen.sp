@@ -18,12 +18,13 @@ Xwclock clock 0 wire
 * ================================================================== enables
 * One frame excerpt, a clock a row:
 *   k = 0, 1     phi1 idle, phi2 ACQ
-*   k = 2 to 9   P1 P2 and P3 P4 in turn, four doublings
+*   k = 2 to 9   P1 P2 and P3 P4 in turn, four doublings, the first P4
+*                with the residue sampled crossed
 *   k = 10       phi1 P1 of the last decision, phi2 ACQ
 *   k = 11, 12   phi1 idle, phi2 ACQ
 * The phi2 enables change at the rising CLK edge plus delay, and the
 * phi1 enables at the falling edge plus delay, with 0.5 ns edges.
-.subckt enable_source ENACQ ENP2 ENP4 ENLAT ENP13 ENP1 params: delay=2n
+.subckt enable_source ENACQ ENP2 ENP4 ENLAT ENP13 ENP1 ENCROSS params: delay=2n
 Vacq  acq_src  0 pwl(0 {vdd} {510.5n+delay} {vdd} {511n+delay} 0
 +                    {2510.5n+delay} 0 {2511n+delay} {vdd})
 Vp2   p2_src   0 pwl(0 0
@@ -36,6 +37,8 @@ Vp4   p4_src   0 pwl(0 0
 +                    {1260.5n+delay} 0 {1261n+delay} {vdd} {1510.5n+delay} {vdd} {1511n+delay} 0
 +                    {1760.5n+delay} 0 {1761n+delay} {vdd} {2010.5n+delay} {vdd} {2011n+delay} 0
 +                    {2260.5n+delay} 0 {2261n+delay} {vdd} {2510.5n+delay} {vdd} {2511n+delay} 0)
+Vx    x_src    0 pwl(0 0
++                    {760.5n+delay} 0 {761n+delay} {vdd} {1010.5n+delay} {vdd} {1011n+delay} 0)
 Vlat  lat_src  0 pwl(0 0
 +                    {510.5n+delay} 0 {511n+delay} {vdd} {760.5n+delay} {vdd} {761n+delay} 0
 +                    {1010.5n+delay} 0 {1011n+delay} {vdd} {1260.5n+delay} {vdd} {1261n+delay} 0
@@ -56,12 +59,14 @@ Rp4   p4_src   ENP4  1k
 Rlat  lat_src  ENLAT 1k
 Rp13  p13_src  ENP13 1k
 Rp1   p1_src   ENP1  1k
+Rx    x_src    ENCROSS 1k
 Xwacq ENACQ 0 wire
 Xwp2  ENP2  0 wire
 Xwp4  ENP4  0 wire
 Xwlat ENLAT 0 wire
 Xwp13 ENP13 0 wire
 Xwp1  ENP1  0 wire
+Xwx   ENCROSS 0 wire
 .ends enable_source
 
 * ================================================================== comparators
@@ -129,10 +134,10 @@ Xw   LINE VSSA wire
 * the controller's output delay. d_cosim cannot run at zero delay, so
 * 0.1 ns stands for an immediate controller.
 .subckt loaded_phasegen CLK DECP DECN MID VDDA VSSA params: delay=2n
-Xenables enacq enp2 enp4 enlat enp13 enp1 enable_source delay={delay}
+Xenables enacq enp2 enp4 enlat enp13 enp1 encross enable_source delay={delay}
 Xdecisions latch DECP DECN dp dn VSSA decision_source
-Xdut CLK enacq enp2 enp4 enlat enp13 enp1 dp dn
-+    shrst shrstb shin shinb shloop shloopb shfb shfbb mxrst mxrstb
+Xdut CLK enacq enp2 enp4 enlat enp13 enp1 encross dp dn
++    shrst shrstb shin shinb shloop shloopb shloopx shloopxb shfb shfbb mxrst mxrstb
 +    csin csinb csrefp csrefpb csrefn csrefnb csrefz csrefzb csout csoutb
 +    cfx cfout cfoutb cfcm cfcmb latch VDDA VSSA phasegen
 Xlshrst   shrst   MID VSSA      gateload_n
@@ -143,6 +148,8 @@ Xlshin    shin    MID VSSA      gateload_n
 Xlshinb   shinb   MID VDDA VSSA gateload_p
 Xlshloop  shloop  MID VSSA      gateload_n
 Xlshloopb shloopb MID VDDA VSSA gateload_p
+Xlshlx    shloopx  MID VSSA      gateload_n
+Xlshlxb   shloopxb MID VDDA VSSA gateload_p
 Xlshfb    shfb    MID VSSA      gateload_n
 Xlshfbb   shfbb   MID VDDA VSSA gateload_p
 Xlmxrst   mxrst   MID VSSA      gateload_n
@@ -175,7 +182,7 @@ Xlate   clock decp decn vmid vdda_l 0 loaded_phasegen delay=10n
 option num_threads=1
 save clock vdda_p vsupply_p#branch
 foreach unit prompt late
-  foreach line shrst shrstb shin shinb shloop shloopb shfb shfbb mxrst mxrstb csin csinb csrefp csrefpb csrefn csrefnb csrefz csrefzb csout csoutb cfx cfout cfoutb cfcm cfcmb latch
+  foreach line shrst shrstb shin shinb shloop shloopb shloopx shloopxb shfb shfbb mxrst mxrstb csin csinb csrefp csrefpb csrefn csrefnb csrefz csrefzb csout csoutb cfx cfout cfoutb cfcm cfcmb latch
     save x{$unit}.{$line}
   end
   save x{$unit}.xdut.phi1e x{$unit}.xdut.phi2e
@@ -220,7 +227,8 @@ end
 * Expected true lines by half, 0 to 25
 compose want_shrst  values 0 1 0 1 0 0 0 1 0 0 0 1 0 0 0 1 0 0 0 1 0 1 0 1 0 1
 compose want_shin   values 0 1 0 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 1 0 1
-compose want_shloop values 0 0 0 0 0 0 0 1 0 0 0 1 0 0 0 1 0 0 0 1 0 0 0 0 0 0
+compose want_shloop values 0 0 0 0 0 0 0 0 0 0 0 1 0 0 0 1 0 0 0 1 0 0 0 0 0 0
+compose want_shloopx values 0 0 0 0 0 0 0 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 compose want_shfb   values 1 0 1 0 1 1 1 0 1 1 1 0 1 1 1 0 1 1 1 0 1 0 1 0 1 0
 compose want_mxrst  values 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1
 compose want_csin   values 0 0 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 0 0 0
@@ -237,25 +245,25 @@ compose want_latch  values 0 0 0 0 0 1 0 0 0 1 0 0 0 1 0 0 0 1 0 0 0 1 0 0 0 0
 * and early2 mark lines that follow phi1 early and phi2 early, strobe
 * the comparator strobe, and gapped the lines that change phase while
 * on, whose break at that edge is the non-overlap and not a pulse.
-set lines = ( shrst shrstb shin shinb shloop shloopb shfb shfbb mxrst mxrstb csin csinb csrefp csrefpb csrefn csrefnb csrefz csrefzb csout csoutb cfx cfout cfoutb cfcm cfcmb latch )
-set bases = ( shrst shrst shin shin shloop shloop shfb shfb mxrst mxrst csin csin csrefp csrefp csrefn csrefn csrefz csrefz csout csout cfx cfout cfout cfcm cfcm latch )
-compose polarity values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0
-compose early1   values 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-compose early2   values 1 1 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 1 0 0 0 0 0
-compose strobe   values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1
-compose gapped   values 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 1 0 0 1 1 0
-compose decoded  values 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 0 0 0 0 0 0 0 0
-let nlines = 26
+set lines = ( shrst shrstb shin shinb shloop shloopb shloopx shloopxb shfb shfbb mxrst mxrstb csin csinb csrefp csrefpb csrefn csrefnb csrefz csrefzb csout csoutb cfx cfout cfoutb cfcm cfcmb latch )
+set bases = ( shrst shrst shin shin shloop shloop shloopx shloopx shfb shfb mxrst mxrst csin csin csrefp csrefp csrefn csrefn csrefz csrefz csout csout cfx cfout cfout cfcm cfcm latch )
+compose polarity values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 0 1 0
+compose early1   values 0 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose early2   values 1 1 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 1 0 0 0 0 0
+compose strobe   values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1
+compose gapped   values 0 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 1 0 0 1 1 0
+compose decoded  values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 0 0 0 0 0 0 0 0
+let nlines = 28
 
 * Each sampling switch against its own early switch, both halves of a
 * gate taken at their worst: the early line's last turn-off and the
 * main line's first.
-set pair_early  = ( mxrst  shrst  shrst   cfx )
-set pair_earlyb = ( mxrstb shrstb shrstb  cfx )
-set pair_main   = ( csin   shin   shloop  cfout )
-set pair_mainb  = ( csinb  shinb  shloopb cfoutb )
-set pair_names  = ( mxrst_csin shrst_shin shrst_shloop cfx_cfout )
-let npairs = 4
+set pair_early  = ( mxrst  shrst  shrst   shrst    cfx )
+set pair_earlyb = ( mxrstb shrstb shrstb  shrstb   cfx )
+set pair_main   = ( csin   shin   shloop  shloopx  cfout )
+set pair_mainb  = ( csinb  shinb  shloopb shloopxb cfoutb )
+set pair_names  = ( mxrst_csin shrst_shin shrst_shloop shrst_shloopx cfx_cfout )
+let npairs = 5
 
 * A pulse counts from 130 ns, after the start-up of the latches. A break
 * shorter than 20 ns on a gapped line is its non-overlap.

@@ -4,13 +4,13 @@
 * The controller (rtl/controller.sv) drives the ENxx enables and the
 * registered test-bus selects, and reads DP and DN.
 .subckt olan_doubler VINP VINN VREFP VREFN IBIAS CLK
-+ ENACQ ENP2 ENP4 ENLAT ENP13 ENP1 SELA0 SELA1 DP DN TBP TBN VDDA VSSA
++ ENACQ ENP2 ENP4 ENLAT ENP13 ENP1 ENCROSS SELA0 SELA1 DP DN TBP TBN VDDA VSSA
 
 * ---------------------------------------------------------- blocks
 XBIAS IBIAS VREFP VREFN VCMI VCMO VTHP VTHN IB1 IB2 IB3 IB4 VDDA VSSA bias
 
 XSHA VINP VINN Y2P Y2N Y1P Y1N VCMI VCMO IB1
-+ SHRST SHRSTB SHIN SHINB SHLOOP SHLOOPB SHFB SHFBB VDDA VSSA sha
++ SHRST SHRSTB SHIN SHINB SHLOOP SHLOOPB SHLOOPX SHLOOPXB SHFB SHFBB VDDA VSSA sha
 
 XMX2 Y1P Y1N Y2P Y2N VREFP VREFN VCMI VCMO IB2
 + MXRST MXRSTB CSIN CSINB CSREFP CSREFPB CSREFN CSREFNB CSREFZ CSREFZB
@@ -20,8 +20,8 @@ XMX2 Y1P Y1N Y2P Y2N VREFP VREFN VCMI VCMO IB2
 XCMPP Y1P Y1N VTHP VTHN LATCH DP DPB IB3 VDDA VSSA comparator
 XCMPN Y1P Y1N VTHN VTHP LATCH DN DNB IB4 VDDA VSSA comparator
 
-XPG CLK ENACQ ENP2 ENP4 ENLAT ENP13 ENP1 DP DN
-+ SHRST SHRSTB SHIN SHINB SHLOOP SHLOOPB SHFB SHFBB
+XPG CLK ENACQ ENP2 ENP4 ENLAT ENP13 ENP1 ENCROSS DP DN
++ SHRST SHRSTB SHIN SHINB SHLOOP SHLOOPB SHLOOPX SHLOOPXB SHFB SHFBB
 + MXRST MXRSTB CSIN CSINB CSREFP CSREFPB CSREFN CSREFNB CSREFZ CSREFZB
 + CSOUT CSOUTB CFX CFOUT CFOUTB CFCM CFCMB LATCH VDDA VSSA phasegen
 
@@ -64,6 +64,7 @@ XW30 ENP13 VSSA wire
 XW31 ENP1 VSSA wire
 XW32 SELA0 VSSA wire
 XW33 SELA1 VSSA wire
+XW34 ENCROSS VSSA wire
 
 * switch lines
 XW40 SHRST VSSA wire
@@ -91,4 +92,6 @@ XW61 CFOUT VSSA wire
 XW62 CFOUTB VSSA wire
 XW63 CFCM VSSA wire
 XW64 CFCMB VSSA wire
+XW65 SHLOOPX VSSA wire
+XW66 SHLOOPXB VSSA wire
 .ends olan_doubler

@@ -89,8 +89,8 @@ XMBP YB H VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.
 .ends phasegen_driver
 
 * ================================================================== phase generator
-.subckt phasegen CLK ENACQ ENP2 ENP4 ENLAT ENP13 ENP1 DP DN
-+ SHRST SHRSTB SHIN SHINB SHLOOP SHLOOPB SHFB SHFBB MXRST MXRSTB
+.subckt phasegen CLK ENACQ ENP2 ENP4 ENLAT ENP13 ENP1 ENCROSS DP DN
++ SHRST SHRSTB SHIN SHINB SHLOOP SHLOOPB SHLOOPX SHLOOPXB SHFB SHFBB MXRST MXRSTB
 + CSIN CSINB CSREFP CSREFPB CSREFN CSREFNB CSREFZ CSREFZB CSOUT CSOUTB
 + CFX CFOUT CFOUTB CFCM CFCMB LATCH VDDA VSSA
 
@@ -130,6 +130,7 @@ Xlacq ENACQ phi1 phi1n acq  acqb VDDA VSSA phasegen_latch
 Xlp2  ENP2  phi1 phi1n p2   p2b  VDDA VSSA phasegen_latch
 Xlp4  ENP4  phi1 phi1n p4   p4b  VDDA VSSA phasegen_latch
 Xllat ENLAT phi1 phi1n lat  latb VDDA VSSA phasegen_latch
+Xlx   ENCROSS phi1 phi1n cross crossb VDDA VSSA phasegen_latch
 Xlp13 ENP13 phi2 phi2n p13  p13b VDDA VSSA phasegen_latch
 Xlp1  ENP1  phi2 phi2n p1   p1b  VDDA VSSA phasegen_latch
 
@@ -154,8 +155,12 @@ Xgshrst phi2e sample shrstn VDDA VSSA phasegen_nand2 wn=1 wp=1
 Xdshrst shrstn SHRST SHRSTB VDDA VSSA phasegen_driver
 Xgshin  phi2 acq shinn VDDA VSSA phasegen_nand2 wn=1 wp=1
 Xdshin  shinn SHIN SHINB VDDA VSSA phasegen_driver
-Xgshlp  phi2 p4 shloopn VDDA VSSA phasegen_nand2 wn=1 wp=1
+* The first doubling's residue is sampled crossed, every later one
+* straight, which reverses the loop once and cancels the OTA offsets.
+Xgshlp  phi2 p4 crossb shloopn VDDA VSSA phasegen_nand3 wn=1.5 wp=1
 Xdshlp  shloopn SHLOOP SHLOOPB VDDA VSSA phasegen_driver
+Xgshlx  phi2 p4 cross shloopxn VDDA VSSA phasegen_nand3 wn=1.5 wp=1
+Xdshlx  shloopxn SHLOOPX SHLOOPXB VDDA VSSA phasegen_driver
 
 * SHFB opens only while phi1 is low and sampling is enabled. Its gate
 * output is active high, so the driver outputs are swapped.

@@ -4,7 +4,7 @@
 * OTA polarity: OUTP - OUTN = +A (INP - INN), so the capacitor that
 * reproduces OUTP sits on INN.  Side a carries the positive signal.
 .subckt sha VINP VINN RESP RESN OUTP OUTN VCMI VCMO IBIAS
-+ SHRST SHRSTB SHIN SHINB SHLOOP SHLOOPB SHFB SHFBB VDDA VSSA
++ SHRST SHRSTB SHIN SHINB SHLOOP SHLOOPB SHLOOPX SHLOOPXB SHFB SHFBB VDDA VSSA
 
 * amplifier
 XOTA XP XN OUTP OUTN VCMO IBIAS SHRST SHRSTB VDDA VSSA ota
@@ -26,6 +26,14 @@ XMLNA  RESP SHLOOP  BA VSSA sky130_fd_pr__nfet_01v8_lvt w=5  l=0.15 ad=1.45 as=1
 XMLPA  RESP SHLOOPB BA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9  as=2.9  pd=20.58 ps=20.58
 XMLNB  RESN SHLOOP  BB VSSA sky130_fd_pr__nfet_01v8_lvt w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMLPB  RESN SHLOOPB BB VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9  as=2.9  pd=20.58 ps=20.58
+
+* residue sampling crossed, first doubling only
+* Sized as the straight pair, so the two loop paths inject alike and
+* the loop offsets of the two frames cancel.
+XMXNA  RESN SHLOOPX  BA VSSA sky130_fd_pr__nfet_01v8_lvt w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMXPA  RESN SHLOOPXB BA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9  as=2.9  pd=20.58 ps=20.58
+XMXNB  RESP SHLOOPX  BB VSSA sky130_fd_pr__nfet_01v8_lvt w=5  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMXPB  RESP SHLOOPXB BB VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9  as=2.9  pd=20.58 ps=20.58
 
 * hold feedback; in the loop, so twice the sampling width
 XMFNA  BA SHFB  OUTP VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -75,6 +75,9 @@ Venp1  ep1_src  0 pulse(0 {vdd} {tstart - tclk/2 + 2n} 0.2n 0.2n {3*tclk - 0.4n}
 Renp13 ep13_src enp13 1k
 Renp1  ep1_src  enp1  1k
 
+* residue sampled straight; the model holds one S/H offset for both paths
+Vencross encross 0 0
+
 * test bus deselected, as in normal conversion
 Vsela0 sela0 0 0
 Vsela1 sela1 0 0
@@ -83,14 +86,14 @@ Vsela1 sela1 0 0
 XBIAS ibias vrefp vrefn vcmi vcmo vthp vthn ib1 ib2 ib3 ib4 vdda vssa bias
 
 XSHA vinp vinn y2p y2n y1p y1n vcmi vcmo ib1
-+ shrst shrstb shin shinb shloop shloopb shfb shfbb vdda vssa sha
++ shrst shrstb shin shinb shloop shloopb shloopx shloopxb shfb shfbb vdda vssa sha
 
 XMX2 y1p y1n y2p y2n vrefp vrefn vcmi vcmo ib2
 + mxrst mxrstb csin csinb csrefp csrefpb csrefn csrefnb csrefz csrefzb
 + csout csoutb cfx cfout cfoutb cfcm cfcmb vdda vssa mx2
 
-XPG clk enacq enp2 enp4 enp2 enp13 enp1 dp dn
-+ shrst shrstb shin shinb shloop shloopb shfb shfbb
+XPG clk enacq enp2 enp4 enp2 enp13 enp1 encross dp dn
++ shrst shrstb shin shinb shloop shloopb shloopx shloopxb shfb shfbb
 + mxrst mxrstb csin csinb csrefp csrefpb csrefn csrefnb csrefz csrefzb
 + csout csoutb cfx cfout cfoutb cfcm cfcmb latch vdda vssa phasegen
 
