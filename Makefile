@@ -6,7 +6,7 @@ CONFIG  := signoff/olan_doubler.toml
 VIN     ?= -0.599219,0.013281,0.700781
 CORNER  ?= tt
 
-.PHONY: all rtl gds pex png plots convert ron crossings model r12 flow test clean
+.PHONY: all rtl gds pex png plots convert power-up ron crossings model r12 flow test clean
 
 all: rtl gds pex
 
@@ -58,6 +58,10 @@ plots: build/plotenv/bin/python
 # DC conversions on transistors at code centres 128, 520 and 960
 convert: rtl pex
 	$(SIGNOFF) sim $(CONFIG) converter --corner $(CORNER) --at vin=$(VIN)
+
+# first code after power-up at ss_cold with mismatch
+power-up: rtl pex
+	$(SIGNOFF) sim runs/power_up.toml converter --out build/power_up
 
 # switch on-resistance over the signal range at ss_cold and 1.62 V
 ron: pex
