@@ -9,6 +9,7 @@ module controller_bench;
     localparam real FULL_SCALE    = 0.8;
     localparam real LSB           = 2.0 * FULL_SCALE / 1024.0;
     localparam int  SAMPLE_CLOCK  = 44;
+    localparam int  CROSS_CLOCK   = 45;
     localparam int  CODE_LATENCY  = 20;
     localparam real TARGET_WINDOW = 30.0;
     localparam int  RANDOM_INPUTS = 100;
@@ -30,8 +31,9 @@ module controller_bench;
         .valid (valid)
     );
 
-    // the registered select, which the model does not bring out
-    wire [1:0] sela = dut.u_controller.sela;
+    // controller outputs that the model does not bring out
+    wire [1:0] sela     = dut.u_controller.sela;
+    wire       en_cross = dut.u_controller.en_cross;
 
     always #(PERIOD / 2.0) clk = ~clk;
 
@@ -60,7 +62,8 @@ module controller_bench;
     endtask
 
     // ---------------------------------------------------------- reference code
-    // Only the lower threshold of the tenth decision is read, so code n
+    // Only the tenth decision's threshold at -Vref/4 of the residue is read
+    // (the upper comparator, which sees the negated residue), so code n
     // spans n - 0.25 to n + 0.75 LSB above the bottom of the range: the
     // floor mapping with a quarter LSB added.
     function automatic int ideal_code(input real level);
@@ -245,11 +248,42 @@ module controller_bench;
         end
     end
 
+    // ---------------------------------------------------------- crossed sampling
+    // EN_CROSS is set for exactly clock 45 of every frame and may move only
+    // at a rising edge or at reset. It is judged in both halves of each clock.
+    int  cross_checks  = 0;
+    int  cross_frames  = 0;
+    real cross_change  = -1.0;
+
+    always @(en_cross) begin
+        cross_change = $realtime;
+        #0.01;
+        if (cross_change == reset_time || !rst_n) begin
+            if (en_cross !== 1'b0)
+                fail($sformatf("EN_CROSS %b in reset", en_cross));
+        end else if (cross_change != edge_time) begin
+            fail($sformatf("EN_CROSS moved to %b between clock edges", en_cross));
+        end
+    end
+
+    always @(posedge clk) begin
+        bit expected;
+        for (int half = 0; half < 2; half++) begin
+            #((half == 0) ? PERIOD / 4.0 : PERIOD / 2.0);
+            expected = rst_n && frame_index == CROSS_CLOCK;
+            cross_checks++;
+            if (en_cross !== expected)
+                fail($sformatf("EN_CROSS %b, expected %b", en_cross, expected));
+            else if (expected && half == 1)
+                cross_frames++;
+        end
+    end
+
     // ---------------------------------------------------------- resets
     // clock in the frame, delay into the clock and length of each reset
-    int  reset_clocks [] = '{10, 44, 50, 55, 61, 62, 63, 0, 43};
-    real reset_delays [] = '{60.0, 20.0, 130.0, 10.0, 200.0, 70.0, 180.0, 10.0, 240.0};
-    real reset_holds  [] = '{500.0, 400.0, 300.0, 600.0, 250.0, 300.0, 300.0, 300.0, 100.0};
+    int  reset_clocks [] = '{10, 44, 50, 55, 61, 62, 63, 0, 43, 45};
+    real reset_delays [] = '{60.0, 20.0, 130.0, 10.0, 200.0, 70.0, 180.0, 10.0, 240.0, 190.0};
+    real reset_holds  [] = '{500.0, 400.0, 300.0, 600.0, 250.0, 300.0, 300.0, 300.0, 100.0, 300.0};
 
     initial begin
         // first reset, released in the low half of a clock
@@ -288,8 +322,10 @@ module controller_bench;
             fail($sformatf("%0d of %0d resets applied", resets, reset_clocks.size()));
         if (select_checks == 0)
             fail("SELA never checked");
-        $display("codes checked %0d, resets %0d, select checks %0d",
-                 checked_codes, resets, select_checks);
+        if (cross_frames < targets.size())
+            fail($sformatf("EN_CROSS seen in %0d frames for %0d codes", cross_frames, targets.size()));
+        $display("codes checked %0d, resets %0d, select checks %0d, crossing checks %0d in %0d frames",
+                 checked_codes, resets, select_checks, cross_checks, cross_frames);
         $display("failures = %0d", failures);
         $finish;
     end

@@ -6,7 +6,7 @@
 module controller_reset;
 
     localparam real PERIOD  = 250.0;
-    localparam int  OUTPUTS = 19;
+    localparam int  OUTPUTS = 20;
 
     // Every input starts unknown, as does every register of the controller.
     logic       clk;
@@ -15,7 +15,7 @@ module controller_reset;
     logic       dn;
     logic [1:0] sel;
 
-    wire        en_acq, en_p2, en_p4, en_lat, en_p13, en_p1;
+    wire        en_acq, en_p2, en_p4, en_lat, en_p13, en_p1, en_cross;
     wire  [1:0] sela;
     wire  [9:0] code;
     wire        valid;
@@ -27,25 +27,26 @@ module controller_reset;
     wire [OUTPUTS-1:0] gate_outputs;
 
     controller_gates gates (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .dp     (dp),
-        .dn     (dn),
-        .sel    (sel),
-        .en_acq (gate_outputs[18]),
-        .en_p2  (gate_outputs[17]),
-        .en_p4  (gate_outputs[16]),
-        .en_lat (gate_outputs[15]),
-        .en_p13 (gate_outputs[14]),
-        .en_p1  (gate_outputs[13]),
-        .sela   (gate_outputs[12:11]),
-        .code   (gate_outputs[10:1]),
-        .valid  (gate_outputs[0])
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .dp       (dp),
+        .dn       (dn),
+        .sel      (sel),
+        .en_acq   (gate_outputs[19]),
+        .en_p2    (gate_outputs[18]),
+        .en_p4    (gate_outputs[17]),
+        .en_lat   (gate_outputs[16]),
+        .en_p13   (gate_outputs[15]),
+        .en_p1    (gate_outputs[14]),
+        .en_cross (gate_outputs[13]),
+        .sela     (gate_outputs[12:11]),
+        .code     (gate_outputs[10:1]),
+        .valid    (gate_outputs[0])
     );
 
     // ---------------------------------------------------------- output check
-    wire [2*OUTPUTS-1:0] outputs = {gate_outputs,
-                                    en_acq, en_p2, en_p4, en_lat, en_p13, en_p1, sela, code, valid};
+    wire [2*OUTPUTS-1:0] outputs = {gate_outputs, en_acq, en_p2, en_p4, en_lat, en_p13, en_p1,
+                                    en_cross, sela, code, valid};
 
     function automatic string output_name(input int index);
         int bit_index;
@@ -62,11 +63,12 @@ module controller_reset;
             return $sformatf("sela[%0d]", bit_index - 11);
         else
             case (bit_index)
-                13: return "en_p1";
-                14: return "en_p13";
-                15: return "en_lat";
-                16: return "en_p4";
-                17: return "en_p2";
+                13: return "en_cross";
+                14: return "en_p1";
+                15: return "en_p13";
+                16: return "en_lat";
+                17: return "en_p4";
+                18: return "en_p2";
                 default: return "en_acq";
             endcase
     endfunction
@@ -161,6 +163,7 @@ module controller_reset;
         reset_in_clock(43, 200, 750);
         sel = 2'b11;
         reset_in_clock(44, 60, 500);
+        reset_in_clock(45, 190, 300);
         reset_in_clock(47, 180, 500);
         reset_in_clock(53, 10, 100);
         reset_in_clock(61, 240, 500);

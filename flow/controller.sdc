@@ -24,7 +24,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X \
     [get_ports {rst_n dp dn sel[*]}]
 
 # enable latches of the phase generator and 100 um of wire
-set_load 0.02 [get_ports {en_acq en_p2 en_p4 en_lat en_p13 en_p1 sela[*]}]
+set_load 0.02 [get_ports {en_acq en_p2 en_p4 en_lat en_p13 en_p1 en_cross sela[*]}]
 # CODE and VALID leave the block for the chip's digital side
 set_load 0.05 [get_ports {code[*] valid}]
 
@@ -47,7 +47,7 @@ set_false_path -hold -from [get_ports {sel[*]}]
 # ---------------------------------------------------------- outputs
 # The converter keeps every code with the enables 0.1 to 10 ns after
 # their clock edge, which the window below holds at the pins.
-set enables_rise [get_ports {en_acq en_p2 en_p4 en_lat sela[*]}]
+set enables_rise [get_ports {en_acq en_p2 en_p4 en_lat en_cross sela[*]}]
 set enables_fall [get_ports {en_p13 en_p1}]
 set_output_delay -clock clk -max [expr {$period - 10.0}] $enables_rise
 set_output_delay -clock clk -min -0.1 $enables_rise

@@ -12,6 +12,7 @@ module olan_doubler_analog (
     input  logic en_lat,
     input  logic en_p13,
     input  logic en_p1,
+    input  logic en_cross,
     output logic dp,
     output logic dn
 );
@@ -50,6 +51,7 @@ module olan_doubler_analog (
 
     // ---------------------------------------------------------- state
     // y1 is the S/H output and y2 the doubler output, both differential.
+    // From the first P4 on, y1 holds the negated residue.
     // residue_first is the residue after the first doubling of a frame.
     real  y1                      = 0.0;
     real  y2                      = 0.0;
@@ -61,7 +63,7 @@ module olan_doubler_analog (
     logic first_pending           = 1'b0;
     logic input_pending           = 1'b0;
     real  acquired                = 0.0;
-    logic phase_acq, phase_p2, phase_p4, phase_lat;
+    logic phase_acq, phase_p2, phase_p4, phase_lat, phase_cross;
     logic phase_p13, phase_p1;
 
     // ---------------------------------------------------------- parameter file
@@ -221,10 +223,11 @@ module olan_doubler_analog (
         else if (phase_p13 && !phase_p1)
             cs_second = y1 + gaussian(noise_p3);
 
-        phase_acq = en_acq;
-        phase_p2  = en_p2;
-        phase_p4  = en_p4;
-        phase_lat = en_lat;
+        phase_acq   = en_acq;
+        phase_p2    = en_p2;
+        phase_p4    = en_p4;
+        phase_lat   = en_lat;
+        phase_cross = en_cross;
 
         if (phase_lat) begin
             decision_count++;
@@ -235,7 +238,7 @@ module olan_doubler_analog (
 
     // ---------------------------------------------------------- phi2 end
     always @(posedge clk) begin
-        real transfer, sum;
+        real transfer, sum, sample;
         int  d;
 
         d = (dp && dn) ? 1 : ((!dp && !dn) ? -1 : 0);
@@ -262,7 +265,7 @@ module olan_doubler_analog (
         end
 
         // P4: Cs flipped to the output takes back Cf's charge, and the
-        // S/H samples the residue
+        // S/H samples the residue, crossed in the first doubling
         if (phase_p4) begin
             sum = settle(cs_second + cf_charge, tau_mx2, slew_mx2);
             y2 = doubling_gain * sum * level_factor(sum, feedback_mx2) + loop_offset;
@@ -270,7 +273,8 @@ module olan_doubler_analog (
                 residue_first = y2;
                 first_pending = 1'b0;
             end
-            y1 = hold(y2 + gaussian(noise_p4));
+            sample = y2 + gaussian(noise_p4);
+            y1 = hold(phase_cross ? -sample : sample);
         end
 
         phase_p13 = en_p13;
@@ -280,12 +284,13 @@ module olan_doubler_analog (
     initial begin
         dp = 1'b0;
         dn = 1'b0;
-        phase_acq = 1'b0;
-        phase_p2  = 1'b0;
-        phase_p4  = 1'b0;
-        phase_lat = 1'b0;
-        phase_p13 = 1'b0;
-        phase_p1  = 1'b0;
+        phase_acq   = 1'b0;
+        phase_p2    = 1'b0;
+        phase_p4    = 1'b0;
+        phase_lat   = 1'b0;
+        phase_cross = 1'b0;
+        phase_p13   = 1'b0;
+        phase_p1    = 1'b0;
     end
 
 endmodule

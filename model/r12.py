@@ -11,6 +11,8 @@ import sys
 # A ramp four codes wide in steps of 1/128 LSB moves the ninth residue,
 # which carries the input 256 times amplified, by about 3 mV a step, so
 # a window of wrong decisions 10 mV wide cannot fall between samples.
+# The threshold is moved both ways, because the loop reversal turns the
+# harmful direction of a comparator's error from up to down.
 LOW       = 0.1
 CODES     = 4
 SAMPLES   = 512
@@ -43,19 +45,24 @@ def main():
     os.makedirs(work, exist_ok=True)
 
     reference = run(vvp, work, "ideal", 0.0)
-    first = None
-    print("shift_mv  code_errors  largest_lsb")
+    first = {}
+    print("shift_mv  errors_up  largest_up  errors_down  largest_down")
     for shift in SHIFTS_MV:
-        codes = run(vvp, work, "shift_%d" % shift, shift * 1e-3)
-        differences = [abs(a - b) for a, b in zip(codes, reference)]
-        errors = sum(1 for difference in differences if difference)
-        print("%8d  %11d  %11d" % (shift, errors, max(differences)))
-        if errors and first is None:
-            first = shift
-    if first is None:
-        print("no code error up to %d mV" % SHIFTS_MV[-1])
-    else:
-        print("first code error at %d mV above Vref/4" % first)
+        row = []
+        for direction, sign in (("up", 1), ("down", -1)):
+            codes = run(vvp, work, "shift_%s_%d" % (direction, shift), sign * shift * 1e-3)
+            differences = [abs(a - b) for a, b in zip(codes, reference)]
+            errors = sum(1 for difference in differences if difference)
+            row += [errors, max(differences)]
+            if errors and direction not in first:
+                first[direction] = shift
+        print("%8d  %9d  %10d  %11d  %12d" % (shift, *row))
+
+    for direction, side in (("up", "above"), ("down", "below")):
+        if direction in first:
+            print("first code error at %d mV %s Vref/4" % (first[direction], side))
+        else:
+            print("no code error up to %d mV %s Vref/4" % (SHIFTS_MV[-1], side))
 
 
 if __name__ == "__main__":

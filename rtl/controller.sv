@@ -15,6 +15,7 @@ module controller (
     output logic       en_lat,
     output logic       en_p13,
     output logic       en_p1,
+    output logic       en_cross,
     output logic [1:0] sela,
     output logic [9:0] code,
     output logic       valid
@@ -69,15 +70,17 @@ module controller (
     // Launched on the rising edge for the clock that starts with it.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            en_acq <= 1'b1;
-            en_p2  <= 1'b0;
-            en_p4  <= 1'b0;
-            en_lat <= 1'b0;
+            en_acq   <= 1'b1;
+            en_p2    <= 1'b0;
+            en_p4    <= 1'b0;
+            en_lat   <= 1'b0;
+            en_cross <= 1'b0;
         end else begin
-            en_acq <= in_acquisition(next_index);
-            en_p2  <= in_transfer(next_index);
-            en_p4  <= in_redistribution(next_index);
-            en_lat <= in_transfer(next_index) || (next_index == TENTH_DECISION);
+            en_acq   <= in_acquisition(next_index);
+            en_p2    <= in_transfer(next_index);
+            en_p4    <= in_redistribution(next_index);
+            en_lat   <= in_transfer(next_index) || (next_index == TENTH_DECISION);
+            en_cross <= (next_index == FIRST_CYCLE + 6'd1);
         end
     end
 
@@ -96,14 +99,16 @@ module controller (
 
     // ---------------------------------------------------------- decisions
     // d(k) is taken at the edge that starts P3, a whole phase after the latch
-    // fired, so the switched and the recorded decision agree.
+    // fired, so the switched and the recorded decision agree. The S/H takes
+    // the first residue crossed, so every later decision is made on the
+    // negated residue and is subtracted.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             partial <= '0;
         end else if (next_index == FIRST_CYCLE + 6'd1) begin
             partial <= 12'(decision(dp, dn));
         end else if (in_redistribution(next_index) || next_index == LAST_DECISION) begin
-            partial <= (partial <<< 1) + 12'(decision(dp, dn));
+            partial <= (partial <<< 1) - 12'(decision(dp, dn));
         end
     end
 
