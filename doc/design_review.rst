@@ -112,7 +112,10 @@ run" belongs to later work and stands in ``signoff/pending``.
        tenth decision.
      - medium
      - The tolerance is stated as 100 mV, 60 mV beyond the 40 mV limit.
-     - ``make r12``, the model threshold sweep: first code error at 110 mV
+       With the loop reversed the harmful direction is a threshold moved
+       toward zero, and the tolerance is the same.
+     - ``make r12``, the model threshold sweep in both directions: first
+       code error at 110 mV below Vref/4, none up to 150 mV above
 
 2 Second reading of the plan
 ============================
