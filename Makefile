@@ -75,6 +75,17 @@ crossings: rtl pex
 	$(SIGNOFF) sim crossings/olan_doubler.toml $(CROSSINGS) --out build/crossings \
 		> build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
+# offset and gain drift of 8 seeds at tt from -40 to 125 C, outside CI
+DRIFT_OUT  := build/drift
+DRIFT_JOBS ?= 2
+
+.PHONY: drift
+drift: pex
+	mkdir -p build
+	$(SIGNOFF) sim drift/olan_doubler.toml mx2_gain --out $(DRIFT_OUT) -j $(DRIFT_JOBS) \
+		> build/drift.log 2>&1; status=$$?; cat build/drift.log; \
+		python3 scripts/offset_drift.py $(DRIFT_OUT) || status=1; exit $$status
+
 # ---------------------------------------------------------- model
 MODEL_SOURCES := rtl/controller.sv model/olan_doubler_analog.sv \
                  model/olan_doubler_model.sv model/tb_model.sv
