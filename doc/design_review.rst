@@ -279,3 +279,96 @@ the OTA and the CI cost.
      - The planted fault is now the S/H's OTA on the VCMI tap, which keeps
        the converter converting and moves the residue agreement past 1 mV.
      - fault ``sha_ota_cm_tap`` in the CI run of fd80a03
+
+4 Review of the second landing
+==============================
+
+A clean clone of the second landing passed CI. The whole converter was then
+run with mismatch at mid-scale, and the netlists and benches were read
+again. The findings below were repaired together with the loop reversal;
+the other findings of that review (L15 to L21) are repairs of benches and
+documents that follow.
+
+.. list-table:: Second-landing findings
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Finding
+     - Severity
+     - Repair
+     - Test or run
+   * - L14
+     - With mismatch the whole converter converted mid-scale 4 to 9 LSB high
+       in 6 of 8 runs, and the project's offset row read up to 10 LSB, on a
+       product sold as needing no trim.
+     - high
+     - The loop is reversed once: the S/H samples the first residue crossed
+       (SH_LOOPX, one transmission gate on each side, of the SH_LOOP size) and
+       the controller subtracts every decision after the first, so both
+       OTAs' offsets reach the input as 2^-9 of their sum plus the
+       difference between the S/H's input and loop paths.
+     - own rows ``input_offset`` (``mx2_gain``, 8 samples at every corner)
+       and ``mismatch_codes`` (whole converter, 4 samples at ss_cold and
+       ff_hot); ``make drift``
+   * - L22
+     - The gain row's worst figure at ss_cold came from the first pair of
+       the ``mx2_gain`` transient, taken before the stage had settled after
+       the supply ramp; the figure could read too high or too low.
+     - high
+     - The summing nodes and Cf top plates floated until the clock started.
+       The clock now starts after the ramp with the stage in acquisition,
+       and the first input waits until the ladder taps and both output
+       common modes are within 15 uV. The excess at ss_cold was the bench's,
+       not the wiring's.
+     - ``mx2_gain`` in two orders of its pairs, 8 samples at ss_cold (note
+       on the first pair in doc/failures); ``make power-up``, the first
+       code after power-up at ss_cold with 4 samples
+
+5 Review of the offset cancellation plan
+========================================
+
+The amended plan, with offset storage on level-shifting capacitors, was
+read against the cells and the earlier storage trial. Its findings made the
+loop reversal the design and storage the fallback; storage is not built.
+
+.. list-table:: Offset-cancellation findings
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R15
+     - Storage through the reset lines keeps the OTA's first-stage short
+       on, where the DC gain is 6 to 16, so the stored offset is wrong by
+       about eight times the second stage's mismatch.
+     - high
+     - The loop reversal stores nothing, so the first-stage short stays
+       with the plain reset and no storage network exists.
+     - none, because no storage network is built; ``ota_loop`` keeps its
+       networks of the plain reset
+   * - R16
+     - Storage in both stages adds the OTA noise sampled at the end of
+       each storage phase, about 0.32 LSB at ff_hot before switch kT/C.
+     - medium
+     - The loop reversal adds no capacitor and no sampled term; the
+       crossed path samples the same P4 noise as the straight one.
+     - ``noise`` (stretch row), unchanged terms
+   * - R17
+     - A 12-bit mode in the same hardware needs about four times the
+       capacitance and OTA current for kT/C at 4 MHz, about 6 mW.
+     - medium
+     - The 12-bit converter is a version with limits of its own, or runs
+       from a slower clock.
+     - none yet, because no 12-bit version is built
+   * - R18
+     - 2 pF shifters were claimed to settle at ss_cold, while the first
+       storage trial lost 0.07 to 0.2 % of gain to settling there.
+     - medium
+     - No shifter is built. The crossed path uses switches of the straight
+       path's size, so it settles alike.
+     - ``mx2_gain`` prints the S/H offset of the crossed and the straight
+       path for each sample

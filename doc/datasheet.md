@@ -84,7 +84,7 @@ One conversion takes 64 periods of CLK, numbered 0 to 63. The S/H acquires on ph
 | 44 to 61, even | holds Y1 (P1 and P2) | samples Y1, then transfers with subtraction | decide on Y1 in P1 |
 | 44 to 61, odd | takes the residue (P3 and P4) | samples Y1 again, then redistributes | idle |
 
-With D the sum of d(k) 2^(10-k), CODE = (D + 1024) >> 1. That mapping reads only the lower threshold of the tenth decision, so code n spans inputs from n - 0.25 to n + 0.75 LSB above the floor mapping, a fixed offset of a quarter LSB. Inputs beyond full scale convert to 0 or 1023.
+In the P4 of the first doubling (clock 45) the S/H takes the residue crossed, and in every later P4 straight, so the loop carries the negated residue from the second decision on. The controller subtracts every decision after the first. With d(k) the decision in the input's own frame, D is the sum of d(k) 2^(10-k), and CODE = (D + 1024) >> 1. The offsets of both OTAs enter the first cycle with one sign and every later cycle with the other, so they cancel to 2^-9 of their sum, and only the difference between the S/H's input and loop sampling paths remains. The mapping reads only one threshold of the tenth decision, so code n spans inputs from n - 0.25 to n + 0.75 LSB above the floor mapping, a fixed offset of a quarter LSB. Inputs beyond full scale convert to 0 or 1023.
 
 ## 6 Linearity
 
