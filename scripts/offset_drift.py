@@ -2,13 +2,8 @@
 # ------------------------------------------------------------------
 # offset_drift.py  offset and gain drift over temperature
 # ------------------------------------------------------------------
-"""Offset and gain error of each mismatch seed over temperature.
-
-Reads the mx2_gain runs that `signoff sim drift/olan_doubler.toml
-mx2_gain` leaves under OUT/spec/mx2_gain, one folder a corner and
-sample, takes the temperature from each run's deck and the figures from
-its log, and prints one row a seed with the change over temperature.
-"""
+"""Offset and gain error of each mismatch seed over temperature, from
+the mx2_gain runs that `make drift` leaves under build/drift."""
 import re
 import sys
 from pathlib import Path
