@@ -20,59 +20,60 @@ A sample-and-hold (S/H) holds the input, the doubler (MX2) forms the residue 2V 
 
 ## 2 Results
 
-Every figure below names its source. "Extracted" means the drawn MX2 stage (OTA2, its switches, Cs and Cf) as extracted by Magic with capacitance, inside a bench whose other blocks are transistor-level schematics with estimated wire loads. "Schematic" means transistor-level SPICE of every block, and "model" the real-number model of section 7, whose parameters come from transistor runs (with the extracted stage) at the same corner and seed. Unless a row says otherwise, the figures come from the CI run of fd80a03 on 2026-12-22 (the CI run of the later 2757b3e, which changed no circuit and no limit, printed identical values for every row), `.ci/run` in a fresh clone with the stock ngspice on 8 cores, which ran `signoff run` on both configurations and ended SIGNOFF PASS for the drawn stage (`signoff/mx2.toml`) and SIGNOFF OPEN for the converter (`signoff/olan_doubler.toml`), whose failing items all stand in `signoff/pending`. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 125 C, 1.98 V, resistors and capacitors low). Rows with samples use 8 fixed mismatch seeds at each corner. The sign-off's own table calls every converter row "on the schematic", because the other blocks of each bench are not drawn, also where the bench holds the extracted stage. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum.
+Every figure below names its source. "Extracted" means the drawn MX2 stage (OTA2, its switches, Cs and Cf) as extracted by Magic with capacitance, inside a bench whose other blocks are transistor-level schematics with estimated wire loads. "Schematic" means transistor-level SPICE of every block, and "model" the real-number model of section 7, whose parameters come from transistor runs (with the extracted stage) at the same corner and seed. Unless a row says otherwise, the figures come from the CI run of 9dbdc65 on 2026-12-22, `.ci/run` in a fresh clone with the stock ngspice on 8 cores, which ran `signoff run` on both configurations and ended SIGNOFF PASS for the drawn stage (`signoff/mx2.toml`) and SIGNOFF OPEN for the converter (`signoff/olan_doubler.toml`), whose failing items all stand in `signoff/pending`. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 125 C, 1.98 V, resistors and capacitors low). Rows with samples use 8 fixed mismatch seeds at each corner. The sign-off's own table calls every converter row "on the schematic", because the other blocks of each bench are not drawn, also where the bench holds the extracted stage. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum.
 
 The rows of the specification are listed in the following table. Margin is the distance of the worst value from the limit.
 
 | Row | Limit | Worst | Where | Margin | Source | Status |
 |---|---|---|---|---|---|---|
-| Multiply-by-two gain error | at most 0.04 % | 0.02857 % | ss_cold sample 2 | 0.01143 % | extracted | met |
+| Multiply-by-two gain error | at most 0.04 % | 0.02428 % | ff_hot sample 6 | 0.01572 % | extracted | met |
 | OTA DC loop gain | at least 80 dB | 90.29 dB | ff_hot | 10.29 dB | extracted | met |
 | Comparator threshold error | at most 40 mV | 11.01 mV | ff_hot sample 7 | 28.99 mV | schematic | met |
 | Codes for three DC inputs, every corner | at most 2 LSB | 0 LSB | every run | 2 LSB | extracted | met |
 | Codes at the typical corner | at most 2 LSB | 0 LSB | every run | 2 LSB | extracted | met |
 | Analog power at typical | at most 3 mW | 1.694 mW | tt | 1.306 mW | extracted | met |
-| DNL with 8 seeds | at most 0.9 LSB | 0.5001 LSB | ff_hot sample 2 | 0.3999 LSB | model | met |
+| DNL with 8 seeds | at most 0.9 LSB | 0.55 LSB | ff_hot sample 4 | 0.35 LSB | model | met |
 | Missing codes with 8 seeds | at most 0 | 0 | every run | 0 | model | met |
-| INL | at most 1 LSB | 0.3877 LSB | ff_hot | 0.6123 LSB | model | met |
-| Model residue against the transistors | at most 1 mV | 0.1989 mV | ss_cold | 0.8011 mV | model and extracted | met |
+| INL | at most 1 LSB | 0.3662 LSB | ff_hot | 0.6338 LSB | model | met |
+| Model residue against the transistors | at most 1 mV | 0.2639 mV | ss_cold | 0.7361 mV | model and extracted | met |
 | Controller bench failures | at most 0 | 0 | no corner | 0 | model | met |
 | Unknown outputs after reset | at most 0 | 0 | no corner | 0 | gate netlist and RTL | met |
-| Controller setup slack | at least 0 ns | 6.693 ns | flow corners | 6.693 ns | routed | met |
-| Controller hold slack | at least 0 ns | 0.200 ns | flow corners | 0.200 ns | routed | met |
+| Controller setup slack | at least 0 ns | 6.727 ns | flow corners | 6.727 ns | routed | met |
+| Controller hold slack | at least 0 ns | 0.199 ns | flow corners | 0.199 ns | routed | met |
 | Controller routing violations | at most 0 | 0 | | 0 | routed | met |
-| SNDR near Nyquist (stretch) | at least 57 dB | 57.93 dB | ff_hot | 0.93 dB | model | met (stretch) |
+| SNDR near Nyquist (stretch) | at least 57 dB | 58.05 dB | ff_hot | 1.05 dB | model | met (stretch) |
 | Input noise, an estimate from .noise (stretch) | at most 0.3 LSB | 0.3433 LSB | ff_hot | -0.0433 LSB | extracted | missed (stretch) |
 
-The model rows with samples also print INL and the residue error for each seed. Over the 24 seeds the INL reached 0.566 LSB (ff_hot sample 4) and the residue error 0.902 mV (ss_cold sample 4), against the rows' nominal figures above.
+The model rows with samples also print INL and the residue error for each seed. Over the 24 seeds the INL reached 0.551 LSB (ff_hot sample 1) and the residue error 0.632 mV (ss_cold sample 7), against the rows' nominal figures above.
 
 Stability, start-up and the project's own rows are listed in the following table.
 
 | Row | Limit | Worst | Where | Margin | Source | Status |
 |---|---|---|---|---|---|---|
-| OTA differential phase margin | at least 60 deg | 70.61 deg | ss_cold | 10.61 deg | extracted | met |
-| OTA common-mode phase margin | at least 50 deg | 54.64 deg | ff_hot | 4.64 deg | extracted | met |
-| OTA start-up, nominal | at most 2 us | 0.6378 us | ss_cold | 1.362 us | extracted | met |
-| OTA start-up with 8 seeds | at most 2 us | 1.079 us | ss_cold sample 8 | 0.921 us | extracted | open: 2 of 24 runs stop with the common mode outside the 10 mV band |
-| OTA output common mode with 8 seeds | at most 10 mV | 10.35 mV | ss_cold sample 5 | -0.35 mV | extracted | open: also 10.07 mV at ff_hot sample 8 |
-| Converter input-referred offset with 8 seeds | at most 4 LSB | 10.06 LSB | ff_hot sample 4 | -6.06 LSB | extracted | missed, 18 of 24 over |
+| OTA differential phase margin | at least 60 deg | 70.56 deg | ss_cold | 10.56 deg | extracted | met |
+| OTA common-mode phase margin | at least 50 deg | 54.59 deg | ff_hot | 4.59 deg | extracted | met |
+| OTA start-up, nominal | at most 2 us | 0.5880 us | ss_cold | 1.412 us | extracted | met |
+| OTA start-up with 8 seeds | at most 2 us | 0.6132 us | ss_cold sample 2 | 1.387 us | extracted | met |
+| OTA output common mode with 8 seeds | at most 10 mV | 10.73 mV | ss_cold sample 6 | -0.73 mV | extracted | open: also 10.35 mV at ss_cold sample 5 |
+| Converter input-referred offset with 8 seeds | at most 4 LSB | 0.01919 LSB | ff_hot sample 3 | 3.981 LSB | extracted | met |
+| Mid-scale code with 4 seeds, ss_cold and ff_hot | at most 2 LSB | 0 LSB | every run | 2 LSB | extracted | met |
 | Inputs 0.1 V beyond full scale | at most 0 LSB | 0 LSB | every run | 0 LSB | extracted | met |
 | Comparator decisions at rail-level inputs | at most 0 | 0 | every run | 0 | schematic | met |
 | Mid-scale code, controller delay 0.1 and 10 ns | at most 0 LSB | 0 LSB | ff_hot, both delays | 0 LSB | extracted | met |
 | Mid-scale code, SEL stepped to 01, 10, 11 | at most 0 LSB | 0 LSB | tt, 15 steps | 0 LSB | extracted | met |
 | Mid-scale code, residue on the bus into 10 pF | at most 0 LSB | 0 LSB | tt | 0 LSB | extracted | met |
-| Y2 outside the doublings, highest | at most 1.35 V | 0.9557 V | ss_cold vin=0.700781 | 0.3943 V | extracted | met |
-| Y2 outside the doublings, lowest | at least 0.45 V | 0.8481 V | ss_cold vin=0.700781 | 0.3981 V | extracted | met |
+| Y2 outside the doublings, highest | at most 1.35 V | 0.9505 V | ss_cold vin=0.700781 | 0.3995 V | extracted | met |
+| Y2 outside the doublings, lowest | at least 0.45 V | 0.8564 V | ss_cold vin=0.700781 | 0.4064 V | extracted | met |
 | Ramp current into VREFP | at most 1 mA | 0.01932 mA | ff_hot vin=0.013281 | 0.9807 mA | extracted | met |
-| Ramp current into VINP | at most 1 mA | 0.0007594 mA | ff_hot vin=0.700781 | 0.9992 mA | extracted | met |
-| Phase non-overlap | at least 3 ns | 3.306 ns | ff_hot | 0.306 ns | schematic | met |
-| Early-phase lead | at least 1.5 ns | 1.710 ns | ff_hot | 0.210 ns | schematic | met |
+| Ramp current into VINP | at most 1 mA | 0.0008946 mA | ff_hot vin=0.700781 | 0.9991 mA | extracted | met |
+| Phase non-overlap | at least 3 ns | 3.303 ns | ff_hot | 0.303 ns | schematic | met |
+| Early-phase lead | at least 1.5 ns | 1.715 ns | ff_hot | 0.215 ns | schematic | met |
 | Switch-line pulses shorter than a phase | at most 0 | 0 | every run | 0 | schematic | met |
 | Reference decode errors | at most 0 | 0 | every run | 0 | schematic | met |
 | Switch-line logic errors | at most 0 | 0 | every run | 0 | schematic | met |
 | Drawn stage alone on bench phases, gain error (signoff/mx2.toml) | at most 0.04 % | 0.02435 % | ff_hot | 0.01565 % | extracted | met |
 
-The four planted faults were each caught in that run: the CF_X line on the main phase by the early-phase lead, the tenth decision taken one edge early by the controller bench, the S/H's OTA on the VCMI tap by the model's residue agreement, and a CF_X gate on MXRST in the drawing by LVS.
+The four planted faults were each caught in that run: the CF_X line on the main phase by the early-phase lead, the tenth decision taken one edge early by the controller bench, the S/H's OTA on the VCMI tap by the model's residue agreement (1.03 to 1.35 mV), and a CF_X gate on MXRST in the drawing by LVS. The OTA start-up rows take the time to within 10 mV of each start's own final common mode, and the common-mode row judges that final value against VCMO.
 
 ### 2.1 Gain error of the doubling
 
@@ -87,11 +88,27 @@ The terms were separated by runs that vary one of them, all on nominal devices.
 | schematic stage | 0.0112 % | the same with `--schematic` |
 | extracted stage with its 6 fF of coupling to XN, XP, FA and FB removed | 0.0073 % | scratch copy of that deck |
 
-The largest term is the wiring capacitance between the summing nodes, the Cf top plates and the nets beside them (Cs and Cf bottom plates, VCMI and the reset line), about 0.015 %. Capacitance from these nodes to ground cancels in the four phases, but coupling to a node that moves with the residue does not. On that three-clock bench the longer phases took 0.005 % off at ss_cold, but most of it was the step into P1 that the bench made and the converter does not; on the present bench the longer phases changed the error by under 0.002 % at every crossing (section 2.4), so settling is a minor term. The finite gain of OTA2 (A0 of at least 98 dB over the swing at every corner, from `ota_loop`) gives under 0.004 %. With mismatch the CI run gave 0.0171 to 0.0187 % at tt, 0.0172 to 0.0286 % at ss_cold and 0.0226 to 0.0251 % at ff_hot. The design target of half the limit, 0.02 %, is therefore met at tt only, and the miss stands in `signoff/pending`.
+The largest term is the wiring capacitance between the summing nodes, the Cf top plates and the nets beside them (Cs and Cf bottom plates, VCMI and the reset line), about 0.015 %. Capacitance from these nodes to ground cancels in the four phases, but coupling to a node that moves with the residue does not. On that three-clock bench the longer phases took 0.005 % off at ss_cold, but most of it was the step into P1 that the bench made and the converter does not; on the present bench the longer phases changed the error by under 0.002 % at every crossing (section 2.4), so settling is a minor term. The finite gain of OTA2 (A0 of at least 98 dB over the swing at every corner, from `ota_loop`) gives under 0.004 %. With mismatch the CI run gave 0.0168 to 0.0202 % at tt, 0.0163 to 0.0193 % at ss_cold and 0.0218 to 0.0243 % at ff_hot. The earlier bench took its first pair 0.5 us after the supply ramp, while the summing nodes and Cf top plates were still returning from floating through the ramp, and on the same samples that pair alone read 0.0027 to 0.0242 % at ss_cold. The excess of the earlier ss_cold figure (0.0286 %) over the other corners was therefore the bench's and not the wiring's. The bench now starts the clock after the ramp with the stage in acquisition and takes its first input when the ladder taps and both output common modes are within 15 uV, and a copy with the pairs in another order read every pair within 0.0013 %, the scatter of the bench's reltol of 2e-4 (doc/failures, the note on the first pair). The design target of half the limit, 0.02 %, is missed at ff_hot, where the coupling term is largest, and the miss stands in `signoff/pending`.
 
 ### 2.2 Offset
 
-Neither stage stores its OTA's offset, so the converter is offset by about twice the S/H offset plus three times the OTA2 offset in every doubling. `mx2_gain` prints both per sample, and the project's row holds their input-referred sum to 4 LSB. The OTA was resized against mismatch (input offset about 2.5 mV sigma, from 5.5 mV), which is not enough. A trial on copies of the cells, kept out of the product, stored each OTA's offset through 2 pF level-shifting capacitors during its reset and gave 0.007 to 0.072 LSB with at most 0.005 % gain error at ss_cold over 8 samples (doc/failures, notes on offset storage). It is not built yet, because it adds two capacitors and about fifteen switches to each stage and a new drawing of MX2. The model's ramps give the same offsets independently. Their first and last code transitions (`make plots`) put each seed's offset within 0.25 LSB of the `mx2_gain` figure, from 1.65 LSB (ff_hot sample 5) to 10.15 LSB (ff_hot sample 4), and within 0.2 LSB of zero on nominal devices.
+The loop is reversed once (section 5), so the offsets of both OTAs cancel. With v_in the S/H's offset on its input path, v_l and v_x its offsets on the straight and crossed loop paths, and m the loop offset of one doubling, the first cycle adds m - v_x to the residue and every later cycle -(m + v_l), so the input-referred offset is v_in + (m - v_x)/2 - (m + v_l)(1/2 - 2^-9). That leaves the difference between the S/H's input path and the mean of its loop paths, plus 2^-9 of the loop offset. `mx2_gain` reads each term on transistors for every sample: v_in from Y1 in P1 against the input source, v_l and v_x from the residue that the S/H holds in the phi1 after each P4 (the d = 0 pair crossed, the other four inputs straight), and m from the d = 0 pair's residue. In the CI run the S/H offsets reached 3.99 mV and the loop offset -13.96 mV, while the input-referred offset stayed at 0.0192 LSB or less over the 24 samples (ff_hot sample 3), against the design target of 1 LSB and the project's row of 4 LSB. The three S/H offsets of a sample agree within 25 uV, because the summing-node switch that sets the sampling instant is the same for every path and only the source impedance at its turn-off differs.
+
+The whole converter shows the same on transistors. With mismatch it converted the mid-scale input (vin = 13.281 mV, code 520) exactly in all 8 runs of the `mismatch_codes` row (4 samples at ss_cold and at ff_hot), where before the reversal 6 of 8 such runs converted 4 to 9 LSB high. That input lies 0.25 LSB below the upper edge of its code, so an offset between -0.75 and +0.25 LSB still gives the same code.
+
+`make drift` runs `mx2_gain` at tt with the same 8 samples at -40, 27 and 125 C (drift/olan_doubler.toml, whose decks differ only in their temperature) and prints each sample's offset and gain error with their change. A run on the decks of 973c9fa gave the following table, offsets in LSB with their sign and gain errors in %. The worst offset drift is 0.009 LSB, against the aim of 0.5 LSB, and the gain error moves by at most 0.0018 %.
+
+| Sample | Offset -40 C | 27 C | 125 C | Offset drift | Gain error -40 C | 27 C | 125 C | Change |
+|---|---|---|---|---|---|---|---|---|
+| 1 | +0.001 | -0.004 | -0.000 | 0.004 | 0.01778 | 0.01737 | 0.01842 | 0.00105 |
+| 2 | +0.013 | +0.008 | +0.013 | 0.006 | 0.01769 | 0.01747 | 0.01853 | 0.00105 |
+| 3 | -0.017 | -0.018 | -0.020 | 0.002 | 0.01762 | 0.01733 | 0.01873 | 0.00140 |
+| 4 | +0.012 | +0.008 | +0.007 | 0.005 | 0.01770 | 0.01746 | 0.01828 | 0.00082 |
+| 5 | +0.003 | +0.006 | +0.005 | 0.003 | 0.01791 | 0.01751 | 0.01760 | 0.00040 |
+| 6 | -0.017 | -0.009 | -0.014 | 0.009 | 0.01753 | 0.01676 | 0.01850 | 0.00174 |
+| 7 | +0.010 | +0.009 | +0.010 | 0.001 | 0.01820 | 0.01767 | 0.01851 | 0.00084 |
+| 8 | -0.000 | -0.005 | +0.000 | 0.006 | 0.01839 | 0.02023 | 0.01857 | 0.00184 |
+The model's ramps give the same picture independently. Their first and last code transitions (`make plots` on the CI run's model records) put the offset of every model run, the 24 seeds included, between -0.10 and +0.08 LSB, where before the reversal the seeds reached 10.15 LSB.
 
 ### 2.3 Noise
 
@@ -150,23 +167,23 @@ The summing-node switches are single nfet_01v8_lvt devices of 1 um at 0.6 V, 2.5
 
 ### 2.7 Run time
 
-Every run is one ngspice thread. The following table gives the time between the start and the end of each run (a deck's run.sp and run.log, a command bench's command.log.cmd and command.log), printed by `scripts/bench_times.py` at the end of the CI run of 2757b3e, `.ci/run` with CI=true in a fresh clone with shared/ copied beside it and an empty HOME, on 8 cores. It is wall time with at most eight runs at once on 8 cores, so it is close to each run's CPU time. That CI run took 14.8 minutes and 100.4 CPU-minutes, as `scripts/run_tests.sh` prints it at its end. On a 2-core machine that is about 52 minutes of CI.
+Every run is one ngspice thread. The following table gives the time between the start and the end of each run (a deck's run.sp and run.log, a command bench's command.log.cmd and command.log), printed by `scripts/bench_times.py` at the end of the CI run of 9dbdc65, `.ci/run` with CI=true in a fresh clone with shared/ copied beside it and an empty HOME, on 8 cores. It is wall time with at most eight runs at once on 8 cores, so it is close to each run's CPU time. That CI run took 117.2 CPU-minutes, as `scripts/run_tests.sh` prints it at its end. On a 2-core machine that is about an hour of CI.
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| comparator | 24 | 7 | 160 |
+| comparator | 24 | 8 | 163 |
 | controller | 1 | 0 | 0 |
-| converter | 32 | 179 | 1237 |
-| flow | 1 | 88 | 88 |
-| model | 27 | 70 | 1737 |
-| mx2_gain | 24 | 65 | 1397 |
-| noise | 3 | 17 | 42 |
-| ota_loop | 3 | 319 | 528 |
-| ota_startup | 27 | 14 | 286 |
-| phasegen | 3 | 58 | 157 |
-| reset | 1 | 9 | 9 |
+| converter | 40 | 190 | 1637 |
+| flow | 1 | 96 | 96 |
+| model | 27 | 76 | 1698 |
+| mx2_gain | 24 | 98 | 2034 |
+| noise | 3 | 24 | 54 |
+| ota_loop | 3 | 214 | 436 |
+| ota_startup | 27 | 13 | 291 |
+| phasegen | 3 | 66 | 193 |
+| reset | 1 | 10 | 10 |
 
-The bench table sums to 5641 s (94 CPU-minutes). The rest of the 100.4 CPU-minutes is the stage's own configuration (DRC, LVS, extraction and its short bench), the four planted faults and the project's own tests. The controller bench checks 156 codes in 0.3 s.
+The bench table sums to 6612 s (110 CPU-minutes). The rest of the 117.2 CPU-minutes is the stage's own configuration (DRC, LVS, extraction and its short bench), the four planted faults and the project's own tests. The converter runs 40 cases where it ran 32, for the 8 runs of the mismatch row. `mx2_gain` now starts its first pair 2 us later, after the stage has settled. Its deck before and after that change, started together under /usr/bin/time on the same machine, took 1.32 times as long at ss_cold sample 1 and 1.13 times at tt sample 1 (doc/failures, the note on the first pair).
 
 The four benches that the CI cost rested on were timed against the landed version of the first transistor-level landing (commit 47052ea), one run of each at tt, in one sitting on this machine with /usr/bin/time and nothing else running. Each old run was started together with its new counterpart on a core of its own (taskset), and the new run was repeated until the old one ended, so both met the same load; the ratio is the old CPU time over the mean of the new runs. The following table gives the result for commit da08eb2.
 
@@ -179,6 +196,10 @@ The four benches that the CI cost rested on were timed against the landed versio
 
 Weighted by the old run counts (20 converter runs, 24 each of comparator and mx2_gain, 3 of phasegen) the four together are 3.6 times cheaper. Two earlier sittings, all eight runs started at once and each run once while a ninth simulation shared the machine, gave 3.6 and 2.9; there the new runs, which end first, met more of the load than the old ones. The converter now runs 32 cases where it ran 20, for the new select, test-bus and idle rows.
 
+### 2.8 First code after power-up
+
+`make power-up` (runs/power_up.toml) converts the mid-scale input at ss_cold with 4 mismatch samples after a supply ramp of 0.5 us. CLK starts as the supply reaches its level, and RSTN rises at 0.9 us, after the two clock edges that the reset needs. The S/H takes its first sample at 1.74 us, 1.24 us after the supply is up, and VALID rises with the first code at 6.75 us. In the run of 9dbdc65 all four first codes were exact (code 520). The first code after power-up is therefore right with RSTN released 0.4 us after the supply is up, and it comes 5.85 us after RSTN. The converter rows of the sign-off release RSTN at 1.04 us.
+
 ## 3 Use
 
 Two commands do all the set-up on a fresh machine of this kind. The first builds the controller and converts the three DC inputs at code centres 128, 520 and 960 on transistors at the typical corner, printing each code; the second builds the drawn stage and runs the project's tests and the sign-off.
@@ -188,7 +209,7 @@ make convert
 make test
 ```
 
-`make convert CORNER=ss_cold VIN=0.9` converts other inputs at another corner, `make gds` builds the stage's GDS into build/, `make png` redraws its picture and `make crossings` runs the crossings. `make flow` takes the controller through the OpenROAD flow, `make r12` runs the threshold sweep of section 7.1, and `make plots` draws the datasheet's linearity and spectrum plots from the model records of the last `make test`. `.ci/run` installs the Debian packages that these need and then runs `make test`.
+`make convert CORNER=ss_cold VIN=0.9` converts other inputs at another corner, `make gds` builds the stage's GDS into build/, `make png` redraws its picture and `make crossings` runs the crossings. `make drift` runs the offset drift of section 2.2, `make power-up` the first code after power-up of section 2.8, `make flow` takes the controller through the OpenROAD flow, `make r12` runs the threshold sweep of section 7.1, and `make plots` draws the datasheet's linearity and spectrum plots from the model records of the last `make test`. `.ci/run` installs the Debian packages that these need and then runs `make test`.
 
 The project needs these tools, which the machine provides:
 
@@ -248,13 +269,14 @@ The loop is reversed once to cancel the offsets of both OTAs. In the P4 of the f
 | `flow/` | the controller's constraints and settings for the OpenROAD flow on sky130hd |
 | `signoff/` | the sign-off configurations (the converter, and the drawn stage alone), the locked limits and the open items (`signoff/pending`) |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
-| `scripts/` | the schematic rule check, the test runner, the run-time table, the finger merge, the flow runner, the layout picture and the datasheet plots |
+| `drift/`, `runs/` | the configurations of the drift run and of the power-up run, outside CI |
+| `scripts/` | the schematic rule check, the test runner, the run-time table, the finger merge, the flow runner, the layout picture, the datasheet plots and the drift table |
 | `doc/` | the datasheet with its plots, the review table, the layout picture and a note for each design failure |
 | `tests/` | the project's own tests and their cases, and the planted faults |
 
 ## 7 Real-number model
 
-The model (`model/olan_doubler_model.sv`) holds the project's controller unchanged and a real-number analog part (`model/olan_doubler_analog.sv`) that acts on the controller's enables at the phase edges, as the phase generator's latches do. The S/H holds the input from the end of the acquisition window and the residue from the end of each P4, Cs takes Y1 at the end of P1 and P3, the comparators latch on Y1 after phi1 in the clocks with en_lat, and the residue Y2 = Y1(P1) + Y1(P3) - d Vref forms at the end of P4. The OTA's finite gain enters by output level from a table, each phase settles with slewing and a time constant, and every sample takes Gaussian noise from `$dist_normal` with the seed of `+seed=N`. Injection and its mismatch enter through the measured S/H and loop offsets and the measured doubling gain. Without `+params=FILE` every error is zero and the codes are exactly those of section 5, which 300 random inputs confirmed. A testbench reads `u_analog.y1` (S/H output), `u_analog.y2` and `u_analog.residue_first` (residue after the first doubling) hierarchically.
+The model (`model/olan_doubler_model.sv`) holds the project's controller unchanged and a real-number analog part (`model/olan_doubler_analog.sv`) that acts on the controller's enables at the phase edges, as the phase generator's latches do. The S/H holds the input from the end of the acquisition window and the residue from the end of each P4, crossed in the first doubling and straight in the later ones, Cs takes Y1 at the end of P1 and P3, the comparators latch on Y1 after phi1 in the clocks with en_lat, and the residue Y2 = Y1(P1) + Y1(P3) - d Vref forms at the end of P4. The OTA's finite gain enters by output level from a table, each phase settles with slewing and a time constant, and every sample takes Gaussian noise from `$dist_normal` with the seed of `+seed=N`. Injection and its mismatch enter through the measured S/H and loop offsets and the measured doubling gain. Without `+params=FILE` every error is zero and the codes are exactly those of section 5, which 300 random inputs confirmed. A testbench reads `u_analog.y1` (S/H output), `u_analog.y2` and `u_analog.residue_first` (residue after the first doubling) hierarchically.
 
 The bench `model` (`model/run_model.py`) runs four short decks at its corner and mismatch seed, writes the parameter file, runs the model in Icarus and prints the figures. The following table gives the source of each parameter.
 
@@ -270,18 +292,18 @@ The bench `model` (`model/run_model.py`) runs four short decks at its corner and
 
 The residue figure compares the noiseless model with the transistors after the first doubling on four other inputs of the same run (plus and minus 0.5 and 0.79 V, residues up to 0.78 V). DNL, INL and missing codes come from a ramp over plus and minus 0.835 V with 20 hits a code, and SNDR from a sine of 1023 cycles in 2048 samples at 0.78 V amplitude, both measured by `measure/linearity.py`.
 
-The following table gives the figures of the model bench in the CI run of fd80a03, one run at each corner on nominal devices and 8 mismatch seeds at each corner. CPU time is that of the command and its children (printed as cpu_s), with two runs at once on 8 cores. The four decks took 34 to 36 s of each nominal run (cpu_decks_s).
+The following table gives the figures of the model bench in the CI run of 9dbdc65, one run at each corner on nominal devices and 8 mismatch seeds at each corner. CPU time is that of the command and its children (printed as cpu_s), with up to eight runs at once on 8 cores. The four decks took 40 to 49 s of each nominal run (cpu_decks_s).
 
 | Run | Residue error (mV) | DNL (LSB) | INL (LSB) | Missing codes | SNDR (dB) | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt | 0.150 | 0.400 | 0.373 | 0 | 59.33 | 56 |
-| tt, 8 seeds | 0.069 to 0.395 | 0.350 to 0.450 | 0.297 to 0.442 | 0 | 59.34 to 59.63 | 59 to 73 |
-| ss_cold | 0.199 | 0.350 | 0.245 | 0 | 60.28 | 58 |
-| ss_cold, 8 seeds | 0.099 to 0.902 | 0.300 to 0.400 | 0.263 to 0.410 | 0 | 60.13 to 60.71 | 58 to 62 |
-| ff_hot | 0.182 | 0.400 | 0.388 | 0 | 57.93 | 56 |
-| ff_hot, 8 seeds | 0.106 to 0.489 | 0.400 to 0.500 | 0.349 to 0.566 | 0 | 57.80 to 58.04 | 54 to 59 |
+| tt | 0.140 | 0.450 | 0.318 | 0 | 59.57 | 75 |
+| tt, 8 seeds | 0.088 to 0.221 | 0.301 to 0.400 | 0.285 to 0.528 | 0 | 59.18 to 59.62 | 58 to 65 |
+| ss_cold | 0.264 | 0.300 | 0.271 | 0 | 60.41 | 74 |
+| ss_cold, 8 seeds | 0.096 to 0.632 | 0.300 to 0.350 | 0.267 to 0.353 | 0 | 60.32 to 60.56 | 61 to 67 |
+| ff_hot | 0.181 | 0.400 | 0.366 | 0 | 58.05 | 68 |
+| ff_hot, 8 seeds | 0.162 to 0.415 | 0.400 to 0.550 | 0.300 to 0.551 | 0 | 57.76 to 58.17 | 56 to 60 |
 
-The DNL and INL of these records are set mostly by the sampled noise, about 0.24 LSB rms at the input at tt from the .noise terms. With 20 hits a code, that noise moves each transition of the record by an estimated 0.08 LSB rms, and the worst of 1022 codes reads 0.35 to 0.5 LSB. The same ramp on the noiseless parameter files of the CI run's nominal folders, rerun outside CI with vvp and `measure/linearity.py`, gave a DNL of 0.050 LSB and an INL of 0.049 to 0.069 LSB at the three corners.
+The DNL and INL of these records are set mostly by the sampled noise, about 0.24 LSB rms at the input at tt from the .noise terms. With 20 hits a code, that noise moves each transition of the record by an estimated 0.08 LSB rms, and the worst of 1022 codes reads 0.30 to 0.55 LSB. The same ramp on the noiseless parameter files of the nominal folders of the CI run of fd80a03, before the loop reversal, rerun outside CI with vvp and `measure/linearity.py`, gave a DNL of 0.050 LSB and an INL of 0.049 to 0.069 LSB at the three corners.
 
 ### 7.1 Threshold tolerance
 
