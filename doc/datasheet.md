@@ -2,7 +2,7 @@
 
 ## 1 Description
 
-OLAN-doubler is a 10-bit cyclic analog-to-digital converter for the multiplexed sensor channel of an industrial controller, on SKY130 with 1.8 V devices. It converts at 62.5 kS/s from a 4 MHz clock, with 64 clock periods a conversion. Each cycle resolves 1.5 bits, and the redundancy absorbs comparator offsets up to 100 mV. The multiply-by-two stage uses the ratio-independent four-phase sequence, so its gain rests on charge conservation and not on a capacitor ratio, and the converter needs no trim. The circuit is fully differential with bottom-plate sampling.
+OLAN-doubler is a 10-bit cyclic analog-to-digital converter for the multiplexed sensor channel of an industrial controller, on SKY130 with 1.8 V devices. It converts at 62.5 kS/s from a 4 MHz clock, with 64 clock periods a conversion. Each cycle resolves 1.5 bits, and the redundancy absorbs comparator offsets up to 100 mV. The multiply-by-two stage uses the ratio-independent four-phase sequence, so its gain rests on charge conservation and not on a capacitor ratio, and the converter needs no trim. The circuit is fully differential with bottom-plate sampling. The loop is reversed once after the first decision, so the offsets of both amplifiers and their drift over temperature cancel without trim.
 
 A sample-and-hold (S/H) holds the input, the multiply-by-two stage (MX2) forms the residue 2V - d Vref, and two comparators at plus and minus Vref/4 give the decision d of each cycle. The residue returns to the S/H for the next cycle. A SystemVerilog controller sequences the conversion and applies the redundancy correction.
 
@@ -50,7 +50,7 @@ The converter is specified over the conditions in the following table.
 
 ## 4 Electrical characteristics
 
-The figures in this section come from the CI run of fd80a03 on 2026-12-22, `.ci/run` in a fresh clone, which ran `signoff run` on both sign-off configurations, unless a row names another run. The CI run of 2757b3e printed identical values. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 125 C, 1.98 V, resistors and capacitors low). Min and max cover the three corners and, where a row runs with mismatch, 8 fixed mismatch seeds at each corner. Typical is the tt corner on nominal devices where the row has such a run, and otherwise the median of the 8 tt seeds. Every model run means the three corners on nominal devices and the 24 seeds, 27 runs. "Extracted" marks a bench that holds the drawn MX2 stage as extracted, with the other blocks as transistor-level schematics with estimated wire loads. "Model" marks the real-number model, whose parameters come from transistor runs at the same corner and seed.
+The figures in this section come from the CI run of 9dbdc65 on 2026-12-22, `.ci/run` in a fresh clone, which ran `signoff run` on both sign-off configurations, unless a row names another run. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 125 C, 1.98 V, resistors and capacitors low). Min and max cover the three corners and, where a row runs with mismatch, 8 fixed mismatch seeds at each corner. Typical is the tt corner on nominal devices where the row has such a run, and otherwise the median of the 8 tt seeds. Every model run means the three corners on nominal devices and the 24 seeds, 27 runs. "Extracted" marks a bench that holds the drawn MX2 stage as extracted, with the other blocks as transistor-level schematics with estimated wire loads. "Model" marks the real-number model, whose parameters come from transistor runs at the same corner and seed.
 
 The converter's characteristics are listed in the following table.
 
@@ -59,20 +59,22 @@ The converter's characteristics are listed in the following table.
 | Resolution | | | 10 | | bit | |
 | Conversion rate | CLK 4 MHz | | 62.5 | | kS/s | |
 | Latency, sampling instant to CODE | | | 20 | | CLK periods | |
-| Offset error, magnitude | 24 seeds | 1.69 | 5.33 | 10.06 | LSB | extracted, `mx2_gain` |
-| Offset error | nominal devices | 0.02 | 0.20 | 0.20 | LSB | model |
-| Gain error, full scale | every model run | -0.078 | -0.020 | 0.029 | % | model |
-| Gain error of the multiply-by-two | 24 seeds | 0.0171 | 0.0177 | 0.0286 | % | extracted, `mx2_gain` |
-| DNL | every model run | 0.30 | 0.40 | 0.50 | LSB | model |
-| INL | every model run | 0.24 | 0.37 | 0.57 | LSB | model |
+| Offset error, magnitude | 24 seeds | 0.001 | 0.008 | 0.019 | LSB | extracted, `mx2_gain` |
+| Offset drift, -40 to 125 C | tt, 8 seeds, `make drift` at 973c9fa | 0.001 | 0.005 | 0.009 | LSB | extracted, `mx2_gain` |
+| Offset error | every model run | -0.10 | -0.05 | 0.08 | LSB | model |
+| Gain error, full scale | every model run | -0.073 | -0.010 | 0.029 | % | model |
+| Gain error of the multiply-by-two | 24 seeds | 0.0163 | 0.0175 | 0.0243 | % | extracted, `mx2_gain` |
+| DNL | every model run | 0.30 | 0.45 | 0.55 | LSB | model |
+| INL | every model run | 0.27 | 0.32 | 0.55 | LSB | model |
 | Missing codes | every model run | | 0 | 0 | | model |
-| SNDR | 31.2 kHz, 0.78 V amplitude, every model run | 57.80 | 59.33 | 60.71 | dB | model |
+| SNDR | 31.2 kHz, 0.78 V amplitude, every model run | 57.76 | 59.57 | 60.56 | dB | model |
 | Input noise | estimate from .noise | 0.169 | 0.240 | 0.343 | LSB rms | extracted |
 | Comparator threshold error | 24 seeds | 1.0 | 5.0 | 11.0 | mV | schematic |
-| Analog power | mid-scale input | 1.469 | 1.694 | 1.966 | mW | extracted, `converter` |
-| OTA start-up after the supply ramp | nominal devices | 0.451 | 0.574 | 0.638 | us | extracted, `ota_startup` |
+| Analog power | mid-scale input | 1.469 | 1.694 | 1.968 | mW | extracted, `converter` |
+| OTA start-up after the supply ramp | nominal devices | 0.467 | 0.565 | 0.588 | us | extracted, `ota_startup` |
+| First code after power-up, right | ss_cold, 4 seeds, `make power-up` at 9dbdc65 | | | 6.25 | us after the supply is up | extracted, `converter` |
 
-The input-referred offset error under mismatch is formed from the S/H offset and the loop offset that `mx2_gain` measures on transistors for each seed, as the S/H offset plus (S/H offset + loop offset)(1 - 2^-9), because each cycle adds the loop offset and one more S/H offset to the residue. The table gives its magnitude. It is large because neither stage stores its OTA's offset (section 11). The model's offset error on nominal devices is the mean error of the first and last code transitions of its ramp, positive where codes begin above the ideal input. The offset and full-scale gain errors of the model are printed by `make plots` for each run. The full-scale gain error compares the span from the first to the last code transition of the model's ramp with its ideal 1021 LSB, and it follows the reference VREFP - VREFN directly. The multiply-by-two gain error is that of one doubling, measured on transistor pairs of inputs with the same decision, and it sets the DNL at the major transitions. DNL and INL are measured by code density with endpoint correction on a ramp of 20 hits a code, where the sampled noise moves each transition by about 0.08 LSB rms, so the figures are mostly noise. The input noise is an estimate, because ngspice has no periodic noise analysis, and it sums the noise across Ch, Cs and Cf frozen in each phase. The analog power counts VDDA and both reference pins over one conversion and leaves out the controller.
+The loop is reversed once (section 5), so the offsets of both OTAs cancel to 2^-9 of their sum. The offset error under mismatch is formed from the S/H offsets of its input path and of its straight and crossed loop paths and from the loop offset, which `mx2_gain` measures on transistors for each seed, as v_in + (m - v_x)/2 - (m + v_l)(1/2 - 2^-9). The table gives its magnitude. Its drift is the largest change of a seed's signed offset between -40, 27 and 125 C at tt. The whole converter converted mid-scale to the ideal code in all 8 runs with mismatch at ss_cold and ff_hot. The model's offset error is the mean error of the first and last code transitions of its ramp, positive where codes begin above the ideal input. The offset and full-scale gain errors of the model are printed by `make plots` for each run. The full-scale gain error compares the span from the first to the last code transition of the model's ramp with its ideal 1021 LSB, and it follows the reference VREFP - VREFN directly. The multiply-by-two gain error is that of one doubling, measured on transistor pairs of inputs with the same decision, and it sets the DNL at the major transitions. DNL and INL are measured by code density with endpoint correction on a ramp of 20 hits a code, where the sampled noise moves each transition by about 0.08 LSB rms, so the figures are mostly noise. The input noise is an estimate, because ngspice has no periodic noise analysis, and it sums the noise across Ch, Cs and Cf frozen in each phase. The analog power counts VDDA and both reference pins over one conversion and leaves out the controller.
 
 ## 5 Conversion timing
 
@@ -88,7 +90,7 @@ In the P4 of the first doubling (clock 45) the S/H takes the residue crossed, an
 
 ## 6 Linearity
 
-The DNL and INL of the model run with the largest INL over every corner and seed (ff_hot, seed 4) are plotted against code below. The model holds the transistors' S/H and loop offsets, doubling gain, OTA gain over the output swing, settling and slewing, comparator thresholds and sampled noise of that corner and seed. The same ramp on the noiseless parameter files that the model bench writes, rerun from the CI run's folders of the three corners, gave a DNL of 0.050 LSB and an INL of 0.049 to 0.069 LSB, near the resolution of a ramp of 20 hits a code. The plotted errors are therefore mostly the noise of the record. The dashed lines are the specification's limits of 0.9 LSB for DNL and 1 LSB for INL.
+The DNL and INL of the model run with the largest INL over every corner and seed (ff_hot, seed 1) are plotted against code below. The model holds the transistors' S/H and loop offsets, doubling gain, OTA gain over the output swing, settling and slewing, comparator thresholds and sampled noise of that corner and seed. The same ramp on the noiseless parameter files that the model bench writes, rerun from the folders of the three corners of the CI run of fd80a03, before the loop reversal, gave a DNL of 0.050 LSB and an INL of 0.049 to 0.069 LSB, near the resolution of a ramp of 20 hits a code. The plotted errors are therefore mostly the noise of the record. The dashed lines are the specification's limits of 0.9 LSB for DNL and 1 LSB for INL.
 
 ![DNL and INL against code](linearity.png)
 
@@ -96,7 +98,7 @@ The plot is made by `make plots` (scripts/datasheet_plots.py) from the ramp reco
 
 ## 7 Spectrum
 
-The spectrum below is that of the same model run, a coherent sine of 1023 cycles in 2048 samples (31.2 kHz at 62.5 kS/s) at 0.78 V amplitude. Its SNDR is 57.94 dB. Over every model run the SNDR lies between 57.80 and 60.71 dB, where ideal 10-bit quantization gives 62.0 dB, and the sampled noise takes most of the difference.
+The spectrum below is that of the same model run, a coherent sine of 1023 cycles in 2048 samples (31.2 kHz at 62.5 kS/s) at 0.78 V amplitude. Its SNDR is 57.91 dB. Over every model run the SNDR lies between 57.76 and 60.56 dB, where ideal 10-bit quantization gives 62.0 dB, and the sampled noise takes most of the difference.
 
 ![Spectrum near Nyquist](spectrum.png)
 
@@ -110,7 +112,7 @@ The analog power of one conversion at mid-scale input is given in the following 
 |---|---|
 | tt (27 C, 1.8 V) | 1.694 |
 | ss_cold (-40 C, 1.62 V) | 1.469 |
-| ff_hot (125 C, 1.98 V) | 1.966 |
+| ff_hot (125 C, 1.98 V) | 1.968 |
 
 The specification limits the analog power at the typical corner to 3 mW.
 
@@ -135,19 +137,20 @@ Each bus pin sits behind about 400 kohm of res_high_po and may carry at most 10 
 
 No input, reference or clock pin may rise above VDDA + 0.3 V, because the p+ junctions of the PMOS switches at VREFP and at the input would forward-bias into their n-wells. Ramp those pins with VDDA or after it.
 
+After power-up, RSTN must be held for two rising edges of CLK. With the supply ramped in 0.5 us, CLK started as the supply reached its level and RSTN released 0.4 us later, the first code at mid-scale was exact in all 4 mismatch seeds at ss_cold (`make power-up` at 9dbdc65). It appeared 5.85 us after RSTN and 6.25 us after the supply was up, and the S/H took its sample 1.24 us after the supply was up.
+
 ## 11 Not yet verified
 
 The following items are open, each with its figure in `signoff/pending`.
 
 | Item | State |
 |---|---|
-| Offset error under mismatch | Up to 10.06 LSB against the project's own limit of 4 LSB, because neither OTA's offset is stored. An offset-storage trial on copies of the cells reached 0.007 to 0.072 LSB, but it is not built into the cells or the drawing. |
-| OTA output common mode under mismatch | 2 of 24 seeds settle just outside the 10 mV band about VCMO (10.35 mV at ss_cold seed 5 and 10.07 mV at ff_hot seed 8), so their start-up rows give no time. |
+| OTA output common mode under mismatch | 2 of 24 seeds settle just outside the 10 mV band about VCMO (10.73 mV at ss_cold seed 6 and 10.35 mV at ss_cold seed 5). Their start-up to their own final common mode is within 0.62 us, as for every seed. |
 | Loop stability at ss, -40 C, 1.62 V with resistors and capacitors low | Not measured, because the loop bench finds no operating point there. The transient benches work at that corner. |
-| Multiply-by-two gain error margin | The design target of half the specification's 0.04 % is met at tt only. The worst seed reads 0.0286 % at ss_cold, because wiring couples the summing nodes and Cf top plates to nets that move with the residue. |
+| Multiply-by-two gain error margin | The design target of half the specification's 0.04 % is missed at ff_hot, where the seeds read 0.0218 to 0.0243 %, and by 0.0002 % at tt seed 8. Wiring that couples the summing nodes and Cf top plates to nets that move with the residue is the suspected term. |
 | Input noise | The estimate reaches 0.343 LSB rms at ff_hot against the specification's stretch goal of 0.3 LSB. |
 | Layout | Only the MX2 stage is drawn. The S/H, comparators, phase generator, bias, test bus, top level and pads are simulated as schematics with estimated wire loads, and the controller is routed alone. |
-| Linearity on transistors | DNL, INL and SNDR come from the model. The transistors convert three DC inputs and two over-range inputs at each corner, and the model's first residue agrees with theirs within 0.20 mV on nominal devices and within 0.90 mV over the 24 seeds. |
+| Linearity on transistors | DNL, INL and SNDR come from the model. The transistors convert three DC inputs and two over-range inputs at each corner, and the model's first residue agrees with theirs within 0.27 mV on nominal devices and within 0.64 mV over the 24 seeds. |
 
 The controller's SEL synchronizer has no reset, so RSTN must be held for at least two rising edges of CLK (section 2).
 
