@@ -57,7 +57,7 @@ plots: build/plotenv/bin/python
 # ---------------------------------------------------------- converter
 # DC conversions on transistors at code centres 128, 520 and 960
 convert: rtl pex
-	$(SIGNOFF) sim $(CONFIG) converter --corner $(CORNER) --at vin=$(VIN)
+	$(SIGNOFF) sim $(CONFIG) converter --corner $(CORNER) --samples 0 --at vin=$(VIN)
 
 # first code after power-up at ss_cold with mismatch
 power-up: rtl pex
