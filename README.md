@@ -254,7 +254,7 @@ The test bus carries the signals in the following table. With SEL = 00 both bus 
 
 The S/H acquires on phi2 of clocks 62, 63 and 0 to 43, and samples at the end of clock 43. Clocks 44 to 61 hold nine doublings of two clocks each, clock 62 gives the tenth decision, and CODE and VALID update at the rising edge of clock 0 of the next frame, 20 clocks after the sampling instant. After reset the count starts at clock 40, so the first code comes 24 clocks after reset.
 
-The loop is reversed once to cancel the offsets of both OTAs. In the P4 of the first doubling (clock 45) the S/H samples the residue crossed (SH_LOOPX, Y2P onto the side of Y2N), and in every later P4 straight (SH_LOOP). From then on the loop carries the negated residue, the comparators decide on it, and the controller subtracts every decision after the first. With d(k) the decision in the input's own frame, D is the sum of d(k) 2^(10-k) and CODE = (D + 1024) >> 1. A loop offset enters the first cycle with one sign and every later cycle with the other, so it reaches the input as 2^-9 of itself, and the S/H's offset cancels with it to the difference between its input path and its loop path. Because the mapping reads only one threshold of the tenth decision (the upper comparator, which sees the negated residue), code n spans inputs from n - 0.25 to n + 0.75 LSB above the ideal floor mapping, a fixed offset of a quarter LSB. The model's codes equal the floor mapping plus a quarter LSB for 22 046 inputs across the range, among them two beside each code edge. OTA2 is held in reset whenever it is not doubling (acquisition and the phi2 of clock 62), so Y2 stays within its swing there.
+The loop is reversed once to cancel the offsets of both OTAs. In the P4 of the first doubling (clock 45) the S/H samples the residue crossed (SH_LOOPX, Y2P onto the side of Y2N), and in every later P4 straight (SH_LOOP). From then on the loop carries the negated residue, the comparators decide on it, and the controller subtracts every decision after the first. With d(k) the decision in the input's own frame, D is the sum of d(k) 2^(10-k) and CODE = (D + 1024) >> 1. A loop offset enters the first cycle with one sign and every later cycle with the other, so it reaches the input as 2^-9 of itself, and the S/H's offset cancels with it to the difference between its input path and its loop path. Because the mapping reads only one threshold of the tenth decision (the upper comparator, which sees the negated residue), code n spans inputs from n - 0.25 to n + 0.75 LSB above the ideal floor mapping, a fixed offset of a quarter LSB. A run of the model without parameters, outside CI, gave codes equal to the floor mapping plus a quarter LSB for 22 046 inputs across the range, among them two beside each code edge. OTA2 is held in reset whenever it is not doubling (acquisition and the phi2 of clock 62), so Y2 stays within its swing there.
 
 ## 6 Files
 
