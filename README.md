@@ -167,23 +167,23 @@ The summing-node switches are single nfet_01v8_lvt devices of 1 um at 0.6 V, 2.5
 
 ### 2.7 Run time
 
-Every run is one ngspice thread. The following table gives the time between the start and the end of each run (a deck's run.sp and run.log, a command bench's command.log.cmd and command.log), printed by `scripts/bench_times.py` at the end of the CI run of 9dbdc65, `.ci/run` with CI=true in a fresh clone with shared/ copied beside it and an empty HOME, on 8 cores. It is wall time with at most eight runs at once on 8 cores, so it is close to each run's CPU time. That CI run took 117.2 CPU-minutes, as `scripts/run_tests.sh` prints it at its end. On a 2-core machine that is about an hour of CI.
+Every run is one ngspice thread. The following table gives the time between the start and the end of each run (a deck's run.sp and run.log, a command bench's command.log.cmd and command.log), printed by `scripts/bench_times.py` at the end of the CI run of 85cca6f, `.ci/run` with CI=true in a fresh clone with shared/ copied beside it and an empty HOME, on 8 cores. It is wall time with at most eight runs at once on 8 cores, so it is close to each run's CPU time. That CI run took 110.5 CPU-minutes (the CI run of 9dbdc65, whose figures the tables above give, took 117.2, and every row printed the same value in both), as `scripts/run_tests.sh` prints it at its end. On a 2-core machine that is about an hour of CI.
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| comparator | 24 | 8 | 163 |
+| comparator | 24 | 7 | 155 |
 | controller | 1 | 0 | 0 |
-| converter | 40 | 190 | 1637 |
-| flow | 1 | 96 | 96 |
-| model | 27 | 76 | 1698 |
-| mx2_gain | 24 | 98 | 2034 |
-| noise | 3 | 24 | 54 |
-| ota_loop | 3 | 214 | 436 |
-| ota_startup | 27 | 13 | 291 |
-| phasegen | 3 | 66 | 193 |
+| converter | 40 | 191 | 1565 |
+| flow | 1 | 91 | 91 |
+| model | 27 | 72 | 1685 |
+| mx2_gain | 24 | 90 | 1746 |
+| noise | 3 | 20 | 47 |
+| ota_loop | 3 | 191 | 386 |
+| ota_startup | 27 | 14 | 318 |
+| phasegen | 3 | 63 | 178 |
 | reset | 1 | 10 | 10 |
 
-The bench table sums to 6612 s (110 CPU-minutes). The rest of the 117.2 CPU-minutes is the stage's own configuration (DRC, LVS, extraction and its short bench), the four planted faults and the project's own tests. The converter runs 40 cases where it ran 32, for the 8 runs of the mismatch row. `mx2_gain` now starts its first pair 2 us later, after the stage has settled. Its deck before and after that change, started together under /usr/bin/time on the same machine, took 1.32 times as long at ss_cold sample 1 and 1.13 times at tt sample 1 (doc/failures, the note on the first pair).
+The bench table sums to 6181 s (103 CPU-minutes). The rest of the 110.5 CPU-minutes is the stage's own configuration (DRC, LVS, extraction and its short bench), the four planted faults and the project's own tests. The converter runs 40 cases where it ran 32, for the 8 runs of the mismatch row. `mx2_gain` now starts its first pair 2 us later, after the stage has settled. Its deck before and after that change, started together under /usr/bin/time on the same machine, took 1.32 times as long at ss_cold sample 1 and 1.13 times at tt sample 1 (doc/failures, the note on the first pair).
 
 The four benches that the CI cost rested on were timed against the landed version of the first transistor-level landing (commit 47052ea), one run of each at tt, in one sitting on this machine with /usr/bin/time and nothing else running. Each old run was started together with its new counterpart on a core of its own (taskset), and the new run was repeated until the old one ended, so both met the same load; the ratio is the old CPU time over the mean of the new runs. The following table gives the result for commit da08eb2.
 
