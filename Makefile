@@ -55,9 +55,10 @@ plots: build/plotenv/bin/python
 	build/plotenv/bin/python scripts/datasheet_plots.py build/signoff/olan_doubler/spec/model doc
 
 # ---------------------------------------------------------- converter
-# DC conversions on transistors at code centres 128, 520 and 960
+# one DC conversion on transistors for each input, by default near codes
+# 128, 520 and 960
 convert: rtl pex
-	$(SIGNOFF) sim $(CONFIG) converter --corner $(CORNER) --samples 0 --at vin=$(VIN)
+	$(SIGNOFF) sim convert/olan_doubler.toml converter --corner $(CORNER) --at vin=$(VIN) --out build/convert
 
 # first code after power-up at ss_cold with mismatch
 power-up: rtl pex
