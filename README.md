@@ -202,14 +202,14 @@ Weighted by the old run counts (20 converter runs, 24 each of comparator and mx2
 
 ## 3 Use
 
-Two commands do all the set-up on a fresh machine of this kind. The first builds the controller and converts the three DC inputs at code centres 128, 520 and 960 on transistors at the typical corner, printing each code; the second builds the drawn stage and runs the project's tests and the sign-off.
+Two commands do all the set-up on a fresh machine of this kind. The first builds the controller and the drawn stage and runs one conversion on transistors at the typical corner for each of three DC inputs, near codes 128, 520 and 960, printing each code with its ideal code (63 s in all on 8 cores in a fresh clone of the commit that added convert/olan_doubler.toml); the second builds the drawn stage and runs the project's tests and the sign-off.
 
 ```
 make convert
 make test
 ```
 
-`make convert CORNER=ss_cold VIN=0.9` converts other inputs at another corner, `make gds` builds the stage's GDS into build/, `make png` redraws its picture and `make crossings` runs the crossings. `make drift` runs the offset drift of section 2.2, `make power-up` the first code after power-up of section 2.8, `make flow` takes the controller through the OpenROAD flow, `make r12` runs the threshold sweep of section 7.1, and `make plots` draws the datasheet's linearity and spectrum plots from the model records of the last `make test`. `.ci/run` installs the Debian packages that these need and then runs `make test`.
+`make convert CORNER=ss_cold VIN=0.9` converts other inputs at another corner, one conversion an input (convert/olan_doubler.toml), `make gds` builds the stage's GDS into build/, `make png` redraws its picture and `make crossings` runs the crossings. `make drift` runs the offset drift of section 2.2, `make power-up` the first code after power-up of section 2.8, `make flow` takes the controller through the OpenROAD flow, `make r12` runs the threshold sweep of section 7.1, and `make plots` draws the datasheet's linearity and spectrum plots from the model records of the last `make test`. `.ci/run` installs the Debian packages that these need and then runs `make test`.
 
 The project needs these tools, which the machine provides:
 
@@ -269,7 +269,7 @@ The loop is reversed once to cancel the offsets of both OTAs. In the P4 of the f
 | `flow/` | the controller's constraints and settings for the OpenROAD flow on sky130hd |
 | `signoff/` | the sign-off configurations (the converter, and the drawn stage alone), the locked limits and the open items (`signoff/pending`) |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
-| `drift/`, `runs/` | the configurations of the drift run and of the power-up run, outside CI |
+| `convert/`, `drift/`, `runs/` | the configurations of `make convert`, the drift run and the power-up run, outside CI |
 | `scripts/` | the schematic rule check, the test runner, the run-time table, the finger merge, the flow runner, the layout picture, the datasheet plots and the drift table |
 | `doc/` | the datasheet with its plots, the review table, the layout picture and a note for each design failure |
 | `tests/` | the project's own tests and their cases, and the planted faults |
