@@ -55,10 +55,13 @@ plots: build/plotenv/bin/python
 	build/plotenv/bin/python scripts/datasheet_plots.py build/signoff/olan_doubler/spec/model doc
 
 # ---------------------------------------------------------- converter
-# one DC conversion on transistors for each input, by default near codes
-# 128, 520 and 960
+# one DC conversion on transistors for each input, by default in codes
+# 128, 520 and 960, and a table of input, code and ideal code
 convert: rtl pex
-	$(SIGNOFF) sim convert/olan_doubler.toml converter --corner $(CORNER) --at vin=$(VIN) --out build/convert
+	$(SIGNOFF) sim convert/olan_doubler.toml converter --corner $(CORNER) --at vin=$(VIN) --out build/convert \
+		> build/convert.log 2>&1; status=$$?; grep '^row ' build/convert.log; \
+		[ $$status -eq 0 ] || tail -5 build/convert.log; \
+		python3 scripts/convert_table.py build/convert || status=1; exit $$status
 
 # first code after power-up at ss_cold with mismatch
 power-up: rtl pex

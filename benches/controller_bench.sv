@@ -98,7 +98,8 @@ module controller_bench;
                     FULL_SCALE - 1.30 * LSB, FULL_SCALE - 1.20 * LSB, FULL_SCALE,
                     0.85, 0.9, 1.2};
 
-        // both sides of code edges, and the converter's code centres
+        // both sides of code edges, and the converter's DC inputs, each
+        // 0.25 LSB below the upper edge of its code
         foreach (edges[i]) begin
             targets.push_back(below_edge(edges[i]));
             targets.push_back(above_edge(edges[i]));

@@ -2,215 +2,14 @@ OLAN-doubler whole converter, one DC input from power-up
 * ------------------------------------------------------------------
 * converter.sp  whole converter with the controller in d_cosim
 * ------------------------------------------------------------------
-.include $ROOT/cells/sha.spice
-.include $ROOT/cells/mx2.spice
-.include $ROOT/cells/olan_doubler.spice
+.include $ROOT/benches/converter.inc
 
-.param vin    = 0.013281
-.param tramp  = 0.5u
-.param tclock = 0.6u
-.param treset = 1.04u
-.param tstop  = 6.95u
+.param reference = 0
 
-* controller output delay after a clock edge; the phase generator's
-* enable latches make the codes independent of it.  d_cosim stops with
-* a time reversal in the Icarus bridge at zero delay, so 0.1 ns is the
-* shortest that is run.
-.param ctl_delay = 2n
-.param sel_step  = 1
-.param sel_to    = 1
-
-* ---------------------------------------------------------- supply ramp
-* Every pin follows VDDA up, so no p+ junction of a switch is forward
-* biased during power-up.
-Vdda  vdda 0 pwl(0 0 {tramp} {vdd})
-Vssa  vssa 0 0
-
-* ---------------------------------------------------------- references
-* 10 ohm and 1 nF of board decoupling; Vmrp/Vmrn read the pin current
-Vrefp refp_src 0 pwl(0 0 {tramp} 1.3)
-Rrefp refp_src refp_board 10
-Crefp refp_board 0 1n
-Vmrp  refp_board vrefp 0
-Vrefn refn_src 0 pwl(0 0 {tramp} 0.5)
-Rrefn refn_src refn_board 10
-Crefn refn_board 0 1n
-Vmrn  refn_board vrefn 0
-
-* ---------------------------------------------------------- input
-* differential DC about 0.9 V through a 100 ohm source
-Vinp  inp_src 0 pwl(0 0 {tramp} {0.9 + vin/2})
-Rinp  inp_src inp_board 100
-Vminp inp_board vinp 0
-Vinn  inn_src 0 pwl(0 0 {tramp} {0.9 - vin/2})
-Rinn  inn_src vinn 100
-
-* ---------------------------------------------------------- bias and clock
-Iibias 0 ibias pwl(0 0 {tramp} 10u)
-Vclk  clk_src 0 pulse(0 {vdd} {tclock} 1n 1n 124n 250n)
-Rclk  clk_src clk 50
-Vrstn rstn 0 pwl(0 0 {treset} 0 {treset + 1n} {vdd})
-* SEL steps from 00 to sel_to at sel_step; by default after the run
-Vsel0 sel0 0 pwl(0 0 {sel_step} 0 {sel_step + 1n} {vdd*(sel_to - 2*floor(sel_to/2))})
-Vsel1 sel1 0 pwl(0 0 {sel_step} 0 {sel_step + 1n} {vdd*floor(sel_to/2)})
-
-* test-bus pads with protection and probe
-Ctbp tbp 0 10p
-Ctbn tbn 0 10p
-
-* ---------------------------------------------------------- converter
-XDUT vinp vinn vrefp vrefn ibias clk
-+ enacq enp2 enp4 enlat enp13 enp1 encross sela0 sela1 dp dn tbp tbn vdda vssa olan_doubler
-
-* ---------------------------------------------------------- controller
-aread [clk rstn dp dn sel1 sel0] [d_clk d_rstn d_dp d_dn d_sel1 d_sel0] to_logic
-.model to_logic adc_bridge in_low=0.8 in_high=0.8 rise_delay=100p fall_delay=100p
-
-actl [d_clk d_rstn d_dp d_dn d_sel1 d_sel0]
-+ [d_enacq d_enp2 d_enp4 d_enlat d_enp13 d_enp1 d_encross d_sela1 d_sela0
-+  d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid] controller
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/controller.vvp"] delay={ctl_delay}
 
 * enables reach the phase generator through a gate output resistance
 adrive [d_enacq d_enp2 d_enp4 d_enlat d_enp13 d_enp1 d_encross d_sela1 d_sela0]
 + [ea ep2 ep4 el ep13 ep1 ex es1 es0] to_pin
-.model to_pin dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
-Rea   ea   enacq 1k
-Rep2  ep2  enp2  1k
-Rep4  ep4  enp4  1k
-Rel   el   enlat 1k
-Rep13 ep13 enp13 1k
-Rep1  ep1  enp1  1k
-Rex   ex   encross 1k
-Res1  es1  sela1 1k
-Res0  es0  sela0 1k
 
-acode [d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid]
-+ [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid] to_pin
-
-* the ideal code, floor((vin + 0.8 V) / 1.5625 mV + 1/4), clamped to the
-* range; the quarter LSB is the offset of the code mapping
-Vvin vin_value 0 {vin}
-
-.csparam tstop     = {tstop}
-.csparam ctl_delay = {ctl_delay}
-
-.save v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-+ v(vin_value) v(vdda) v(vrefp) v(vrefn) v(ibias) v(xdut.y2p) v(xdut.y2n)
-+ i(Vdda) i(Vmrp) i(Vmrn) i(Vminp) i(Iibias)
-
-.control
-option num_threads=1
-
-* The configuration's reltol of 1e-4 is relaxed to 5e-3 and the step is
-* left to the simulator, because a code needs far less. At tt that moved
-* the sampled input by under 1 uV. A controller delay under 1 ns keeps the
-* fine settings: d_cosim cannot rewind, and the larger rejected steps fell
-* back behind its last event at 0.1 ns and stopped the run.
-if ctl_delay lt 1e-9
-  tran 0.2n $&tstop 0 2n
-else
-  option reltol=5e-3
-  option klu
-  tran 10n $&tstop
-end
-
-* A failed measure keeps its old value, so each one starts from a value
-* that no measure can return and is tested before any figure is printed.
-set measures = ( tvalid power_avg irefp_peak ivinp_peak )
-set measures = ( $measures y2p_high_a y2n_high_a y2p_high_b y2n_high_b )
-set measures = ( $measures y2p_low_a y2n_low_a y2p_low_b y2n_low_b )
-foreach name $measures
-  let $name = 1e99
-end
-
-* ---------------------------------------------------------- code
-* CODE and VALID change on the same edge, so the bits are read 20 ns
-* after VALID rises.
-meas tran tvalid when v(valid)=0.8 rise=1
-if tvalid ge 1e90
-  echo "converter: VALID did not rise, so no code is judged"
-  quit 1
-end
-let tread = tvalid + 20n
-let code = 0
-let weight = 512
-foreach bit c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
-  let level = 1e99
-  meas tran level find v($bit) at=$&tread
-  if level ge 1e90
-    echo "converter: bit $bit was not read"
-    quit 1
-  end
-  let code = code + weight * (level gt 0.8)
-  let weight = weight / 2
-end
-let vin_now = v(vin_value)[0]
-let ideal = floor((vin_now + 0.8) / 1.5625e-3 + 0.25)
-if ideal < 0
-  let ideal = 0
-end
-if ideal > 1023
-  let ideal = 1023
-end
-let code_error_lsb = abs(code - ideal)
-
-* ---------------------------------------------------------- power
-* from the first doubling clock to VALID, one conversion's worth
-let p_vdda  = -v(vdda) * i(Vdda)
-let p_refp  = v(vrefp) * i(Vmrp)
-let p_refn  = v(vrefn) * i(Vmrn)
-let p_total = p_vdda + p_refp + p_refn
-let tfrom = tvalid - 5u
-meas tran power_avg avg p_total from=$&tfrom to=$&tvalid
-
-* ---------------------------------------------------------- ramp currents
-* the end of the supply ramp in the netlist, plus 100 ns
-let tend = 0.6u
-meas tran irefp_peak max i(Vmrp) from=0 to=$&tend
-meas tran ivinp_peak max i(Vminp) from=0 to=$&tend
-
-* ---------------------------------------------------------- idle residue
-* OTA2 is held in reset outside the doublings. Window a runs from the
-* first clock after reset release to the sampling instant, window b from
-* the end of the tenth decision's P1 to VALID.
-let idle_a0 = 1.1u
-let idle_a1 = 1.85u
-let idle_b0 = 6.48u
-meas tran y2p_high_a max v(xdut.y2p) from=$&idle_a0 to=$&idle_a1
-meas tran y2n_high_a max v(xdut.y2n) from=$&idle_a0 to=$&idle_a1
-meas tran y2p_high_b max v(xdut.y2p) from=$&idle_b0 to=$&tvalid
-meas tran y2n_high_b max v(xdut.y2n) from=$&idle_b0 to=$&tvalid
-meas tran y2p_low_a min v(xdut.y2p) from=$&idle_a0 to=$&idle_a1
-meas tran y2n_low_a min v(xdut.y2n) from=$&idle_a0 to=$&idle_a1
-meas tran y2p_low_b min v(xdut.y2p) from=$&idle_b0 to=$&tvalid
-meas tran y2n_low_b min v(xdut.y2n) from=$&idle_b0 to=$&tvalid
-
-* ---------------------------------------------------------- checks
-let measured = 1
-foreach name $measures
-  if $name ge 1e90
-    echo "converter: measure $name found nothing"
-    let measured = 0
-  end
-end
-if measured eq 0
-  quit 1
-end
-
-* ---------------------------------------------------------- figures
-let power_mw = power_avg * 1e3
-let vrefp_peak_ma = irefp_peak * 1e3
-let vinp_peak_ma = ivinp_peak * 1e3
-let y2_idle_max_v = max(max(y2p_high_a, y2n_high_a), max(y2p_high_b, y2n_high_b))
-let y2_idle_min_v = min(min(y2p_low_a, y2n_low_a), min(y2p_low_b, y2n_low_b))
-echo "code = $&code"
-echo "ideal_code = $&ideal"
-echo "code_error_lsb = $&code_error_lsb"
-echo "power_mw = $&power_mw"
-echo "vrefp_peak_ma = $&vrefp_peak_ma"
-echo "vinp_peak_ma = $&vinp_peak_ma"
-echo "y2_idle_max_v = $&y2_idle_max_v"
-echo "y2_idle_min_v = $&y2_idle_min_v"
-.endc
 .end

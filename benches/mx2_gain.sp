@@ -71,19 +71,21 @@ Crefn vrefn 0 1n
 Iibias 0 ibias pwl(0 0 {tramp} 10u)
 
 * ---------------------------------------------------------- input sources
-* each level held from the start of its first acquisition clock
-Vinp inp_src 0 pwl(0 0 {tramp} {0.9 + v0/2}
-+ {tstart + 1*tinput} {0.9 + v0/2}  {tstart + 1*tinput + 0.1n} {0.9 + v1/2}
-+ {tstart + 2*tinput} {0.9 + v1/2}  {tstart + 2*tinput + 0.1n} {0.9 + v2/2}
-+ {tstart + 3*tinput} {0.9 + v2/2}  {tstart + 3*tinput + 0.1n} {0.9 + v3/2}
-+ {tstart + 4*tinput} {0.9 + v3/2}  {tstart + 4*tinput + 0.1n} {0.9 + v4/2}
-+ {tstart + 5*tinput} {0.9 + v4/2}  {tstart + 5*tinput + 0.1n} {0.9 + v5/2})
-Vinn inn_src 0 pwl(0 0 {tramp} {0.9 - v0/2}
-+ {tstart + 1*tinput} {0.9 - v0/2}  {tstart + 1*tinput + 0.1n} {0.9 - v1/2}
-+ {tstart + 2*tinput} {0.9 - v1/2}  {tstart + 2*tinput + 0.1n} {0.9 - v2/2}
-+ {tstart + 3*tinput} {0.9 - v2/2}  {tstart + 3*tinput + 0.1n} {0.9 - v3/2}
-+ {tstart + 4*tinput} {0.9 - v3/2}  {tstart + 4*tinput + 0.1n} {0.9 - v4/2}
-+ {tstart + 5*tinput} {0.9 - v4/2}  {tstart + 5*tinput + 0.1n} {0.9 - v5/2})
+* each level held from the start of its first acquisition clock, about
+* the input common mode vcm_in
+.param vcm_in = 0.9
+Vinp inp_src 0 pwl(0 0 {tramp} {vcm_in + v0/2}
++ {tstart + 1*tinput} {vcm_in + v0/2}  {tstart + 1*tinput + 0.1n} {vcm_in + v1/2}
++ {tstart + 2*tinput} {vcm_in + v1/2}  {tstart + 2*tinput + 0.1n} {vcm_in + v2/2}
++ {tstart + 3*tinput} {vcm_in + v2/2}  {tstart + 3*tinput + 0.1n} {vcm_in + v3/2}
++ {tstart + 4*tinput} {vcm_in + v3/2}  {tstart + 4*tinput + 0.1n} {vcm_in + v4/2}
++ {tstart + 5*tinput} {vcm_in + v4/2}  {tstart + 5*tinput + 0.1n} {vcm_in + v5/2})
+Vinn inn_src 0 pwl(0 0 {tramp} {vcm_in - v0/2}
++ {tstart + 1*tinput} {vcm_in - v0/2}  {tstart + 1*tinput + 0.1n} {vcm_in - v1/2}
++ {tstart + 2*tinput} {vcm_in - v1/2}  {tstart + 2*tinput + 0.1n} {vcm_in - v2/2}
++ {tstart + 3*tinput} {vcm_in - v2/2}  {tstart + 3*tinput + 0.1n} {vcm_in - v3/2}
++ {tstart + 4*tinput} {vcm_in - v3/2}  {tstart + 4*tinput + 0.1n} {vcm_in - v4/2}
++ {tstart + 5*tinput} {vcm_in - v4/2}  {tstart + 5*tinput + 0.1n} {vcm_in - v5/2})
 Rinp inp_src vinp 100
 Rinn inn_src vinn 100
 

@@ -1,0 +1,75 @@
+OLAN-doubler whole converter beside an undisturbed copy
+* ------------------------------------------------------------------
+* converter_pair.sp  converter under test and its undisturbed copy
+* ------------------------------------------------------------------
+.include $ROOT/benches/converter.inc
+
+* The copy has SEL-A low and its enables 2 ns after the clock edge, and
+* takes the decisions of the converter under test.
+.param reference = 1
+
+* ---------------------------------------------------------- controller delay
+* The controller's own delay is the smaller of the two, and a buffer on
+* each path adds the rest, so only the converter under test sees
+* ctl_delay. A buffer delay must be positive, so 1 ps is the least.
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/controller.vvp"]
++ delay={min(ctl_delay, 2n)}
+.model test_delay d_buffer rise_delay={max(ctl_delay - min(ctl_delay, 2n), 1p)}
++ fall_delay={max(ctl_delay - min(ctl_delay, 2n), 1p)}
+.model reference_delay d_buffer rise_delay={max(2n - min(ctl_delay, 2n), 1p)}
++ fall_delay={max(2n - min(ctl_delay, 2n), 1p)}
+atd1 d_enacq   t_enacq   test_delay
+atd2 d_enp2    t_enp2    test_delay
+atd3 d_enp4    t_enp4    test_delay
+atd4 d_enlat   t_enlat   test_delay
+atd5 d_enp13   t_enp13   test_delay
+atd6 d_enp1    t_enp1    test_delay
+atd7 d_encross t_encross test_delay
+atd8 d_sela1   t_sela1   test_delay
+atd9 d_sela0   t_sela0   test_delay
+adrive [t_enacq t_enp2 t_enp4 t_enlat t_enp13 t_enp1 t_encross t_sela1 t_sela0]
++ [ea ep2 ep4 el ep13 ep1 ex es1 es0] to_pin
+
+ard1 d_enacq   r_enacq   reference_delay
+ard2 d_enp2    r_enp2    reference_delay
+ard3 d_enp4    r_enp4    reference_delay
+ard4 d_enlat   r_enlat   reference_delay
+ard5 d_enp13   r_enp13   reference_delay
+ard6 d_enp1    r_enp1    reference_delay
+ard7 d_encross r_encross reference_delay
+aref [r_enacq r_enp2 r_enp4 r_enlat r_enp13 r_enp1 r_encross]
++ [ra rp2 rp4 rl rp13 rp1 rx] to_pin
+
+Vrefp2 refp_src2 0 pwl(0 {min(lead, 1.3)} {tpin(1.3)} 1.3 {2 * tramp} 1.3)
+Rrefp2 refp_src2 vrefp2 10
+Crefp2 vrefp2 0 1n
+Vrefn2 refn_src2 0 pwl(0 {min(lead, 0.5)} {tpin(0.5)} 0.5 {2 * tramp} 0.5)
+Rrefn2 refn_src2 vrefn2 10
+Crefn2 vrefn2 0 1n
+Vinp2  inp_src2 0 pwl(0 {min(lead, vinp_dc)} {tpin(vinp_dc)} {vinp_dc}
++                     {2 * tramp} {vinp_dc})
+Rinp2  inp_src2 vinp2 100
+Vinn2  inn_src2 0 pwl(0 {min(lead, vinn_dc)} {tpin(vinn_dc)} {vinn_dc}
++                     {2 * tramp} {vinn_dc})
+Rinn2  inn_src2 vinn2 100
+Iibias2 0 ibias2 pwl(0 0 {tramp} 10u)
+Vclk2  clk_src2 0 pulse(0 {vdd} {tclock} 1n 1n 124n 250n)
+Rclk2  clk_src2 clk2 50
+Ctbp2  tbp2 0 10p
+Ctbn2  tbn2 0 10p
+
+Rra   ra   enacq2   1k
+Rrp2  rp2  enp2_2   1k
+Rrp4  rp4  enp4_2   1k
+Rrl   rl   enlat2   1k
+Rrp13 rp13 enp13_2  1k
+Rrp1  rp1  enp1_2   1k
+Rrx   rx   encross2 1k
+
+XREF vinp2 vinn2 vrefp2 vrefn2 ibias2 clk2
++ enacq2 enp2_2 enp4_2 enlat2 enp13_2 enp1_2 encross2 vssa vssa dp2 dn2 tbp2 tbn2 vdda vssa
++ olan_doubler
+
+.save v(xref.y1p) v(xref.y1n) v(xref.y2p) v(xref.y2n)
+
+.end

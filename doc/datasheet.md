@@ -24,7 +24,7 @@ The pins are listed in the following table.
 
 | Pin | Direction | Function |
 |---|---|---|
-| VINP, VINN | in | differential input, 1.6 V p-p about 0.9 V |
+| VINP, VINN | in | differential input, 1.6 V p-p about a common mode of 0.8 to 1.0 V |
 | VREFP, VREFN | in | references, 1.3 V and 0.5 V, with 10 ohm and 1 nF of board decoupling |
 | IBIAS | in | 10 uA bias current into the chip |
 | CLK | in | 4 MHz, 50 % duty |
@@ -44,9 +44,11 @@ The converter is specified over the conditions in the following table.
 | Temperature | -40 | 27 | 125 | C |
 | Clock frequency | | 4 | | MHz |
 | Input range, differential | -0.8 | | 0.8 | V |
-| Input common mode | | 0.9 | | V |
+| Input common mode | 0.8 | 0.9 | 1.0 | V |
 | VREFP, VREFN | | 1.3, 0.5 | | V |
 | Bias current into IBIAS | | 10 | | uA |
+
+The input common mode sets where the S/H's summing nodes sit after the first hold, which moves them by about 0.8 (VCMO - VIN_CM), and OTA1's tail has the least headroom at ss_cold. At both ends of the range, at ss_cold on nominal devices, the three DC inputs of section 4 converted to their ideal codes and the multiply-by-two gain error read 0.0171 % (0.8 V) and 0.0176 % (1.0 V), against 0.04 % (rows `input_cm_codes`, `input_cm_gain` and `input_cm_offset`, `signoff sim signoff/olan_doubler.toml converter` and `mx2_gain --corner ss_cold --samples 0 --at vcm_in=0.8,1.0` on the working tree of 2026-12-23).
 
 ## 4 Electrical characteristics
 
@@ -135,7 +137,7 @@ The test bus shows the signals in the following table on TBP and TBN. SEL is app
 
 Each bus pin sits behind about 400 kohm of res_high_po and may carry at most 10 pF of pad, protection and probe. A selected bus then loads the residue and the taps by at most 2 uA and changes no code, and the pins settle with a time constant of about 4 us. The bus shows levels, and residues with the clock slowed down.
 
-No input, reference or clock pin may rise above VDDA + 0.3 V, because the p+ junctions of the PMOS switches at VREFP and at the input would forward-bias into their n-wells. Ramp those pins with VDDA or after it.
+No input, reference or clock pin may rise above VDDA + 0.3 V, because the p+ junctions of the PMOS switches at VREFP and at the input would forward-bias into their n-wells. Within that limit a pin may lead VDDA during power-up. With VREFP, VREFN, VINP and VINN each 0.3 V above VDDA until it reached its level, the largest current into VREFP was 0.060 mA and into VINP 0.017 mA at ff_hot, against 1 mA (rows `ramp_lead_vrefp_current` and `ramp_lead_vinp_current`, `signoff sim signoff/olan_doubler.toml converter --corner ff_hot --samples 0 --at vin=0.013281 --at lead=0.3` on the working tree of 2026-12-23), and the code at mid-scale was exact.
 
 After power-up, RSTN must be held for two rising edges of CLK. With the supply ramped in 0.5 us, CLK started as the supply reached its level and RSTN released 0.4 us later, the first code at mid-scale was exact in all 4 mismatch seeds at ss_cold (`make power-up` at 9dbdc65). It appeared 5.85 us after RSTN and 6.25 us after the supply was up, and the S/H took its sample 1.24 us after the supply was up.
 
