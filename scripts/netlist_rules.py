@@ -140,9 +140,16 @@ def check_wire_loads(name, ports, body, blocks, has_parent):
     return problems
 
 
-def check_bench(path):
+def bench_text(path, root):
+    """A deck with the bench parts that it includes from benches/."""
     text = path.read_text()
-    if not re.search(r"num_threads\s*=\s*1\b", text):
+    for part in re.findall(r"^\.include\s+\$ROOT/(benches/\S+)", text, flags=re.M | re.I):
+        text += "\n" + (root / part).read_text()
+    return text
+
+
+def check_bench(path, root):
+    if not re.search(r"num_threads\s*=\s*1\b", bench_text(path, root)):
         return [f"{path.name}: does not set num_threads=1"]
     return []
 
@@ -178,7 +185,7 @@ def check_tree(root):
     if not benches:
         raise RuleError(f"no benches under {root / 'benches'}")
     for path in benches:
-        problems += check_bench(path)
+        problems += check_bench(path, root)
     return problems
 
 

@@ -38,6 +38,19 @@ def test_each_planted_slip_is_reported_alone(case, expected):
     assert expected in found[0]
 
 
+def test_setting_in_an_included_part_counts():
+    assert problems("included") == []
+
+
+def test_missing_included_part_cannot_be_checked(tmp_path):
+    for folder in ("cells", "benches"):
+        (tmp_path / folder).mkdir()
+        for source in (CASES / "included" / folder).iterdir():
+            if source.suffix != ".inc":
+                (tmp_path / folder / source.name).write_text(source.read_text())
+    assert netlist_rules.main(["netlist_rules", str(tmp_path)]) == 2
+
+
 def test_drawn_cell_needs_no_wire_load():
     assert problems("drawn") == []
 

@@ -1,0 +1,3 @@
+pair bench from a shared part
+.include $ROOT/benches/pair.inc
+.end

@@ -1,0 +1,3 @@
+.subckt wire NET VSSA
+Cwire NET VSSA 25f
+.ends wire
