@@ -254,7 +254,7 @@ proc other_side {side} {
 }
 
 # ------------------------------------------------------------------ generators
-proc generate {name kind w l nf x y} {
+proc generate {name kind w l nf x y {options {}}} {
     global generator
     box values [u $x] [u $y] [u $x] [u $y]
     switch $kind {
@@ -272,7 +272,7 @@ proc generate {name kind w l nf x y} {
         }
         default {
             magic::gencell sky130::$generator($kind) $name w $w l $l nf $nf \
-                guard 1 topc 1 botc 0 viagb 100
+                guard 1 topc 1 botc 0 viagb 100 {*}$options
         }
     }
 }
@@ -322,10 +322,28 @@ proc footprint {kind w l nf} {
 }
 
 # ------------------------------------------------------------------ MOS
+# The summing-node switches keep metal 1 only where each strap leaves
+# its stripe, the source at the foot and the drain at the head, because
+# full-height stripes put 0.1 fF more between FA and XN across MXA.  The
+# generator's drain is the left stripe.
+set staggered {MXA MXB MRA MRB}
+
+proc stripe_vias {name flip} {
+    global staggered
+    if {$name ni $staggered} {
+        return {}
+    }
+    if {$flip} {
+        return {viadrn -30 viasrc +30}
+    }
+    return {viadrn +30 viasrc -30}
+}
+
 proc draw_mos {name kind w l nf nets x0 y0 flip} {
     lassign $nets source gate drain bulk
     lassign [footprint $kind $w $l $nf] ox oy width height
-    generate $name $kind $w $l $nf [expr {$x0 - $ox}] [expr {$y0 - $oy}]
+    generate $name $kind $w $l $nf [expr {$x0 - $ox}] [expr {$y0 - $oy}] \
+        [stripe_vias $name $flip]
     set cell [cell_box $name]
     lassign $cell x0 y0 x1 y1
     set contact [expr {[string index $kind 0] eq "n" ? "ndc" : "pdc"}]
