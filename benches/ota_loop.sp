@@ -79,8 +79,15 @@ Vmc   MC  0 dc 0 ac 0
 * at most, far beyond any offset, because with 2 V the DC solution at the
 * cold slow corners settled with the outputs railed and the summing nodes
 * driven out of the input range.
+*
+* The servo limits with x/(1+|x|) and not tanh. Its slope falls off as 1/x^2,
+* so the solver still sees the loop when an iterate leaves the output a few
+* millivolts off target. With tanh the slope vanished there, and gmin and
+* source stepping failed at ff, 125 C, 1.62 V and at ss, -40 C, 1.62 V with
+* passives low.
 .param servo_swing = 0.1
 .param servo_gain  = 5000
+.func  soft_limit(x) {x/(1+abs(x))}
 
 * MX2 in P2, test bus off
 Xenv_p2d Y1P_p2d Y1N_p2d Y2P_p2d Y2N_p2d VCMI_p2d VCMO_p2d VRP_p2d VRN_p2d IB1_p2d IB2_p2d 0 0 VDDA VSSA env
@@ -98,14 +105,14 @@ Gin_p2d  0 ONA_p2d MIN 0 1
 Gd_p2d   0 xmx2_p2d.xota.do MD 0 1
 Gcp_p2d  0 Y2P_p2d MC 0 1
 Gcn_p2d  0 Y2N_p2d MC 0 1
-Bs_p2d   FS_p2d 0 V = -{servo_swing}*tanh({servo_gain}*(V(Y2P_p2d)-V(Y2N_p2d)))
+Bs_p2d   FS_p2d 0 V = -{servo_swing}*soft_limit({servo_gain}*(V(Y2P_p2d)-V(Y2N_p2d)))
 Rs_p2d   FS_p2d F_p2d 1
 Cs_p2d   F_p2d 0 1e12
 Bxp_p2d  SXP_p2d 0 V = 0.6 + V(F_p2d)/2
 Bxn_p2d  SXN_p2d 0 V = 0.6 - V(F_p2d)/2
 Rxp_p2d  SXP_p2d xmx2_p2d.xp 100Meg
 Rxn_p2d  SXN_p2d xmx2_p2d.xn 100Meg
-Bs_p2dh   FS_p2dh 0 V = -{servo_swing}*tanh({servo_gain}*(V(Y1P_p2d)-V(Y1N_p2d)))
+Bs_p2dh   FS_p2dh 0 V = -{servo_swing}*soft_limit({servo_gain}*(V(Y1P_p2d)-V(Y1N_p2d)))
 Rs_p2dh   FS_p2dh F_p2dh 1
 Cs_p2dh   F_p2dh 0 1e12
 Bxp_p2dh  SXP_p2dh 0 V = 0.6 + V(F_p2dh)/2
@@ -129,14 +136,14 @@ Gin_p2s  0 ONA_p2s MIN 0 1
 Gd_p2s   0 xmx2_p2s.xota.do MD 0 1
 Gcp_p2s  0 Y2P_p2s MC 0 1
 Gcn_p2s  0 Y2N_p2s MC 0 1
-Bs_p2s   FS_p2s 0 V = -{servo_swing}*tanh({servo_gain}*(V(Y2P_p2s)-V(Y2N_p2s)))
+Bs_p2s   FS_p2s 0 V = -{servo_swing}*soft_limit({servo_gain}*(V(Y2P_p2s)-V(Y2N_p2s)))
 Rs_p2s   FS_p2s F_p2s 1
 Cs_p2s   F_p2s 0 1e12
 Bxp_p2s  SXP_p2s 0 V = 0.6 + V(F_p2s)/2
 Bxn_p2s  SXN_p2s 0 V = 0.6 - V(F_p2s)/2
 Rxp_p2s  SXP_p2s xmx2_p2s.xp 100Meg
 Rxn_p2s  SXN_p2s xmx2_p2s.xn 100Meg
-Bs_p2sh   FS_p2sh 0 V = -{servo_swing}*tanh({servo_gain}*(V(Y1P_p2s)-V(Y1N_p2s)))
+Bs_p2sh   FS_p2sh 0 V = -{servo_swing}*soft_limit({servo_gain}*(V(Y1P_p2s)-V(Y1N_p2s)))
 Rs_p2sh   FS_p2sh F_p2sh 1
 Cs_p2sh   F_p2sh 0 1e12
 Bxp_p2sh  SXP_p2sh 0 V = 0.6 + V(F_p2sh)/2
@@ -160,7 +167,7 @@ Gin_p4d  0 ONA_p4d MIN 0 1
 Gd_p4d   0 xmx2_p4d.xota.do MD 0 1
 Gcp_p4d  0 Y2P_p4d MC 0 1
 Gcn_p4d  0 Y2N_p4d MC 0 1
-Bs_p4d   FS_p4d 0 V = -{servo_swing}*tanh({servo_gain}*(V(Y2P_p4d)-V(Y2N_p4d)))
+Bs_p4d   FS_p4d 0 V = -{servo_swing}*soft_limit({servo_gain}*(V(Y2P_p4d)-V(Y2N_p4d)))
 Rs_p4d   FS_p4d F_p4d 1
 Cs_p4d   F_p4d 0 1e12
 Bxp_p4d  SXP_p4d 0 V = 0.6 + V(F_p4d)/2
@@ -184,7 +191,7 @@ Gin_p4s  0 ONA_p4s MIN 0 1
 Gd_p4s   0 xmx2_p4s.xota.do MD 0 1
 Gcp_p4s  0 Y2P_p4s MC 0 1
 Gcn_p4s  0 Y2N_p4s MC 0 1
-Bs_p4s   FS_p4s 0 V = -{servo_swing}*tanh({servo_gain}*(V(Y2P_p4s)-V(Y2N_p4s)))
+Bs_p4s   FS_p4s 0 V = -{servo_swing}*soft_limit({servo_gain}*(V(Y2P_p4s)-V(Y2N_p4s)))
 Rs_p4s   FS_p4s F_p4s 1
 Cs_p4s   F_p4s 0 1e12
 Bxp_p4s  SXP_p4s 0 V = 0.6 + V(F_p4s)/2
@@ -208,7 +215,7 @@ Gin_hd  0 ONA_hd MIN 0 1
 Gd_hd   0 xsha_hd.xota.do MD 0 1
 Gcp_hd  0 Y1P_hd MC 0 1
 Gcn_hd  0 Y1N_hd MC 0 1
-Bs_hd   FS_hd 0 V = -{servo_swing}*tanh({servo_gain}*(V(Y1P_hd)-V(Y1N_hd)))
+Bs_hd   FS_hd 0 V = -{servo_swing}*soft_limit({servo_gain}*(V(Y1P_hd)-V(Y1N_hd)))
 Rs_hd   FS_hd F_hd 1
 Cs_hd   F_hd 0 1e12
 Bxp_hd  SXP_hd 0 V = 0.6 + V(F_hd)/2
@@ -232,7 +239,7 @@ Gin_hs  0 ONA_hs MIN 0 1
 Gd_hs   0 xsha_hs.xota.do MD 0 1
 Gcp_hs  0 Y1P_hs MC 0 1
 Gcn_hs  0 Y1N_hs MC 0 1
-Bs_hs   FS_hs 0 V = -{servo_swing}*tanh({servo_gain}*(V(Y1P_hs)-V(Y1N_hs)))
+Bs_hs   FS_hs 0 V = -{servo_swing}*soft_limit({servo_gain}*(V(Y1P_hs)-V(Y1N_hs)))
 Rs_hs   FS_hs F_hs 1
 Cs_hs   F_hs 0 1e12
 Bxp_hs  SXP_hs 0 V = 0.6 + V(F_hs)/2
@@ -257,7 +264,7 @@ Ry1n_m8 Y1N_m8 VCMO_m8 1k
 Gd_m8   0 xmx2_m8.xota.do MD 0 1
 Gcp_m8  0 Y2P_m8 MC 0 1
 Gcn_m8  0 Y2N_m8 MC 0 1
-Bs_m8   FS_m8 0 V = -{servo_swing}*tanh({servo_gain}*(V(Y2P_m8)-V(Y2N_m8)-(-0.81)))
+Bs_m8   FS_m8 0 V = -{servo_swing}*soft_limit({servo_gain}*(V(Y2P_m8)-V(Y2N_m8)-(-0.81)))
 Rs_m8   FS_m8 F_m8 1
 Cs_m8   F_m8 0 1e12
 Bxp_m8  xmx2_m8.xp 0 V = 0.6 + V(F_m8)/2 + V(MA)/2
@@ -272,7 +279,7 @@ Ry1n_m4 Y1N_m4 VCMO_m4 1k
 Gd_m4   0 xmx2_m4.xota.do MD 0 1
 Gcp_m4  0 Y2P_m4 MC 0 1
 Gcn_m4  0 Y2N_m4 MC 0 1
-Bs_m4   FS_m4 0 V = -{servo_swing}*tanh({servo_gain}*(V(Y2P_m4)-V(Y2N_m4)-(-0.4)))
+Bs_m4   FS_m4 0 V = -{servo_swing}*soft_limit({servo_gain}*(V(Y2P_m4)-V(Y2N_m4)-(-0.4)))
 Rs_m4   FS_m4 F_m4 1
 Cs_m4   F_m4 0 1e12
 Bxp_m4  xmx2_m4.xp 0 V = 0.6 + V(F_m4)/2 + V(MA)/2
@@ -287,7 +294,7 @@ Ry1n_z Y1N_z VCMO_z 1k
 Gd_z   0 xmx2_z.xota.do MD 0 1
 Gcp_z  0 Y2P_z MC 0 1
 Gcn_z  0 Y2N_z MC 0 1
-Bs_z   FS_z 0 V = -{servo_swing}*tanh({servo_gain}*(V(Y2P_z)-V(Y2N_z)-(0.0)))
+Bs_z   FS_z 0 V = -{servo_swing}*soft_limit({servo_gain}*(V(Y2P_z)-V(Y2N_z)-(0.0)))
 Rs_z   FS_z F_z 1
 Cs_z   F_z 0 1e12
 Bxp_z  xmx2_z.xp 0 V = 0.6 + V(F_z)/2 + V(MA)/2
@@ -302,7 +309,7 @@ Ry1n_p4 Y1N_p4 VCMO_p4 1k
 Gd_p4   0 xmx2_p4.xota.do MD 0 1
 Gcp_p4  0 Y2P_p4 MC 0 1
 Gcn_p4  0 Y2N_p4 MC 0 1
-Bs_p4   FS_p4 0 V = -{servo_swing}*tanh({servo_gain}*(V(Y2P_p4)-V(Y2N_p4)-(0.4)))
+Bs_p4   FS_p4 0 V = -{servo_swing}*soft_limit({servo_gain}*(V(Y2P_p4)-V(Y2N_p4)-(0.4)))
 Rs_p4   FS_p4 F_p4 1
 Cs_p4   F_p4 0 1e12
 Bxp_p4  xmx2_p4.xp 0 V = 0.6 + V(F_p4)/2 + V(MA)/2
@@ -317,7 +324,7 @@ Ry1n_p8 Y1N_p8 VCMO_p8 1k
 Gd_p8   0 xmx2_p8.xota.do MD 0 1
 Gcp_p8  0 Y2P_p8 MC 0 1
 Gcn_p8  0 Y2N_p8 MC 0 1
-Bs_p8   FS_p8 0 V = -{servo_swing}*tanh({servo_gain}*(V(Y2P_p8)-V(Y2N_p8)-(0.81)))
+Bs_p8   FS_p8 0 V = -{servo_swing}*soft_limit({servo_gain}*(V(Y2P_p8)-V(Y2N_p8)-(0.81)))
 Rs_p8   FS_p8 F_p8 1
 Cs_p8   F_p8 0 1e12
 Bxp_p8  xmx2_p8.xp 0 V = 0.6 + V(F_p8)/2 + V(MA)/2

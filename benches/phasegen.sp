@@ -17,13 +17,17 @@ Xwclock clock 0 wire
 
 * ================================================================== enables
 * One frame excerpt, a clock a row:
-*   k = 0, 1     phi1 idle, phi2 ACQ
+*   k = 0, 1     acquisition
 *   k = 2 to 9   P1 P2 and P3 P4 in turn, four doublings, the first P4
 *                with the residue sampled crossed
 *   k = 10       phi1 P1 of the last decision, phi2 ACQ
-*   k = 11, 12   phi1 idle, phi2 ACQ
+*   k = 11, 12   acquisition
 * The phi2 enables change at the rising CLK edge plus delay, and the
 * phi1 enables at the falling edge plus delay, with 0.5 ns edges.
+* ENP13 is held high and ENP1 is low only for the phi1 of P3, as the
+* controller drives them. MX_RST, CS_IN and CF_CM are then on in every
+* phi1, CF_X in every phi1 but that of P3, and MX_RST passes from phi1
+* early to phi2 early in acquisition.
 .subckt enable_source ENACQ ENP2 ENP4 ENLAT ENP13 ENP1 ENCROSS params: delay=2n
 Vacq  acq_src  0 pwl(0 {vdd} {510.5n+delay} {vdd} {511n+delay} 0
 +                    {2510.5n+delay} 0 {2511n+delay} {vdd})
@@ -45,14 +49,12 @@ Vlat  lat_src  0 pwl(0 0
 +                    {1510.5n+delay} 0 {1511n+delay} {vdd} {1760.5n+delay} {vdd} {1761n+delay} 0
 +                    {2010.5n+delay} 0 {2011n+delay} {vdd} {2260.5n+delay} {vdd} {2261n+delay} 0
 +                    {2510.5n+delay} 0 {2511n+delay} {vdd} {2760.5n+delay} {vdd} {2761n+delay} 0)
-Vp13  p13_src  0 pwl(0 0 {385.5n+delay} 0 {386n+delay} {vdd}
-+                    {2635.5n+delay} {vdd} {2636n+delay} 0)
-Vp1   p1_src   0 pwl(0 0
-+                    {385.5n+delay} 0 {386n+delay} {vdd} {635.5n+delay} {vdd} {636n+delay} 0
-+                    {885.5n+delay} 0 {886n+delay} {vdd} {1135.5n+delay} {vdd} {1136n+delay} 0
-+                    {1385.5n+delay} 0 {1386n+delay} {vdd} {1635.5n+delay} {vdd} {1636n+delay} 0
-+                    {1885.5n+delay} 0 {1886n+delay} {vdd} {2135.5n+delay} {vdd} {2136n+delay} 0
-+                    {2385.5n+delay} 0 {2386n+delay} {vdd} {2635.5n+delay} {vdd} {2636n+delay} 0)
+Vp13  p13_src  0 dc {vdd}
+Vp1   p1_src   0 pwl(0 {vdd}
++                    {635.5n+delay} {vdd} {636n+delay} 0 {885.5n+delay} 0 {886n+delay} {vdd}
++                    {1135.5n+delay} {vdd} {1136n+delay} 0 {1385.5n+delay} 0 {1386n+delay} {vdd}
++                    {1635.5n+delay} {vdd} {1636n+delay} 0 {1885.5n+delay} 0 {1886n+delay} {vdd}
++                    {2135.5n+delay} {vdd} {2136n+delay} 0 {2385.5n+delay} 0 {2386n+delay} {vdd})
 Racq  acq_src  ENACQ 1k
 Rp2   p2_src   ENP2  1k
 Rp4   p4_src   ENP4  1k
@@ -230,15 +232,15 @@ compose want_shin   values 0 1 0 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 1 0 1
 compose want_shloop values 0 0 0 0 0 0 0 0 0 0 0 1 0 0 0 1 0 0 0 1 0 0 0 0 0 0
 compose want_shloopx values 0 0 0 0 0 0 0 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 compose want_shfb   values 1 0 1 0 1 1 1 0 1 1 1 0 1 1 1 0 1 1 1 0 1 0 1 0 1 0
-compose want_mxrst  values 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1
-compose want_csin   values 0 0 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 0 0 0 0
+compose want_mxrst  values 1 1 1 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 1 1 1 1
+compose want_csin   values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0
 compose want_csrefp values 0 0 0 0 0 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 compose want_csrefn values 0 0 0 0 0 0 0 0 0 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 compose want_csrefz values 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 0 0 1 0 0 0 0 0 0 0 0
 compose want_csout  values 0 0 0 0 0 0 0 1 0 0 0 1 0 0 0 1 0 0 0 1 0 0 0 0 0 0
-compose want_cfx    values 0 0 0 0 1 1 0 1 1 1 0 1 1 1 0 1 1 1 0 1 1 0 0 0 0 0
+compose want_cfx    values 1 0 1 0 1 1 0 1 1 1 0 1 1 1 0 1 1 1 0 1 1 0 1 0 1 0
 compose want_cfout  values 0 0 0 0 0 1 0 0 0 1 0 0 0 1 0 0 0 1 0 0 0 0 0 0 0 0
-compose want_cfcm   values 0 0 0 0 1 0 1 1 1 0 1 1 1 0 1 1 1 0 1 1 1 0 0 0 0 0
+compose want_cfcm   values 1 0 1 0 1 0 1 1 1 0 1 1 1 0 1 1 1 0 1 1 1 0 1 0 1 0
 compose want_latch  values 0 0 0 0 0 1 0 0 0 1 0 0 0 1 0 0 0 1 0 0 0 1 0 0 0 0
 
 * Line table. Polarity 1 marks a PMOS gate line (on when low). Early1
