@@ -6,7 +6,7 @@ CONFIG  := signoff/olan_doubler.toml
 VIN     ?= -0.599219,0.013281,0.700781
 CORNER  ?= tt
 
-.PHONY: all rtl gds pex png plots convert power-up ron crossings model r12 flow test clean
+.PHONY: all rtl gds pex png plots convert power-up ron crossings model model-halved r12 flow test clean
 
 all: rtl gds pex
 
@@ -99,6 +99,13 @@ model: build/model.vvp
 build/model.vvp: $(MODEL_SOURCES)
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ $(MODEL_SOURCES)
+
+# the model at tt with its phase time halved, outside CI, to show how far
+# its figures rest on the settling terms
+model-halved: rtl pex
+	mkdir -p build
+	MODEL_PHASE_SCALE=0.5 $(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out build/model_halved \
+		> build/model_halved.log 2>&1; status=$$?; grep -v '^ ' build/model_halved.log | tail -6; exit $$status
 
 # upper threshold of the ninth decision swept on the otherwise ideal model
 r12: build/model.vvp

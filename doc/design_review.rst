@@ -372,3 +372,148 @@ loop reversal the design and storage the fallback; storage is not built.
        path's size, so it settles alike.
      - ``mx2_gain`` prints the S/H offset of the crossed and the straight
        path for each sample
+
+6 Repairs of the second review
+==============================
+
+The findings L15 to L21 of the second landing's review were repairs of
+benches, the model and the documents. Each is listed below with its repair
+and the run that shows it. Runs named "working tree" were made with
+``signoff sim`` on the tree of 2026-12-23 before its commit, and the CI run
+is the one that the README's tables give.
+
+.. list-table:: Repairs of the second review
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Finding
+     - Severity
+     - Repair
+     - Test or run
+   * - L15
+     - The converter runs at reltol 5e-3 with a free step, and its DC
+       inputs, called code centres, sit 0.25 LSB below a code edge, so an
+       exact-code row misses a disturbance under 1.17 mV downward.
+     - high
+     - At mid-scale the held input moved by 0.005 mV at tt and 0.117 mV at
+       ss_cold, and the first residue by 0.204 mV and 0.017 mV (0.10 and
+       0.01 mV at the input), against ``accurate = 1`` (reltol 1e-4, 2 ns
+       step), so every move is under 0.08 LSB and the setting stays. The
+       exact-code rows now run on ``converter_pair``, in which an
+       undisturbed copy of the converter takes the same decisions, and own
+       rows judge the held input and every residue to the ninth,
+       input-referred, against the copy (at most 0.15 mV). The words are
+       corrected in the controller bench; the locked limits file keeps
+       "code centres" in the about text of ``dc_codes``, because only the
+       shared lock can change it.
+     - working tree: ``converter --corner tt`` and ``ss_cold`` at
+       vin=0.013281 with ``--at accurate=0,1``; own rows
+       ``controller_delay_shift``, ``select_step_shift`` and
+       ``testbus_residue_shift`` in the CI run
+   * - L16
+     - The first hold moves the S/H summing node by about
+       0.8 (VCMO - VIN_CM), OTA1's tail loses headroom at ss_cold for a
+       low input common mode, and no range was stated.
+     - medium
+     - The datasheet states 0.8 to 1.0 V. The converter and ``mx2_gain``
+       take the input common mode as a parameter, and at both ends at
+       ss_cold the three DC inputs converted to their ideal codes and the
+       gain error read 0.0171 and 0.0176 %, so no headroom repair was
+       needed.
+     - own rows ``input_cm_codes``, ``input_cm_gain`` and
+       ``input_cm_offset`` at ss_cold
+   * - L19
+     - The ramp-current rows could not see the hazard they name, because
+       every pin ramped in proportion to VDDA.
+     - low
+     - A case with VREFP, VREFN, VINP and VINN each 0.3 V above VDDA until
+       it reaches its level, judged on the magnitude of the pin current.
+       At ff_hot VREFP drew at most 0.060 mA and VINP 0.017 mA.
+     - own rows ``ramp_lead_vrefp_current`` and ``ramp_lead_vinp_current``
+       at ff_hot
+   * - L20
+     - ``make convert`` ran every converter row at each input.
+     - medium
+     - ``make convert`` runs its own configuration with one row, so one
+       conversion an input, and prints a table of corner, input, code,
+       ideal code and error (``scripts/convert_table.py``, which fails on a
+       run without those lines).
+     - ``make convert`` in a fresh clone; ``tests/test_convert_table.py``
+   * - L17
+     - ``feedback_sh``, ``feedback_mx2`` and ``phase_time`` were typed-in
+       constants of the model, and the hold feedback factor is nearer 0.79
+       than 0.85 with the enlarged input pair.
+     - medium
+     - A deck of the model's own (``model/feedback.sp``) gives the feedback
+       factors of the S/H hold and of the doubler's P2 and P4 networks at
+       the corner, from the summing nodes over the outputs at 1 MHz, and
+       ``model/residue.sp`` gives the settled window of each phase from
+       the switch lines. The model takes the smaller doubler factor and the
+       shortest window. The model refuses time constants without a phase
+       time or factors. ``make model-halved`` runs the model once with the
+       phase time halved, outside CI.
+     - working tree: ``model`` at tt, ss_cold and ff_hot gave hold
+       factors of 0.777, 0.803 and 0.746, doubler factors of 0.422, 0.430
+       and 0.411 and phase times of 117.9, 114.0 and 119.7 ns, with a
+       residue error of 0.193, 0.302 and 0.144 mV. ``make model-halved``
+       at tt (58.9 ns) moved the residue error from 0.193 to 0.233 mV, the
+       INL from 0.350 to 0.391 LSB and the SNDR from 59.57 to 59.56 dB.
+       The planted fault with the S/H's OTA on the VCMI tap still failed
+       the agreement row at tt, ss_cold and ff_hot (1.17, 1.05 and
+       1.38 mV), run on a patched copy
+   * - L18
+     - The phase generator's bench drove ``en_p13`` and ``en_p1`` low in
+       acquisition, so MX_RST, CS_IN, CF_X and CF_CM went unchecked in 46
+       of the 64 clocks.
+     - medium
+     - The enables follow the controller: ``en_p13`` high always and
+       ``en_p1`` high in every phi1 but that of P3. The expected levels
+       were derived again from the phase generator's gate equations, and
+       the acquisition edges now count in the early-lead figure and in the
+       MX_RST to CS_IN lead. The shortest lead at tt is now found at an
+       acquisition edge: 2.278 ns (2.282 ns with the old enables). The
+       planted fault with CF_X on the main phi2 still fails the early-lead
+       row at tt, ss_cold and ff_hot.
+     - ``phasegen`` at tt, ss_cold and ff_hot in the CI run (the four
+       phase rows), and at the five crossings with ``signoff sim
+       crossings/olan_doubler.toml phasegen`` (working tree)
+   * - L21
+     - The loop bench found no operating point at ss, -40 C, 1.62 V with
+       passives low.
+     - low
+     - The bench's servos limited with a tanh of gain 5000, whose slope
+       falls below 1e-12 of its slope at zero 3 mV off target, so a Newton
+       step that lands there sees no loop. They now limit with
+       x/(1+|x|): the same slope at zero and bound of 0.1 V, with a slope
+       that falls off only as the inverse square. Every figure at tt,
+       ss_cold and ff_hot was unchanged to the printed digits but the input
+       offset, which moved by nanovolts.
+     - FIGURES_L21
+
+7 The doubler's coupling at ff_hot
+==================================
+
+.. list-table:: Coupling repair of the drawn doubler
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Finding
+     - Severity
+     - Repair
+     - Test or run
+   * - C1
+     - At ff_hot every pair of ``mx2_gain`` read 0.022 to 0.025 % on the
+       extracted stage, above the design target of 0.02 %, from about
+       3 fF between the summing nodes or the Cf top plates and nets that
+       move with the residue.
+     - medium
+     - The summing-node switches MXA, MXB, MRA and MRB keep their metal 1
+       only at the strap end, so their drains no longer run beside the
+       output wiring: the same-side coupling fell from 1.007 to 0.817 fF.
+       The devices, the area (97 548 um2) and the wiring capacitance
+       (3 906 fF) are unchanged; DRC, LVS and the stage's own row pass
+       (``signoff run signoff/mx2.toml``). One attempt was recorded
+       (the note on the same-side coupling across CF_X at ff_hot).
+     - FIGURES_C1

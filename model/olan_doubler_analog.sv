@@ -29,13 +29,13 @@ module olan_doubler_analog (
     real  sh_offset               = 0.0;
     real  doubling_gain           = 1.0;
     real  loop_offset             = 0.0;
-    real  feedback_sh             = 0.85;
-    real  feedback_mx2            = 0.45;
+    real  feedback_sh             = 1.0;
+    real  feedback_mx2            = 1.0;
     real  tau_sh                  = 0.0;
     real  tau_mx2                 = 0.0;
     real  slew_sh                 = 0.0;
     real  slew_mx2                = 0.0;
-    real  phase_time              = 115e-9;
+    real  phase_time              = 0.0;
     real  noise_track             = 0.0;
     real  noise_p1                = 0.0;
     real  noise_p3                = 0.0;
@@ -71,6 +71,11 @@ module olan_doubler_analog (
         int    fd, status, character;
         string key;
         real   value, level;
+        logic  has_feedback_sh, has_feedback_mx2, has_phase_time;
+
+        has_feedback_sh  = 1'b0;
+        has_feedback_mx2 = 1'b0;
+        has_phase_time   = 1'b0;
 
         fd = $fopen(path, "r");
         if (fd == 0)
@@ -111,13 +116,13 @@ module olan_doubler_analog (
             else if (key == "sh_offset")        sh_offset = value;
             else if (key == "doubling_gain")    doubling_gain = value;
             else if (key == "loop_offset")      loop_offset = value;
-            else if (key == "feedback_sh")      feedback_sh = value;
-            else if (key == "feedback_mx2")     feedback_mx2 = value;
+            else if (key == "feedback_sh")      begin feedback_sh = value; has_feedback_sh = 1'b1; end
+            else if (key == "feedback_mx2")     begin feedback_mx2 = value; has_feedback_mx2 = 1'b1; end
             else if (key == "tau_sh")           tau_sh = value;
             else if (key == "tau_mx2")          tau_mx2 = value;
             else if (key == "slew_sh")          slew_sh = value;
             else if (key == "slew_mx2")         slew_mx2 = value;
-            else if (key == "phase_time")       phase_time = value;
+            else if (key == "phase_time")       begin phase_time = value; has_phase_time = 1'b1; end
             else if (key == "noise_track")      noise_track = value;
             else if (key == "noise_p1")         noise_p1 = value;
             else if (key == "noise_p3")         noise_p3 = value;
@@ -127,6 +132,13 @@ module olan_doubler_analog (
                 $fatal(1, "olan_doubler_model: unknown parameter %s in %s", key, path);
         end
         $fclose(fd);
+
+        // settling and the gain table need the networks and the phase time
+        if ((tau_sh > 0.0 || tau_mx2 > 0.0) && !(has_phase_time && phase_time > 0.0))
+            $fatal(1, "olan_doubler_model: time constants without a phase_time in %s", path);
+        if ((tau_sh > 0.0 || tau_mx2 > 0.0 || gain_points > 0)
+                && !(has_feedback_sh && has_feedback_mx2 && feedback_sh > 0.0 && feedback_mx2 > 0.0))
+            $fatal(1, "olan_doubler_model: feedback_sh and feedback_mx2 missing in %s", path);
 
         if (gain_points == 1)
             $fatal(1, "olan_doubler_model: ota_gain needs at least two rows");

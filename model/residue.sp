@@ -15,6 +15,7 @@
 .param tstart = 0.8u
 .param tinput = {4 * tclk}
 .param tstop  = {tstart + 6 * tinput}
+.csparam supply = {vdd}
 
 * ---------------------------------------------------------- inputs
 * The six inputs v0 to v5 come from run_model.py.  Their decisions are
@@ -114,6 +115,7 @@ XW6 vcmo vssa wire
 
 .tran 0.5n {tstop} 0 5n
 .save v(y1p) v(y1n) v(y2p) v(y2n) v(vinp) v(vinn) v(vrefp) v(vrefn)
+.save v(shfb) v(shrst) v(mxrst) v(csrefz) v(cfout) v(cfx) v(csout)
 
 .control
 option num_threads=1
@@ -186,6 +188,52 @@ if vref_p2 > 1e90
   let failed = 1
 end
 echo "vref = $&vref_p2"
+
+* ---------------------------------------------------------- phase time
+* Settled window of each loop for the first input, at half the supply,
+* from the last line that closes the loop or releases its reset to the
+* first line that freezes the sample.  The model takes the shortest.
+*   hold  SH_FB up, to MX_RST down (P1)
+*   P2    MX_RST down, CS_REFZ, CF_OUT and CF_X up, to CF_X down
+*   P4    MX_RST down, CS_OUT and CF_X up, to CF_X or SH_RST down
+* Falling edges are searched from a quarter phase on, past the dips of
+* MX_RST between the phases of acquisition.
+let half = supply / 2
+let thold = tstart + 2 * tclk
+let tp2 = thold + tclk / 2
+let tp4 = thold + 1.5 * tclk
+foreach name hold_fb hold_end p2_rst p2_ref p2_out p2_x p2_end p4_rst p4_out p4_x p4_end p4_sh
+  let $name = 1e99
+end
+let tlate = thold + tclk / 8
+meas tran hold_fb when v(shfb)=$&half rise=1 from=$&thold
+meas tran hold_end when v(mxrst)=$&half fall=1 from=$&tlate
+let tearly = tp2 - tclk / 4
+let tlate = tp2 + tclk / 8
+meas tran p2_rst when v(mxrst)=$&half fall=1 from=$&tearly
+meas tran p2_ref when v(csrefz)=$&half rise=1 from=$&tp2
+meas tran p2_out when v(cfout)=$&half rise=1 from=$&tp2
+meas tran p2_x when v(cfx)=$&half rise=1 from=$&tp2
+meas tran p2_end when v(cfx)=$&half fall=1 from=$&tlate
+let tearly = tp4 - tclk / 4
+let tlate = tp4 + tclk / 8
+meas tran p4_rst when v(mxrst)=$&half fall=1 from=$&tearly
+meas tran p4_out when v(csout)=$&half rise=1 from=$&tp4
+meas tran p4_x when v(cfx)=$&half rise=1 from=$&tp4
+meas tran p4_end when v(cfx)=$&half fall=1 from=$&tlate
+meas tran p4_sh when v(shrst)=$&half fall=1 from=$&tlate
+let phase_hold = hold_end - hold_fb
+let phase_p2 = p2_end - max(max(p2_rst, p2_ref), max(p2_out, p2_x))
+let phase_p4 = min(p4_end, p4_sh) - max(max(p4_rst, p4_out), p4_x)
+foreach name hold_fb hold_end p2_rst p2_ref p2_out p2_x p2_end p4_rst p4_out p4_x p4_end p4_sh
+  if $name > 1e90
+    echo "residue: no edge $name"
+    let failed = 1
+  end
+end
+echo "phase_hold = $&phase_hold"
+echo "phase_p2 = $&phase_p2"
+echo "phase_p4 = $&phase_p4"
 
 if failed = 1
   echo "residue: a sample could not be read"

@@ -31,11 +31,16 @@ SINE_SAMPLES   = 2048
 SINE_CYCLES    = 1023
 SINE_AMPLITUDE = 0.78
 
-# Feedback factors of the two networks, and the settled part of each
-# 125 ns phase after the non-overlap and the reset release
-FEEDBACK_SH  = 0.85
-FEEDBACK_MX2 = 0.45
-PHASE_TIME   = 115e-9
+# Settled windows of residue.sp and feedback factors of feedback.sp.
+# The model has one phase time and one doubler network, so it takes the
+# shortest window and the smaller doubler factor, the slower settling.
+PHASE_WINDOWS    = ["phase_hold", "phase_p2", "phase_p4"]
+DOUBLER_NETWORKS = ["feedback_p2", "feedback_p4"]
+CLOCK_PHASE      = 125e-9
+
+# Outside CI only: MODEL_PHASE_SCALE=0.5 halves the phase time, to show
+# how far the figures rest on settling.
+PHASE_SCALE_VARIABLE = "MODEL_PHASE_SCALE"
 
 
 class RunError(Exception):
@@ -88,7 +93,26 @@ def number(text, name):
     match = re.search(r"^" + re.escape(name) + r"\s*=\s*(\S+)", text, re.M)
     if not match:
         raise RunError("no figure " + name)
-    return float(match.group(1))
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise RunError("figure %s is not a number: %s" % (name, match.group(1)))
+    if not math.isfinite(value):
+        raise RunError("figure %s is %s" % (name, match.group(1)))
+    return value
+
+
+def phase_scale():
+    text = os.environ.get(PHASE_SCALE_VARIABLE)
+    if text is None or text == "":
+        return 1.0
+    try:
+        scale = float(text)
+    except ValueError:
+        raise RunError("%s is not a number: %s" % (PHASE_SCALE_VARIABLE, text))
+    if not 0 < scale <= 1:
+        raise RunError("%s must lie above 0 and at most 1, not %s" % (PHASE_SCALE_VARIABLE, text))
+    return scale
 
 
 # ---------------------------------------------------------- parameters
@@ -103,7 +127,7 @@ def residue_samples(text):
     return samples
 
 
-def parameters(logs):
+def parameters(logs, scale=1.0):
     """Model parameters, each with the run that gave it."""
     residue = logs["residue"]
     samples = residue_samples(residue)
@@ -119,12 +143,26 @@ def parameters(logs):
     unity = number(ota, "unity_hz")
     slew = number(residue, "slew_rate")
 
+    # feedback factors and settled phase time
+    feedback = logs["feedback"]
+    factors = {name: number(feedback, name) for name in ["feedback_sh"] + DOUBLER_NETWORKS}
+    windows = {name: number(residue, name) for name in PHASE_WINDOWS}
+    for name, value in factors.items():
+        if not 0 < value < 1:
+            raise RunError("figure %s = %g is no feedback factor" % (name, value))
+    for name, value in windows.items():
+        if not 0 < value < CLOCK_PHASE:
+            raise RunError("figure %s = %g s lies outside a phase" % (name, value))
+    feedback_sh = factors["feedback_sh"]
+    feedback_mx2 = min(factors[name] for name in DOUBLER_NETWORKS)
+    phase_time = min(windows.values()) * scale
+
     # S/H gain from the OTA's mid-scale gain in the hold network, and its
     # offset from Y1 in P3, after a phase and a half of hold. A gain fitted
     # to the pair would carry the deck's tolerance, tens of microvolts on
     # Y1, as a few 1e-4.
     mid_gain = min(table, key=lambda row: abs(row[0]))[1]
-    sh_gain = 1 / (1 + 1 / (mid_gain * FEEDBACK_SH))
+    sh_gain = 1 / (1 + 1 / (mid_gain * feedback_sh))
     held = {k: samples[k][1] for k in samples}
     sh_offset = (held[first] + held[second] - sh_gain * (v_first + v_second)) / 2
 
@@ -141,7 +179,7 @@ def parameters(logs):
                    - doubling_gain * 2 * held_mean)
 
     rows = [
-        ("# ota_gain.sp, mid-scale gain in the S/H hold network", None),
+        ("# ota_gain.sp, mid-scale gain, in the hold network of feedback.sp", None),
         ("sh_gain", sh_gain),
         ("# residue.sp, d = 0 pair and the pins", None),
         ("sh_offset", sh_offset),
@@ -151,13 +189,20 @@ def parameters(logs):
         ("# residue.sp, mean slope of the largest residue in P4, taken for both OTAs", None),
         ("slew_mx2", slew),
         ("slew_sh", slew),
-        ("# ota_gain.sp, unity-gain frequency with 1.5 pF a side", None),
-        ("tau_mx2", 1 / (2 * math.pi * FEEDBACK_MX2 * unity)),
-        ("tau_sh", 1 / (2 * math.pi * FEEDBACK_SH * unity)),
-        ("# network feedback factors and settled phase time of the design", None),
-        ("feedback_mx2", FEEDBACK_MX2),
-        ("feedback_sh", FEEDBACK_SH),
-        ("phase_time", PHASE_TIME),
+        ("# ota_gain.sp, unity-gain frequency with 1.5 pF a side, over the factors below", None),
+        ("tau_mx2", 1 / (2 * math.pi * feedback_mx2 * unity)),
+        ("tau_sh", 1 / (2 * math.pi * feedback_sh * unity)),
+        ("# feedback.sp, summing nodes over outputs at 1 MHz, doubler P2 %.6f and P4 %.6f"
+         % tuple(factors[name] for name in DOUBLER_NETWORKS), None),
+        ("feedback_mx2", feedback_mx2),
+        ("feedback_sh", feedback_sh),
+        ("# residue.sp, shortest settled window, hold %.2f, P2 %.2f and P4 %.2f ns"
+         % tuple(windows[name] * 1e9 for name in PHASE_WINDOWS), None),
+    ]
+    if scale != 1.0:
+        rows.append(("# phase time scaled by %g from %s" % (scale, PHASE_SCALE_VARIABLE), None))
+    rows += [
+        ("phase_time", phase_time),
         ("# threshold.sp", None),
         ("threshold_high", number(logs["threshold"], "threshold_high")),
         ("threshold_low", number(logs["threshold"], "threshold_low")),
@@ -221,18 +266,19 @@ def measure(kind, record):
 # ---------------------------------------------------------- main
 def main():
     env = environment()
+    scale = phase_scale()
     directory = env["SIGNOFF_DIR"]
     seed = os.environ.get("SIGNOFF_SEED") or "0"
     failures = []
 
     inputs = "\n".join(".param v%d = %g" % (k, value) for k, (value, _) in enumerate(RESIDUE_INPUTS))
     decks = {"residue": write_deck(env, "residue", inputs)}
-    for name in ["ota_gain", "threshold", "noise"]:
+    for name in ["ota_gain", "threshold", "noise", "feedback"]:
         decks[name] = write_deck(env, name)
     logs = run_decks(env, decks)
     times = os.times()
     deck_seconds = times.children_user + times.children_system
-    rows, transistor_residue = parameters(logs)
+    rows, transistor_residue = parameters(logs, scale)
     parameter_path = os.path.join(directory, "model_parameters.txt")
     quiet_path = os.path.join(directory, "model_parameters_noiseless.txt")
     write_parameters(parameter_path, rows)
@@ -240,6 +286,10 @@ def main():
     for name, value in rows:
         if name in ("sh_offset", "loop_offset"):
             print("%s_mv = %.4f" % (name, value * 1e3))
+        elif name in ("feedback_sh", "feedback_mx2"):
+            print("%s = %.4f" % (name, value))
+        elif name == "phase_time":
+            print("phase_time_ns = %.2f" % (value * 1e9))
 
     vvp = build_model(directory)
 

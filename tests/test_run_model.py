@@ -17,10 +17,12 @@ LOOP_OFFSET = -3e-3
 VREF = 0.7998
 OPEN_LOOP = 1e5
 UNITY = 7e7
+FEEDBACK = {"feedback_sh": 0.777, "feedback_p2": 0.4219, "feedback_p4": 0.4212}
+WINDOWS = {"phase_hold": 119.2e-9, "phase_p2": 117.9e-9, "phase_p4": 118.6e-9}
 
 
-def residue_log(skip=None):
-    sh_gain = 1 / (1 + 1 / (OPEN_LOOP * run_model.FEEDBACK_SH))
+def residue_log(skip=None, windows=WINDOWS):
+    sh_gain = 1 / (1 + 1 / (OPEN_LOOP * FEEDBACK["feedback_sh"]))
     lines = []
     for k, (v, d) in enumerate(run_model.RESIDUE_INPUTS):
         if k == skip:
@@ -29,8 +31,14 @@ def residue_log(skip=None):
         y2 = DOUBLING_GAIN * (2 * y1 - d * VREF) + LOOP_OFFSET
         lines.append("input %d vin = %.9f y1_p1 = %.9f y1_p3 = %.9f y2 = %.9f"
                      % (k, v, y1 + 3e-4, y1, y2))
-    lines += ["slew_rate = 3.8e7", "vref = %g" % VREF, "residue: done"]
+    lines += ["slew_rate = 3.8e7", "vref = %g" % VREF]
+    lines += ["%s = %g" % item for item in windows.items()]
+    lines.append("residue: done")
     return "\n".join(lines) + "\n"
+
+
+def feedback_log(factors=FEEDBACK):
+    return "".join("%s = %g\n" % item for item in factors.items()) + "feedback: done\n"
 
 
 def logs(**replace):
@@ -41,6 +49,7 @@ def logs(**replace):
         "threshold": "threshold_high = 0.21\nthreshold_low = -0.19\nthreshold: done\n",
         "noise": "".join("noise_%s = %g\n" % (term, 1e-4 * (i + 1))
                          for i, term in enumerate(["track", "p1", "p3", "p2", "p4"])),
+        "feedback": feedback_log(),
     }
     result.update(replace)
     return result
@@ -61,8 +70,36 @@ def test_fits_recover_offsets_and_gain():
     assert fitted["threshold_high"] == pytest.approx(0.21)
     assert fitted["threshold_low"] == pytest.approx(-0.19)
     assert fitted["noise_p2"] == pytest.approx(4e-4)
-    assert fitted["tau_mx2"] == pytest.approx(1 / (2 * math.pi * run_model.FEEDBACK_MX2 * UNITY))
     assert len(residues) == len(run_model.RESIDUE_INPUTS)
+
+
+def test_settling_takes_the_smaller_doubler_factor_and_the_shortest_window():
+    fitted = values(run_model.parameters(logs())[0])
+    assert fitted["feedback_sh"] == pytest.approx(0.777)
+    assert fitted["feedback_mx2"] == pytest.approx(0.4212)
+    assert fitted["phase_time"] == pytest.approx(117.9e-9)
+    assert fitted["tau_mx2"] == pytest.approx(1 / (2 * math.pi * 0.4212 * UNITY))
+    assert fitted["tau_sh"] == pytest.approx(1 / (2 * math.pi * 0.777 * UNITY))
+
+
+def test_phase_scale_shortens_the_phase_time_only():
+    normal = values(run_model.parameters(logs())[0])
+    halved = values(run_model.parameters(logs(), scale=0.5)[0])
+    assert halved["phase_time"] == pytest.approx(0.5 * normal["phase_time"])
+    for name in normal:
+        if name != "phase_time":
+            assert halved[name] == normal[name]
+
+
+def test_phase_scale_from_the_environment(monkeypatch):
+    monkeypatch.delenv(run_model.PHASE_SCALE_VARIABLE, raising=False)
+    assert run_model.phase_scale() == 1.0
+    monkeypatch.setenv(run_model.PHASE_SCALE_VARIABLE, "0.5")
+    assert run_model.phase_scale() == 0.5
+    for text in ["half", "0", "-0.5", "1.5", "nan"]:
+        monkeypatch.setenv(run_model.PHASE_SCALE_VARIABLE, text)
+        with pytest.raises(run_model.RunError):
+            run_model.phase_scale()
 
 
 def test_gain_table_keeps_every_level_in_order():
@@ -91,6 +128,34 @@ def test_missing_residue_sample_fails():
 def test_missing_figure_fails():
     with pytest.raises(run_model.RunError):
         run_model.parameters(logs(threshold="threshold_high = 0.21\n"))
+
+
+@pytest.mark.parametrize("name", sorted(FEEDBACK))
+def test_missing_feedback_factor_fails(name):
+    factors = {key: value for key, value in FEEDBACK.items() if key != name}
+    with pytest.raises(run_model.RunError, match=name):
+        run_model.parameters(logs(feedback=feedback_log(factors)))
+
+
+@pytest.mark.parametrize("name", sorted(WINDOWS))
+def test_missing_phase_window_fails(name):
+    windows = {key: value for key, value in WINDOWS.items() if key != name}
+    with pytest.raises(run_model.RunError, match=name):
+        run_model.parameters(logs(residue=residue_log(windows=windows)))
+
+
+@pytest.mark.parametrize("text", ["nan", "1.2", "0", "-0.4"])
+def test_feedback_factor_out_of_range_fails(text):
+    log = feedback_log().replace("feedback_p4 = 0.4212", "feedback_p4 = " + text)
+    with pytest.raises(run_model.RunError, match="feedback_p4"):
+        run_model.parameters(logs(feedback=log))
+
+
+@pytest.mark.parametrize("value", [-2e-9, 0.0, 130e-9])
+def test_phase_window_outside_a_phase_fails(value):
+    windows = dict(WINDOWS, phase_p2=value)
+    with pytest.raises(run_model.RunError, match="phase_p2"):
+        run_model.parameters(logs(residue=residue_log(windows=windows)))
 
 
 def test_empty_gain_table_fails():

@@ -278,7 +278,7 @@ The loop is reversed once to cancel the offsets of both OTAs. In the P4 of the f
 
 The model (`model/olan_doubler_model.sv`) holds the project's controller unchanged and a real-number analog part (`model/olan_doubler_analog.sv`) that acts on the controller's enables at the phase edges, as the phase generator's latches do. The S/H holds the input from the end of the acquisition window and the residue from the end of each P4, crossed in the first doubling and straight in the later ones, Cs takes Y1 at the end of P1 and P3, the comparators latch on Y1 after phi1 in the clocks with en_lat, and the residue Y2 = Y1(P1) + Y1(P3) - d Vref forms at the end of P4. The OTA's finite gain enters by output level from a table, each phase settles with slewing and a time constant, and every sample takes Gaussian noise from `$dist_normal` with the seed of `+seed=N`. Injection and its mismatch enter through the measured S/H and loop offsets and the measured doubling gain. Without `+params=FILE` every error is zero and the codes are exactly those of section 5, which 300 random inputs confirmed. A testbench reads `u_analog.y1` (S/H output), `u_analog.y2` and `u_analog.residue_first` (residue after the first doubling) hierarchically.
 
-The bench `model` (`model/run_model.py`) runs four short decks at its corner and mismatch seed, writes the parameter file, runs the model in Icarus and prints the figures. The following table gives the source of each parameter.
+The bench `model` (`model/run_model.py`) runs five short decks at its corner and mismatch seed, writes the parameter file, runs the model in Icarus and prints the figures. The following table gives the source of each parameter.
 
 | Parameter | Deck | Source |
 |---|---|---|
@@ -286,7 +286,9 @@ The bench `model` (`model/run_model.py`) runs four short decks at its corner and
 | Vref | `residue.sp` | VREFP - VREFN at the pins at the end of P2 |
 | slew rate | `residue.sp` | mean slope of the largest residue from 10 to 60 % in P4 |
 | OTA gain over the output, S/H gain | `ota_gain.sp` | AC gain of the ota cell at nine output levels from -0.8 to 0.8 V, closed through a feedback of 0.45 |
-| settling time constants | `ota_gain.sp` | unity-gain frequency with 1.5 pF a side, over the feedback factors 0.45 and 0.85 |
+| settling time constants | `ota_gain.sp` | unity-gain frequency with 1.5 pF a side, over the feedback factors below |
+| feedback factors | `feedback.sp` | summing nodes over outputs at 1 MHz, in the S/H hold and in the doubler's P2 and P4 networks (the smaller doubler factor is taken), with the pair, replica, switches and wiring |
+| phase time | `residue.sp` | shortest settled window of the hold, P2 and P4, from the last switch line that closes the loop to the first that freezes the sample |
 | comparator thresholds | `threshold.sp` | strobed ramp of 5 mV steps through each threshold |
 | sampled noise | `noise.sp` | .noise across Ch, Cs and Cf in each frozen phase, an estimate |
 
