@@ -143,7 +143,7 @@ Every run that gave a figure met its row. The loop bench at ss, -40 C, 1.62 V wi
 
 ### 2.5 Drawn stage
 
-`layout/mx2.tcl` draws the whole MX2 stage in Magic from the kit's device generators. Cs and Cf are four 11 um MIM units each, in a common-centroid array inside a ring of dummy units, with ground shields between its columns. Each switch and its twin are mirrored about the stage's axis, and the OTA's input pair and CMFB pairs are common-centroid. The summing nodes and the Cf top plates run over a ground trunk and between ground tracks, because their coupling to other nets does not cancel in the four phases. The stage covers 97 548 um2 with 3 906 fF of wiring capacitance, and `signoff run signoff/mx2.toml` finds no DRC error in KLayout's deck or Magic's full rules and an LVS match. The picture below is made by `make png` (scripts/layout_png.py) from the built GDS.
+`layout/mx2.tcl` draws the whole MX2 stage in Magic from the kit's device generators. Cs and Cf are four 11 um MIM units each, in a common-centroid array inside a ring of dummy units, with ground shields between its columns. Each switch and its twin are mirrored about the stage's axis, and the OTA's input pair and CMFB pairs are common-centroid. The summing nodes and the Cf top plates run over a ground trunk and between ground tracks, because their coupling to other nets does not cancel in the four phases, and the four switches on the summing nodes keep metal 1 on their stripes only at the strap end (doc/failures, the note on the same-side coupling across CF_X at ff_hot). The stage covers 97 548 um2 with 3 906 fF of wiring capacitance, and `signoff run signoff/mx2.toml` finds no DRC error in KLayout's deck or Magic's full rules and an LVS match. The picture below is made by `make png` (scripts/layout_png.py) from the built GDS.
 
 Magic writes each finger of a drawn transistor as its own device, 221 in all where the schematic has 73. The converter's benches simulate the stage from `make pex`, which takes Magic's netlist (`signoff extract`) and writes each set of parallel fingers back as one device with the summed width and junction geometry and nf set to the finger count (scripts/merge_fingers.py). Every capacitor of the extraction is kept. The kit bins on the width of one finger and scales mismatch with the whole gate area, so the merged device keeps both. With mismatch off, mx2_gain at tt read 0.01636, 0.01759 and 0.01578 % for the three d regions on Magic's netlist and 0.01658, 0.01687 and 0.01594 % on the merged one, in two thirds of the time (scratch runs of the mx2_gain deck of a9cd96e, reltol 1e-4 and a 2 ns step, nominal devices). In a DC run at tt, an lvt PMOS of 64 um in 8 fingers carried exactly 8 times the current of one 8 um finger, and 0.6 % less than one 64 um finger. The stage's own configuration keeps Magic's netlist.
 
@@ -209,7 +209,7 @@ make convert
 make test
 ```
 
-`make convert CORNER=ss_cold VIN=0.9` converts other inputs at another corner, one conversion an input (convert/olan_doubler.toml), `make gds` builds the stage's GDS into build/, `make png` redraws its picture and `make crossings` runs the crossings. `make drift` runs the offset drift of section 2.2, `make power-up` the first code after power-up of section 2.8, `make flow` takes the controller through the OpenROAD flow, `make r12` runs the threshold sweep of section 7.1, and `make plots` draws the datasheet's linearity and spectrum plots from the model records of the last `make test`. `.ci/run` installs the Debian packages that these need and then runs `make test`.
+`make convert CORNER=ss_cold VIN=0.9` converts other inputs at another corner, one conversion an input (convert/olan_doubler.toml), `make gds` builds the stage's GDS into build/, `make png` redraws its picture and `make crossings` runs the crossings. `make drift` runs the offset drift of section 2.2, `make power-up` the first code after power-up of section 2.8, `make flow` takes the controller through the OpenROAD flow, `make r12` runs the threshold sweep of section 7.1, `make model-halved` the model with its phase time halved (section 7), and `make plots` draws the datasheet's linearity and spectrum plots from the model records of the last `make test`. `.ci/run` installs the Debian packages that these need and then runs `make test`.
 
 The project needs these tools, which the machine provides:
 
@@ -304,6 +304,8 @@ The following table gives the figures of the model bench in the CI run of 9dbdc6
 | ss_cold, 8 seeds | 0.096 to 0.632 | 0.300 to 0.350 | 0.267 to 0.353 | 0 | 60.32 to 60.56 | 61 to 67 |
 | ff_hot | 0.181 | 0.400 | 0.366 | 0 | 58.05 | 68 |
 | ff_hot, 8 seeds | 0.162 to 0.415 | 0.400 to 0.550 | 0.300 to 0.551 | 0 | 57.76 to 58.17 | 56 to 60 |
+
+`make model-halved` runs the model at tt once with the phase time halved (MODEL_PHASE_SCALE=0.5), outside CI, to show how far its figures rest on the settling terms. On the files of commit 2c0ae05 the phase time went from 117.9 to 58.9 ns, the residue error from 0.193 to 0.233 mV, the INL from 0.350 to 0.391 LSB and the SNDR from 59.57 to 59.56 dB (`signoff sim signoff/olan_doubler.toml model --corner tt --samples 0`, with and without the halving). With the doubler's 5.1 ns time constant the linear settling error of a full phase is about 1e-10 of a step. In the model's equations slewing at 38 V/us takes up to about 20 ns of the phase first, so in the halved phase about 39 ns remain for the linear part, an error of about 5e-4 of the linear step (an estimate from the equations, not a separate run); the figures move, so the settling terms are seen.
 
 The DNL and INL of these records are set mostly by the sampled noise, about 0.24 LSB rms at the input at tt from the .noise terms. With 20 hits a code, that noise moves each transition of the record by an estimated 0.08 LSB rms, and the worst of 1022 codes reads 0.30 to 0.55 LSB. The same ramp on the noiseless parameter files of the nominal folders of the CI run of fd80a03, before the loop reversal, rerun outside CI with vvp and `measure/linearity.py`, gave a DNL of 0.050 LSB and an INL of 0.049 to 0.069 LSB at the three corners.
 

@@ -120,7 +120,7 @@ The specification limits the analog power at the typical corner to 3 mW.
 
 ## 9 Drawn stage
 
-The multiply-by-two stage (OTA2, its 28 switches, Cs and Cf) is drawn in Magic from the kit's device generators by layout/mx2.tcl. Cs and Cf are four 11 um MIM units each, in a common-centroid array inside a ring of dummy units. Each switch and its twin are mirrored about the stage's axis, and the OTA's input pair and CMFB pairs are common-centroid. The stage covers 97 548 um2 with 3 906 fF of wiring capacitance, and passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS against its schematic (`signoff run signoff/mx2.toml`). The converter's benches simulate its extracted netlist.
+The multiply-by-two stage (OTA2, its 28 switches, Cs and Cf) is drawn in Magic from the kit's device generators by layout/mx2.tcl. Cs and Cf are four 11 um MIM units each, in a common-centroid array inside a ring of dummy units. Each switch and its twin are mirrored about the stage's axis, and the OTA's input pair and CMFB pairs are common-centroid. The four switches on the summing nodes keep metal 1 on their source and drain stripes only at the end where each strap leaves, which keeps the residue's coupling onto the summing node of its own side small. The stage covers 97 548 um2 with 3 906 fF of wiring capacitance, and passes DRC in the kit's KLayout deck and in Magic's full rules, and LVS against its schematic (`signoff run signoff/mx2.toml`). The converter's benches simulate its extracted netlist.
 
 ![MX2 stage](mx2_layout.png)
 
