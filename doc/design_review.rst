@@ -489,7 +489,10 @@ is the one that the README's tables give.
        that falls off only as the inverse square. Every figure at tt,
        ss_cold and ff_hot was unchanged to the printed digits but the input
        offset, which moved by nanovolts.
-     - FIGURES_L21
+     - ``signoff sim crossings/olan_doubler.toml ota_loop`` on the files
+       of commit 2c0ae05: 97.1 dB of loop gain, 63.0 degrees of phase
+       margin and 65.4 degrees of common-mode phase margin at that
+       crossing, every other crossing also met (README, crossings)
 
 7 The doubler's coupling at ff_hot
 ==================================

@@ -127,19 +127,19 @@ The OTA2 noise that the S/H samples in P4 is the largest term, followed by the O
 
 ### 2.4 Crossings
 
-`make crossings` runs each block's shortest bench once at the corners that the specification's ranges allow beyond the three of CI, on nominal devices with the extracted stage. It was run in two parts on 2026-12-22 on Magic's finger-by-finger netlist. Three runs that were stopped unfinished then were run again with `signoff sim crossings/olan_doubler.toml BENCH --corner CORNER` at commit da08eb2, on the netlist with merged fingers: ota_loop at ff, 125 C, 1.62 V and at ss, -40 C, 1.62 V with passives low, and ota_startup at ff, -40 C, 1.98 V after its hold switch was mended (doc/failures, the note on the start-up hold switch). The following table gives the results.
+`make crossings` runs each block's shortest bench once at the corners that the specification's ranges allow beyond the three of CI, on nominal devices with the extracted stage. The table below gives each bench's latest run. The ota_loop and mx2_gain rows come from `signoff sim crossings/olan_doubler.toml ota_loop` and `... mx2_gain` on the files of commit 2c0ae05 (2026-12-23), with the drawn stage as it is now and the loop bench's present servo. The phasegen row comes from the same command on the working tree that became commit 445d9d7, with the enables driven as the controller drives them. The ota_startup, comparator and converter rows come from the runs of 2026-12-22 and commit da08eb2 (Magic's netlist with merged fingers for the last three runs of that day), before the last changes of the drawn stage, and were not run again.
 
 | Bench | ss, 125 C, 1.62 V | ff, 125 C, 1.62 V | ff, -40 C, 1.98 V | ss, -40 C, 1.62 V, R and C low | ff, 125 C, 1.98 V, R and C high |
 |---|---|---|---|---|---|
-| mx2_gain, gain error (%) | 0.0192 | 0.0188 | 0.0177 | 0.0227 | 0.0168 |
-| mx2_gain, phases twice as long (%) | 0.0206 | 0.0207 | 0.0193 | 0.0229 | 0.0184 |
-| ota_loop, loop gain / PM / CM PM | 90.8 dB / 67.8 / 64.3 deg | 91.2 dB / 75.0 / 63.3 deg | 102.7 dB / 84.1 / 66.2 deg | no operating point, not measured | 94.7 dB / 83.1 / 68.3 deg |
+| mx2_gain, gain error (%) | 0.0158 | 0.0148 | 0.0133 | 0.0172 | 0.0124 |
+| mx2_gain, phases twice as long (%) | 0.0162 | 0.0162 | 0.0152 | 0.0173 | 0.0145 |
+| ota_loop, loop gain / PM / CM PM | 90.7 dB / 67.5 / 64.2 deg | 91.3 dB / 74.9 / 63.2 deg | 102.8 dB / 84.0 / 66.2 deg | 97.1 dB / 63.0 / 65.4 deg | 94.7 dB / 83.0 / 68.2 deg |
 | ota_startup (us) | 0.548 | 0.557 | 0.613 | 0.616 | 0.693 |
 | comparator threshold error (mV) | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
-| phasegen non-overlap / lead (ns), short pulses | 4.03 / 2.19, 0 | 4.23 / 2.18, 0 | 4.55 / 2.35, 0 | 3.98 / 2.16, 0 | 5.74 / 2.95, 0 |
+| phasegen non-overlap / lead (ns), short pulses | 4.03 / 2.18, 0 | 4.23 / 2.18, 0 | 4.56 / 2.35, 0 | 3.97 / 2.16, 0 | 5.73 / 2.96, 0 |
 | converter, code at 520 | 520 | 520 | 520 | 520 | 520 |
 
-Every run that gave a figure met its row. The loop bench at ss, -40 C, 1.62 V with passives low found no operating point; its DC servo settles into a railed state there while the transient benches at the same crossing work (doc/failures, the note on the loop bench at that crossing). The comparator's threshold error reads at the resolution of its 2 mV ramp step. The loop bench's servo was later limited to 0.1 V, which mended its operating point at ss_cold and ff_hot in CI and gave the same figures at tt (doc/failures, the note on the loop bench settling railed at the CI corners). A scratch run at ss, -40 C, 1.62 V with passives low then failed gmin and source stepping again and was stopped in the transient operating point, so that crossing is still not measured. The loop figures in the table above were not rerun with the new servo.
+Every run met its row. The loop bench at ss, -40 C, 1.62 V with passives low found no operating point until its servos were limited by x/(1+|x|) in place of a steep tanh (doc/failures, the note on the loop bench at that crossing); the other loop figures are those of the earlier runs to within 0.1 dB and 0.3 degree. The comparator's threshold error reads at the resolution of its 2 mV ramp step. The gain errors fell by 0.003 to 0.006 % against the earlier drawing, whose figures at the same crossings were 0.0168 to 0.0227 %, after the summing-node switches lost the metal 1 beside the output wiring (section 2.5).
 
 ### 2.5 Drawn stage
 
