@@ -78,7 +78,7 @@ XDUT vinp vinn vrefp vrefn ibias clk
 + enacq enp2 enp4 enlat enp13 enp1 encross sela0 sela1 dp dn tbp tbn vdda vssa olan_doubler
 
 * ---------------------------------------------------------- controller
-aread [clk rstn dp dn sel1 sel0] [d_clk d_rstn d_dp d_dn d_sel1 d_sel0] to_logic
+* each deck reads CLK for the controller with the to_logic bridge
 .model to_logic adc_bridge in_low=0.8 in_high=0.8 rise_delay=100p fall_delay=100p
 
 actl [d_clk d_rstn d_dp d_dn d_sel1 d_sel0]
@@ -105,7 +105,7 @@ acode [d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid]
 Vvin vin_value 0 {vin}
 
 .csparam tstop     = {tstop}
-.csparam ctl_delay = {ctl_delay}
+.csparam cosim_delay = {cosim_delay}
 .csparam accurate  = {accurate}
 .csparam reference = {reference}
 .csparam treset    = {treset}
@@ -123,10 +123,10 @@ option num_threads=1
 * left to the simulator, because a code needs far less. At mid-scale this
 * moved the held input by at most 0.12 mV and the first residue by 0.20 mV
 * (0.1 mV at the input) against accurate = 1, at tt and ss_cold. A
-* controller delay under 1 ns keeps the fine settings: d_cosim cannot
+* d_cosim delay under 1 ns keeps the fine settings: d_cosim cannot
 * rewind, and the larger rejected steps fell back behind its last event
 * at 0.1 ns and stopped the run.
-if ctl_delay lt 1e-9 or accurate gt 0
+if cosim_delay lt 1e-9 or accurate gt 0
   tran 0.2n $&tstop 0 2n
 else
   option reltol=5e-3

@@ -6,7 +6,9 @@ OLAN-doubler whole converter, one DC input from power-up
 
 .param reference = 0
 
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/controller.vvp"] delay={ctl_delay}
+.param cosim_delay = {ctl_delay}
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/controller.vvp"] delay={cosim_delay}
+aread [clk rstn dp dn sel1 sel0] [d_clk d_rstn d_dp d_dn d_sel1 d_sel0] to_logic
 
 * enables reach the phase generator through a gate output resistance
 adrive [d_enacq d_enp2 d_enp4 d_enlat d_enp13 d_enp1 d_encross d_sela1 d_sela0]

@@ -9,11 +9,20 @@ OLAN-doubler whole converter beside an undisturbed copy
 .param reference = 1
 
 * ---------------------------------------------------------- controller delay
-* The controller's own delay is the smaller of the two, and a buffer on
-* each path adds the rest, so only the converter under test sees
-* ctl_delay. A buffer delay must be positive, so 1 ps is the least.
+* The controller runs with a d_cosim delay of 2 ns, the shortest that
+* takes the coarse solver settings, and reads a copy of CLK that leads
+* the converter's by 2 ns - ctl_delay where ctl_delay is shorter, so its
+* enables leave ctl_delay after the converter's edge.  A buffer on each
+* path adds the rest: only the converter under test sees ctl_delay, the
+* copy 2 ns.  A buffer delay must be positive, so 1 ps is the least.  The
+* comparators' outputs and SEL are then read up to 2 ns early; the
+* decisions settle a phase before the edge that takes them.
+.param cosim_delay = 2n
+.param clock_lead  = {2n - min(ctl_delay, 2n)}
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/controller.vvp"]
-+ delay={min(ctl_delay, 2n)}
++ delay={cosim_delay}
+Vclkc clkc 0 pulse(0 {vdd} {tclock - clock_lead} 1n 1n 124n 250n)
+aread [clkc rstn dp dn sel1 sel0] [d_clk d_rstn d_dp d_dn d_sel1 d_sel0] to_logic
 .model test_delay d_buffer rise_delay={max(ctl_delay - min(ctl_delay, 2n), 1p)}
 + fall_delay={max(ctl_delay - min(ctl_delay, 2n), 1p)}
 .model reference_delay d_buffer rise_delay={max(2n - min(ctl_delay, 2n), 1p)}
