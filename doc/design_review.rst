@@ -379,8 +379,10 @@ loop reversal the design and storage the fallback; storage is not built.
 The findings L15 to L21 of the second landing's review were repairs of
 benches, the model and the documents. Each is listed below with its repair
 and the run that shows it. Runs named "working tree" were made with
-``signoff sim`` on the tree of 2026-12-23 before its commit, and the CI run
-is the one that the README's tables give.
+``signoff sim`` on the tree of 2026-12-23 before its commit. The CI run of
+60cf277 is ``.ci/run`` in a fresh clone, the run that the README's tables
+give; it ended SIGNOFF OPEN with only the pending own row
+``ota_cm_offset`` failing, in 144.9 CPU-minutes.
 
 .. list-table:: Repairs of the second review
    :header-rows: 1
@@ -410,7 +412,8 @@ is the one that the README's tables give.
      - working tree: ``converter --corner tt`` and ``ss_cold`` at
        vin=0.013281 with ``--at accurate=0,1``; own rows
        ``controller_delay_shift``, ``select_step_shift`` and
-       ``testbus_residue_shift`` in the CI run
+       ``testbus_residue_shift`` in the CI run of 60cf277, at most
+       0.0015, 0.051 and 0.0049 mV
    * - L16
      - The first hold moves the S/H summing node by about
        0.8 (VCMO - VIN_CM), OTA1's tail loses headroom at ss_cold for a
@@ -418,20 +421,21 @@ is the one that the README's tables give.
      - medium
      - The datasheet states 0.8 to 1.0 V. The converter and ``mx2_gain``
        take the input common mode as a parameter, and at both ends at
-       ss_cold the three DC inputs converted to their ideal codes and the
-       gain error read 0.0171 and 0.0176 %, so no headroom repair was
-       needed.
+       ss_cold the three DC inputs converted to their ideal codes, the gain
+       error read 0.0132 and 0.0141 % and the input-referred offset at most
+       0.0013 LSB, so no headroom repair was needed.
      - own rows ``input_cm_codes``, ``input_cm_gain`` and
-       ``input_cm_offset`` at ss_cold
+       ``input_cm_offset`` at ss_cold in the CI run of 60cf277
    * - L19
      - The ramp-current rows could not see the hazard they name, because
        every pin ramped in proportion to VDDA.
      - low
      - A case with VREFP, VREFN, VINP and VINN each 0.3 V above VDDA until
        it reaches its level, judged on the magnitude of the pin current.
-       At ff_hot VREFP drew at most 0.060 mA and VINP 0.017 mA.
+       At ff_hot VREFP drew at most 0.060 mA and VINP 0.017 mA, and the
+       code was exact.
      - own rows ``ramp_lead_vrefp_current`` and ``ramp_lead_vinp_current``
-       at ff_hot
+       at ff_hot in the CI run of 60cf277
    * - L20
      - ``make convert`` ran every converter row at each input.
      - medium
@@ -477,8 +481,9 @@ is the one that the README's tables give.
        acquisition edge: 2.278 ns (2.282 ns with the old enables). The
        planted fault with CF_X on the main phi2 still fails the early-lead
        row at tt, ss_cold and ff_hot.
-     - ``phasegen`` at tt, ss_cold and ff_hot in the CI run (the four
-       phase rows), and at the five crossings with ``signoff sim
+     - ``phasegen`` at tt, ss_cold and ff_hot in the CI run of 60cf277
+       (the four phase rows: non-overlap at least 3.30 ns, early lead at
+       least 1.72 ns), and at the five crossings with ``signoff sim
        crossings/olan_doubler.toml phasegen`` (working tree)
    * - L21
      - The loop bench found no operating point at ss, -40 C, 1.62 V with
@@ -514,11 +519,17 @@ is the one that the README's tables give.
        3 fF between the summing nodes or the Cf top plates and nets that
        move with the residue.
      - medium
-     - The summing-node switches MXA, MXB, MRA and MRB keep their metal 1
-       only at the strap end, so their drains no longer run beside the
-       output wiring: the same-side coupling fell from 1.007 to 0.817 fF.
+     - The summing-node switches MXA, MXB, MRA and MRB keep the metal 1
+       of each source and drain stripe only at the end where its strap
+       leaves, so the full-height stripes no longer face each other inside
+       the switch: the same-side coupling fell from 1.007 to 0.817 fF.
        The devices, the area (97 548 um2) and the wiring capacitance
        (3 906 fF) are unchanged; DRC, LVS and the stage's own row pass
-       (``signoff run signoff/mx2.toml``). One attempt was recorded
-       (the note on the same-side coupling across CF_X at ff_hot).
-     - FIGURES_C1
+       (``signoff run signoff/mx2.toml`` in the CI run of 60cf277). One attempt was recorded
+       (the note on the same-side coupling across CF_X at ff_hot), and it
+       met the target.
+     - CI run of 60cf277: 0.0125 to 0.0146 % at tt, 0.0125 to 0.0158 % at
+       ss_cold and 0.0173 to 0.0195 % at ff_hot over 8 seeds each (0.0218
+       to 0.0243 % at ff_hot in the CI run of 9dbdc65); the stage alone
+       0.0194 % at ff_hot; the crossings 0.0124 to 0.0172 % (README,
+       crossings). The pending row of the design target is removed.
