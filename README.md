@@ -175,7 +175,7 @@ The summing-node switches are single nfet_01v8_lvt devices of 1 um at 0.6 V, 2.5
 
 ### 2.7 Run time
 
-Every run is one ngspice thread. The following table gives the time between the start and the end of each run (a deck's run.sp and run.log, a command bench's command.log.cmd and command.log), printed by `scripts/bench_times.py` at the end of the CI run of 60cf277, `.ci/run` with CI=true in a fresh clone with shared/ copied beside it and an empty HOME, on 8 cores. It is wall time with at most eight runs at once on 8 cores, so it is close to each run's CPU time. That CI run took 144.9 CPU-minutes, as `scripts/run_tests.sh` prints it at its end, against the 150 that the repairs of the second review allow. On a 2-core machine that is about an hour and a quarter of CI.
+Every run is one ngspice thread. The following table gives the time between the start and the end of each run (a deck's run.sp and run.log, a command bench's command.log.cmd and command.log), printed by `scripts/bench_times.py` at the end of the CI run of 60cf277, `.ci/run` with CI=true in a fresh clone with shared/ copied beside it and an empty HOME, on 8 cores. It is wall time with at most eight runs at once on 8 cores, so it is close to each run's CPU time. That CI run took 144.9 CPU-minutes, as `scripts/run_tests.sh` prints it at its end, within the project's present budget of 150. On a 2-core machine that is about an hour and a quarter of CI.
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
