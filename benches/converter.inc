@@ -104,12 +104,12 @@ acode [d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid]
 * range; the quarter LSB is the offset of the code mapping
 Vvin vin_value 0 {vin}
 
-.csparam tstop     = {tstop}
+.csparam tstop       = {tstop}
 .csparam cosim_delay = {cosim_delay}
-.csparam accurate  = {accurate}
-.csparam reference = {reference}
-.csparam treset    = {treset}
-.csparam half      = {vdd / 2}
+.csparam accurate    = {accurate}
+.csparam reference   = {reference}
+.csparam treset      = {treset}
+.csparam half        = {vdd / 2}
 
 .save v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 + v(vin_value) v(vdda) v(vrefp) v(vrefn) v(ibias) v(xdut.y2p) v(xdut.y2n)

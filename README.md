@@ -272,14 +272,14 @@ The loop is reversed once to cancel the offsets of both OTAs. In the P4 of the f
 | `cells/` | one SPICE subcircuit a block: ota, sha, mx2, comparator, phasegen, testbus, bias, the top olan_doubler, and the wire load |
 | `layout/mx2.tcl` | the drawing of the MX2 stage |
 | `rtl/controller.sv` | the controller |
-| `benches/` | ngspice benches, the controller's self-checking bench and reset test with their runner, and the switch lines of the stage's own bench (written by `scripts/stage_phases.py`) |
+| `benches/` | ngspice benches (the converter's two decks, alone and beside an undisturbed copy, share converter.inc), the controller's self-checking bench and reset test with their runner, and the switch lines of the stage's own bench (written by `scripts/stage_phases.py`) |
 | `model/` | the real-number model, its testbench, the bench that takes its parameters from block runs, and the threshold sweep of section 7.1 |
 | `measure/linearity.py` | code-density DNL, INL and missing codes, and SNDR of code records |
 | `flow/` | the controller's constraints and settings for the OpenROAD flow on sky130hd |
 | `signoff/` | the sign-off configurations (the converter, and the drawn stage alone), the locked limits and the open items (`signoff/pending`) |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
 | `convert/`, `drift/`, `runs/` | the configurations of `make convert`, the drift run and the power-up run, outside CI |
-| `scripts/` | the schematic rule check, the test runner, the run-time table, the finger merge, the flow runner, the layout picture, the datasheet plots and the drift table |
+| `scripts/` | the schematic rule check, the test runner, the run-time table, the finger merge, the flow runner, the layout picture, the datasheet plots, the drift table and the table of `make convert` |
 | `doc/` | the datasheet with its plots, the review table, the layout picture and a note for each design failure |
 | `tests/` | the project's own tests and their cases, and the planted faults |
 
