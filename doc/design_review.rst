@@ -443,8 +443,8 @@ give; it ended SIGNOFF OPEN with only the pending own row
        conversion an input, and prints a table of corner, input, code,
        ideal code and error (``scripts/convert_table.py``, which fails on a
        run without those lines).
-     - ``make convert`` in a fresh clone of commit cfbebbe with an empty
-       HOME: three codes, each its ideal code, in 61 s on 8 cores, set-up
+     - ``make convert`` in a fresh clone of commit e7cfb7b with an empty
+       HOME: three codes, each its ideal code, in 52 s on 8 cores, set-up
        included; ``tests/test_convert_table.py``
    * - L17
      - ``feedback_sh``, ``feedback_mx2`` and ``phase_time`` were typed-in
