@@ -382,7 +382,9 @@ and the run that shows it. Runs named "working tree" were made with
 ``signoff sim`` on the tree of 2026-12-23 before its commit. The CI run of
 60cf277 is ``.ci/run`` in a fresh clone, the run that the README's tables
 give; it ended SIGNOFF OPEN with only the pending own row
-``ota_cm_offset`` failing, in 144.9 CPU-minutes.
+``ota_cm_offset`` failing, in 144.9 CPU-minutes. The CI run of 034e71e,
+on the same benches, printed every row the same in 157.2 CPU-minutes, over
+the budget of 150, which stands open in ``signoff/pending``.
 
 .. list-table:: Repairs of the second review
    :header-rows: 1

@@ -1,0 +1,12 @@
+# CI over its CPU budget after the exact-code rows doubled their converter
+
+The CI run of 60cf277 took 144.9 CPU-minutes. The CI run of 034e71e took 157.2, with the same benches and every sign-off row printing the same figure. Both were `.ci/run` in a fresh clone on the same 8-core machine, with nothing else running. The budget is 150. The difference lay mostly in converter_pair (1488 and 1944 s) and mx2_gain (2153 and 2421 s), so the load on the host moves the total by about 8 %, and the design is not within the budget with margin.
+
+The cause is the undisturbed copy that the exact-code rows need. A converter_pair run and a plain converter run of the same case at tt, run with `rusage all`, took the same 5.6 thousand timepoints and 26 thousand Newton iterations. The pair spent 70 s loading the device models against 28 s. Its 17 runs cost about as much as 46 plain runs. The d_buffer paths were not the cost: a pair without them took 139 s against 127 s with them, run side by side.
+
+Three attempts to pay for it elsewhere failed. Each was run side by side with the present deck under /usr/bin/time.
+1. mx2_gain at reltol 5e-4 in place of 2e-4, at ff_hot with samples 1 and 2 and both input common modes. It took 0.74 times the CPU, but the region gain errors moved by up to 0.0043 % (0.0158 to 0.0115 % in the d = -1 region at 1.0 V of common mode), against the 0.0007 % of the present setting. The worst seed reads 0.0195 % against the 0.02 % design target, so the setting stays.
+2. mx2_gain with a 10 ns largest step in place of 5 ns. It took 0.98 times the CPU and moved the region gain errors by up to 0.0015 %.
+3. Device bypass (option bypass=1) in the converter deck at tt. It took 0.75 times the time, but the mid-scale code read 521 in place of 520 and the held input moved by 0.77 mV. Gear integration took 1.6 times as long, and abstol of 1e-10 or 1e-9 left the iteration count unchanged.
+
+Not tried: reusing the loop bench's operating point across its seven AC sweeps. Each sweep solves the operating point again, with gmin stepping at ss_cold (224 s for that run in the second CI run). This is the next place to look, worth up to about 6 CPU-minutes.
