@@ -384,7 +384,8 @@ and the run that shows it. Runs named "working tree" were made with
 give; it ended SIGNOFF OPEN with only the pending own row
 ``ota_cm_offset`` failing, in 144.9 CPU-minutes. The CI run of 034e71e,
 on the same benches, printed every row the same in 157.2 CPU-minutes, over
-the budget of 150, which stands open in ``signoff/pending``.
+the budget of 150, and that of 29503c9 in 136.5; the margin stands open in
+``signoff/pending``.
 
 .. list-table:: Repairs of the second review
    :header-rows: 1

@@ -20,7 +20,7 @@ A sample-and-hold (S/H) holds the input, the doubler (MX2) forms the residue 2V 
 
 ## 2 Results
 
-Every figure below names its source. "Extracted" means the drawn MX2 stage (OTA2, its switches, Cs and Cf) as extracted by Magic with capacitance, inside a bench whose other blocks are transistor-level schematics with estimated wire loads. "Schematic" means transistor-level SPICE of every block, and "model" the real-number model of section 7, whose parameters come from transistor runs (with the extracted stage) at the same corner and seed. Unless a row says otherwise, the figures come from the CI run of 60cf277 on 2026-12-23 (the CI run of 034e71e, on the same benches, printed every row the same), `.ci/run` in a fresh clone with the stock ngspice on 8 cores, which ran `signoff run` on both configurations and ended SIGNOFF PASS for the drawn stage (`signoff/mx2.toml`) and SIGNOFF OPEN for the converter (`signoff/olan_doubler.toml`), whose failing items all stand in `signoff/pending`. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 125 C, 1.98 V, resistors and capacitors low). Rows with samples use 8 fixed mismatch seeds at each corner. The sign-off's own table calls every converter row "on the schematic", because the other blocks of each bench are not drawn, also where the bench holds the extracted stage. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum.
+Every figure below names its source. "Extracted" means the drawn MX2 stage (OTA2, its switches, Cs and Cf) as extracted by Magic with capacitance, inside a bench whose other blocks are transistor-level schematics with estimated wire loads. "Schematic" means transistor-level SPICE of every block, and "model" the real-number model of section 7, whose parameters come from transistor runs (with the extracted stage) at the same corner and seed. Unless a row says otherwise, the figures come from the CI run of 60cf277 on 2026-12-23 (the CI runs of 034e71e and 29503c9, on the same benches, printed every row the same), `.ci/run` in a fresh clone with the stock ngspice on 8 cores, which ran `signoff run` on both configurations and ended SIGNOFF PASS for the drawn stage (`signoff/mx2.toml`) and SIGNOFF OPEN for the converter (`signoff/olan_doubler.toml`), whose failing items all stand in `signoff/pending`. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 125 C, 1.98 V, resistors and capacitors low). Rows with samples use 8 fixed mismatch seeds at each corner. The sign-off's own table calls every converter row "on the schematic", because the other blocks of each bench are not drawn, also where the bench holds the extracted stage. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum.
 
 The rows of the specification are listed in the following table. Margin is the distance of the worst value from the limit.
 
@@ -175,24 +175,24 @@ The summing-node switches are single nfet_01v8_lvt devices of 1 um at 0.6 V, 2.5
 
 ### 2.7 Run time
 
-Every run is one ngspice thread. The following table gives the time between the start and the end of each run (a deck's run.sp and run.log, a command bench's command.log.cmd and command.log), printed by `scripts/bench_times.py` at the end of the CI run of 034e71e, `.ci/run` with CI=true in a fresh clone with shared/ copied beside it and an empty HOME, on 8 cores. It is wall time with at most eight runs at once on 8 cores, so it is close to each run's CPU time. That CI run took 157.2 CPU-minutes, as `scripts/run_tests.sh` prints it at its end. This is over the project's present budget of 150, and the miss stands in `signoff/pending` (row `ci_cpu`). The CI run of 60cf277, on the same benches, printed every sign-off row and fault the same and took 144.9 CPU-minutes, so the machine's load moves the total by about 8 %. On a 2-core machine that is about an hour and a quarter of CI.
+Every run is one ngspice thread. The following table gives the time between the start and the end of each run (a deck's run.sp and run.log, a command bench's command.log.cmd and command.log), printed by `scripts/bench_times.py` at the end of the CI run of 29503c9, `.ci/run` with CI=true in a fresh clone with shared/ copied beside it and an empty HOME, on 8 cores. It is wall time with at most eight runs at once on 8 cores, so it is close to each run's CPU time. That CI run took 136.5 CPU-minutes, as `scripts/run_tests.sh` prints it at its end, within the project's present budget of 150. Two earlier CI runs on the same benches, those of 60cf277 and 034e71e, printed every sign-off row and fault the same and took 144.9 and 157.2 CPU-minutes. The machine's load thus moves the total by up to 15 %, one run of three missed the budget, and the margin stands open in `signoff/pending` (row `ci_cpu`). On a 2-core machine the run is about an hour and ten minutes of CI.
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| comparator | 24 | 10 | 197 |
+| comparator | 24 | 9 | 180 |
 | controller | 1 | 0 | 0 |
-| converter | 30 | 47 | 1215 |
-| converter_pair | 17 | 130 | 1944 |
-| flow | 1 | 95 | 95 |
-| model | 27 | 94 | 2060 |
-| mx2_gain | 26 | 114 | 2421 |
-| noise | 3 | 21 | 52 |
-| ota_loop | 3 | 224 | 442 |
-| ota_startup | 27 | 18 | 329 |
-| phasegen | 3 | 77 | 200 |
-| reset | 1 | 11 | 11 |
+| converter | 30 | 42 | 1053 |
+| converter_pair | 17 | 104 | 1551 |
+| flow | 1 | 85 | 85 |
+| model | 27 | 80 | 1796 |
+| mx2_gain | 26 | 107 | 2245 |
+| noise | 3 | 18 | 42 |
+| ota_loop | 3 | 197 | 393 |
+| ota_startup | 27 | 13 | 284 |
+| phasegen | 3 | 60 | 176 |
+| reset | 1 | 9 | 9 |
 
-The bench table sums to 8966 s (149 CPU-minutes). The rest of the 157.2 CPU-minutes is the stage's own configuration (DRC, LVS, extraction and its short bench), the four planted faults and the project's own tests. The same table in the CI run of 60cf277 summed to 8295 s, with converter_pair at 1488 s and mx2_gain at 2153 s. Against the CI run of 85cca6f (110.5 CPU-minutes), the 18 exact-code cases of the controller delay, the SEL steps and the test bus run on `converter_pair`, which simulates the converter twice. Each of its runs takes the same timepoints as a plain converter run with about 2.5 times the device-loading time, about 2.7 plain runs in all. `converter` adds the pins leading VDDA at ff_hot and the six runs at both ends of the input common mode at ss_cold, `mx2_gain` adds the two common-mode runs, and `model` adds its feedback deck, which alone took 2.1 s at tt. In `converter_pair` the controller keeps a d_cosim delay of 2 ns and reads a copy of CLK that leads by 2 ns less the controller delay, so the case at 0.1 ns runs at the coarse solver settings. The deck before and after that change, started together under /usr/bin/time at ff_hot, took 5.2 times as long before (doc/failures, the note on the converter pair). The attempts to win the budget back elsewhere, and why each was turned down, are in doc/failures, the note on the CI budget.
+The bench table sums to 7814 s (130 CPU-minutes). The rest of the 136.5 CPU-minutes is the stage's own configuration (DRC, LVS, extraction and its short bench), the four planted faults and the project's own tests. The same table summed to 8295 s in the CI run of 60cf277 and to 8966 s in that of 034e71e, where converter_pair took 1944 s and mx2_gain 2421 s. Against the CI run of 85cca6f (110.5 CPU-minutes), the 18 exact-code cases of the controller delay, the SEL steps and the test bus run on `converter_pair`, which simulates the converter twice. Each of its runs takes the same timepoints as a plain converter run with about 2.5 times the device-loading time, about 2.7 plain runs in all. `converter` adds the pins leading VDDA at ff_hot and the six runs at both ends of the input common mode at ss_cold, `mx2_gain` adds the two common-mode runs, and `model` adds its feedback deck, which alone took 2.1 s at tt. In `converter_pair` the controller keeps a d_cosim delay of 2 ns and reads a copy of CLK that leads by 2 ns less the controller delay, so the case at 0.1 ns runs at the coarse solver settings. The deck before and after that change, started together under /usr/bin/time at ff_hot, took 5.2 times as long before (doc/failures, the note on the converter pair). The attempts to win the budget back elsewhere, and why each was turned down, are in doc/failures, the note on the CI budget.
 
 The four benches that the CI cost rested on were timed against the landed version of the first transistor-level landing (commit 47052ea), one run of each at tt, in one sitting on this machine with /usr/bin/time and nothing else running. Each old run was started together with its new counterpart on a core of its own (taskset), and the new run was repeated until the old one ended, so both met the same load; the ratio is the old CPU time over the mean of the new runs. The following table gives the result for commit da08eb2.
 

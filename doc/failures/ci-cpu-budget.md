@@ -1,6 +1,6 @@
 # CI over its CPU budget after the exact-code rows doubled their converter
 
-The CI run of 60cf277 took 144.9 CPU-minutes. The CI run of 034e71e took 157.2, with the same benches and every sign-off row printing the same figure. Both were `.ci/run` in a fresh clone on the same 8-core machine, with nothing else running. The budget is 150. The difference lay mostly in converter_pair (1488 and 1944 s) and mx2_gain (2153 and 2421 s), so the load on the host moves the total by about 8 %, and the design is not within the budget with margin.
+The CI run of 60cf277 took 144.9 CPU-minutes. The CI run of 034e71e took 157.2, with the same benches and every sign-off row printing the same figure. Both were `.ci/run` in a fresh clone on the same 8-core machine, with nothing else running. The budget is 150. The difference lay mostly in converter_pair (1488 and 1944 s) and mx2_gain (2153 and 2421 s), so the load on the host moves the total by about 8 %. A third CI run, of 29503c9, on the same benches, took 136.5 CPU-minutes. The budget is met in that run, but not with margin.
 
 The cause is the undisturbed copy that the exact-code rows need. A converter_pair run and a plain converter run of the same case at tt, run with `rusage all`, took the same 5.6 thousand timepoints and 26 thousand Newton iterations. The pair spent 70 s loading the device models against 28 s. Its 17 runs cost about as much as 46 plain runs. The d_buffer paths were not the cost: a pair without them took 139 s against 127 s with them, run side by side.
 
