@@ -62,8 +62,14 @@ Rinn  inn_src vinn 100
 
 * ---------------------------------------------------------- bias and clock
 Iibias 0 ibias pwl(0 0 {tramp} 10u)
-Vclk  clk_src 0 pulse(0 {vdd} {tclock} 1n 1n 124n 250n)
-Rclk  clk_src clk 50
+
+* CLK comes from the cell that the controller's constraints name as the
+* driver of its clock. Its supply follows VDDA but stays out of the
+* analog power.
+Vclkcell vclkcell 0 pwl(0 0 {tramp} {vdd})
+Vclk     clk_src 0 pulse(0 {vdd} {tclock} 1n 1n 124n 250n)
+Xclkcell clk_src 0 0 vclkcell vclkcell clk sky130_fd_sc_hd__clkbuf_4
+
 Vrstn rstn 0 pwl(0 0 {treset} 0 {treset + 1n} {vdd})
 * SEL steps from 00 to sel_to at sel_step; by default after the run
 Vsel0 sel0 0 pwl(0 0 {sel_step} 0 {sel_step + 1n} {vdd*(sel_to - 2*floor(sel_to/2))})

@@ -10,18 +10,21 @@ OLAN-doubler whole converter beside an undisturbed copy
 
 * ---------------------------------------------------------- controller delay
 * The controller runs with a d_cosim delay of 2 ns, the shortest that
-* takes the coarse solver settings, and reads a copy of CLK that leads
-* the converter's by 2 ns - ctl_delay where ctl_delay is shorter, so its
-* enables leave ctl_delay after the converter's edge.  A buffer on each
-* path adds the rest: only the converter under test sees ctl_delay, the
-* copy 2 ns.  A buffer delay must be positive, so 1 ps is the least.  The
-* comparators' outputs and SEL are then read up to 2 ns early; the
-* decisions settle a phase before the edge that takes them.
+* takes the coarse solver settings, and reads a copy of CLK, from a clock
+* cell of its own, that leads the converter's by 2 ns - ctl_delay where
+* ctl_delay is shorter, so its enables leave ctl_delay after the
+* converter's edge.  A buffer on each path adds the rest: only the
+* converter under test sees ctl_delay, the copy 2 ns.  A buffer delay
+* must be positive, so 1 ps is the least.  The comparators' outputs and
+* SEL are then read up to 2 ns early; the decisions settle a phase
+* before the edge that takes them.
 .param cosim_delay = 2n
 .param clock_lead  = {2n - min(ctl_delay, 2n)}
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/controller.vvp"]
 + delay={cosim_delay}
-Vclkc clkc 0 pulse(0 {vdd} {tclock - clock_lead} 1n 1n 124n 250n)
+Vclkc     clkc_src 0 pulse(0 {vdd} {tclock - clock_lead} 1n 1n 124n 250n)
+Xclkcellc clkc_src 0 0 vclkcell vclkcell clkc sky130_fd_sc_hd__clkbuf_4
+Xwclkc    clkc 0 wire
 aread [clkc rstn dp dn sel1 sel0] [d_clk d_rstn d_dp d_dn d_sel1 d_sel0] to_logic
 .model test_delay d_buffer rise_delay={max(ctl_delay - min(ctl_delay, 2n), 1p)}
 + fall_delay={max(ctl_delay - min(ctl_delay, 2n), 1p)}
@@ -63,7 +66,7 @@ Vinn2  inn_src2 0 pwl(0 {min(lead, vinn_dc)} {tpin(vinn_dc)} {vinn_dc}
 Rinn2  inn_src2 vinn2 100
 Iibias2 0 ibias2 pwl(0 0 {tramp} 10u)
 Vclk2  clk_src2 0 pulse(0 {vdd} {tclock} 1n 1n 124n 250n)
-Rclk2  clk_src2 clk2 50
+Xclk2  clk_src2 0 0 vclkcell vclkcell clk2 sky130_fd_sc_hd__clkbuf_4
 Ctbp2  tbp2 0 10p
 Ctbn2  tbn2 0 10p
 

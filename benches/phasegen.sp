@@ -5,15 +5,17 @@ OLAN-doubler phase generator on the 4 MHz clock
 .option num_threads=1
 
 * ================================================================== supplies
+* The clock cells have a supply of their own at the VDDA level, so the
+* power figure is the phase generator's alone.
 Vsupply_p vdda_p 0 {vdd}
 Vsupply_l vdda_l 0 {vdd}
+Vsupply_c vdda_c 0 {vdd}
 Vmid      vmid   0 0.9
 
 * ================================================================== clock
-* 50 % duty at the 50 % points. Rising edges at 10.5 ns + k 250 ns.
-Vclock clock_src 0 pulse(0 {vdd} 10n 1n 1n 124n 250n)
-Rclock clock_src clock 50
-Xwclock clock 0 wire
+* 50 % duty at the 50 % points. Rising edges at 10.5 ns + k 250 ns at the
+* input of each unit's clock cell.
+Vclock clock 0 pulse(0 {vdd} 10n 1n 1n 124n 250n)
 
 * ================================================================== enables
 * One frame excerpt, a clock a row:
@@ -22,8 +24,9 @@ Xwclock clock 0 wire
 *                with the residue sampled crossed
 *   k = 10       phi1 P1 of the last decision, phi2 ACQ
 *   k = 11, 12   acquisition
-* The phi2 enables change at the rising CLK edge plus delay, and the
-* phi1 enables at the falling edge plus delay, with 0.5 ns edges.
+* The phi2 enables change at the rising clock edge plus delay, and the
+* phi1 enables at the falling edge plus delay, with 0.5 ns edges, both
+* counted at the clock cell's input.
 * ENP13 is held high and ENP1 is low only for the phi1 of P3, as the
 * controller drives them. MX_RST, CS_IN and CF_CM are then on in every
 * phi1, CF_X in every phi1 but that of P3, and MX_RST passes from phi1
@@ -135,10 +138,16 @@ Xw   LINE VSSA wire
 * The same phase generator twice, with the enables at the two ends of
 * the controller's output delay. d_cosim cannot run at zero delay, so
 * 0.1 ns stands for an immediate controller.
-.subckt loaded_phasegen CLK DECP DECN MID VDDA VSSA params: delay=2n
+.subckt loaded_phasegen CLOCK DECP DECN MID VDDC VDDA VSSA params: delay=2n
 Xenables enacq enp2 enp4 enlat enp13 enp1 encross enable_source delay={delay}
 Xdecisions latch DECP DECN dp dn VSSA decision_source
-Xdut CLK enacq enp2 enp4 enlat enp13 enp1 encross dp dn
+
+* CLK comes from the cell that the controller's constraints name as the
+* driver of its clock, which is the same net.
+Xclockcell CLOCK VSSA VSSA VDDC VDDC clock_pin sky130_fd_sc_hd__clkbuf_4
+Xwclock    clock_pin VSSA wire
+
+Xdut clock_pin enacq enp2 enp4 enlat enp13 enp1 encross dp dn
 +    shrst shrstb shin shinb shloop shloopb shloopx shloopxb shfb shfbb mxrst mxrstb
 +    csin csinb csrefp csrefpb csrefn csrefnb csrefz csrefzb csout csoutb
 +    cfx cfout cfoutb cfcm cfcmb latch VDDA VSSA phasegen
@@ -176,8 +185,8 @@ Xlcfcmb   cfcmb   MID VDDA VSSA gateload_p
 Xllatch   latch   VDDA VSSA     strobeload
 .ends loaded_phasegen
 
-Xprompt clock decp decn vmid vdda_p 0 loaded_phasegen delay=0.1n
-Xlate   clock decp decn vmid vdda_l 0 loaded_phasegen delay=10n
+Xprompt clock decp decn vmid vdda_c vdda_p 0 loaded_phasegen delay=0.1n
+Xlate   clock decp decn vmid vdda_c vdda_l 0 loaded_phasegen delay=10n
 
 * ================================================================== measurement
 .control
@@ -187,7 +196,7 @@ foreach unit prompt late
   foreach line shrst shrstb shin shinb shloop shloopb shloopx shloopxb shfb shfbb mxrst mxrstb csin csinb csrefp csrefpb csrefn csrefnb csrefz csrefzb csout csoutb cfx cfout cfoutb cfcm cfcmb latch
     save x{$unit}.{$line}
   end
-  save x{$unit}.xdut.phi1e x{$unit}.xdut.phi2e
+  save x{$unit}.xdut.phi1e x{$unit}.xdut.phi2e x{$unit}.clock_pin
 end
 
 * Only edges matter, so the step may grow to 2 ns between them and
@@ -510,6 +519,26 @@ let inside = (t0 ge 510.5e-9) and (t1 le 2510.5e-9)
 let charge = mean(0.5*(i0 + i1)*(t1 - t0)*inside)*(npoints - 1)
 let power = charge*supply/2e-6
 
+* CLK pin at mid-phase, high in even halves, against the supply
+let clock_swing = 10
+foreach unit prompt late
+  let y1 = v(x{$unit}.clock_pin)[1,npoints-1]
+  let lowest_high = 10
+  let highest_low = -10
+  let h = 1
+  while h < nhalves
+    let level = vecmax(s{$&h}*y1 - (1 - s{$&h})*10)
+    if (h % 2) eq 0
+      let lowest_high = min(lowest_high, level)
+    else
+      let highest_low = max(highest_low, level)
+    end
+    let h = h + 1
+  end
+  let clock_swing = min(clock_swing, lowest_high - highest_low)
+end
+let clock_swing_pct = 100*clock_swing/supply
+
 * ================================================================== figures
 * Every figure needs its edges to exist. A design that loses a line
 * prints no timing figure, so the run fails.
@@ -549,6 +578,7 @@ else
 end
 let power_mw = power*1e3
 echo "power_mw = $&power_mw"
+echo "clock_swing_pct = $&clock_swing_pct"
 echo "decode_errors = $&decode_errors"
 echo "logic_errors = $&logic_errors"
 .endc

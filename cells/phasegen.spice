@@ -95,14 +95,16 @@ XMBP YB H VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.
 + CFX CFOUT CFOUTB CFCM CFCMB LATCH VDDA VSSA
 
 * clock input
-Xclkb CLK clkb VDDA VSSA phasegen_inv wn=0.84 wp=2 $ drives one NOR and one inverter
-Xclk  clkb clk VDDA VSSA phasegen_inv wn=0.84 wp=2 $ drives one NOR
+* Node names are case-blind, so the buffered clock must not be called
+* clk: it would be the CLK pin, and the two inverters a latch on it.
+Xclkb CLK clkb VDDA VSSA phasegen_inv wn=0.84 wp=2   $ drives one NOR and one inverter
+Xclk  clkb clock VDDA VSSA phasegen_inv wn=0.84 wp=2 $ drives one NOR
 
 * cross-coupled core
 * Each early phase starts only after the other main phase has been low
 * for the length of its feedback chain, which sets the non-overlap.
 Xstart1 clkb back2 phi1e VDDA VSSA phasegen_nor2 wn=0.84 wp=3 $ four gate loads
-Xstart2 clk  back1 phi2e VDDA VSSA phasegen_nor2 wn=0.84 wp=3 $ four gate loads
+Xstart2 clock back1 phi2e VDDA VSSA phasegen_nor2 wn=0.84 wp=3 $ four gate loads
 
 * early-to-main delay
 Xlead1 phi1e lead1 VDDA VSSA phasegen_rcdelay rlength=36 cside=6 $ lead over 1.5 ns at every corner

@@ -536,3 +536,26 @@ the budget of 150, and that of 29503c9 in 136.5; the margin stands open in
        to 0.0243 % at ff_hot in the CI run of 9dbdc65); the stage alone
        0.0194 % at ff_hot; the crossings 0.0124 to 0.0172 % (README,
        crossings). The pending row of the design target is removed.
+
+7 Drive of the phase generator's pins
+=====================================
+
+The finding below came from clocking the converter through the cell that
+the controller's constraints name as the driver of its clock.
+
+.. list-table:: Pin-drive findings
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Finding
+     - Severity
+     - Repair
+     - Test or run
+   * - D1
+     - The buffered clock's node clk was the CLK pin, so two inverters
+       latched it, and a clkbuf_4 could not clock the converter at ss_cold.
+     - high
+     - Inner node for the buffered clock; the benches clock CLK through a
+       clkbuf_4.
+     - Row ``phase_clock_cell``.

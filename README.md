@@ -241,7 +241,7 @@ The converter's pins are listed in the following table.
 | VINP, VINN | in | differential input, 1.6 V p-p about 0.9 V |
 | VREFP, VREFN | in | references, 1.3 V and 0.5 V, with 10 ohm and 1 nF of board decoupling |
 | IBIAS | in | 10 uA bias current into the chip |
-| CLK | in | 4 MHz, 50 % duty |
+| CLK | in | 4 MHz, 50 % duty, full swing from a CMOS output such as sky130_fd_sc_hd__clkbuf_4 on the VDDA level, which the benches use; the load is one inverter and the wiring |
 | RSTN | in | asynchronous reset of the controller, active low, held for at least two rising edges of CLK |
 | SEL[1:0] | in | test-bus select, applied in acquisition only |
 | CODE[9:0], VALID | out | conversion result, updated at the rising edge of clock 0 |
