@@ -48,11 +48,11 @@ The converter is specified over the conditions in the following table.
 | VREFP, VREFN | | 1.3, 0.5 | | V |
 | Bias current into IBIAS | | 10 | | uA |
 
-The input common mode sets where the S/H's summing nodes sit after the first hold, which moves them by about 0.8 (VCMO - VIN_CM), and OTA1's tail has the least headroom at ss_cold. At both ends of the range, at ss_cold on nominal devices, the three DC inputs of section 4 converted to their ideal codes and the multiply-by-two gain error read 0.0132 % (0.8 V) and 0.0141 % (1.0 V), against 0.04 %, and the input-referred offset at most 0.0013 LSB (rows `input_cm_codes`, `input_cm_gain` and `input_cm_offset` in the CI run of 60cf277).
+The input common mode sets where the S/H's summing nodes sit after the first hold, which moves them by about 0.8 (VCMO - VIN_CM), and OTA1's tail has the least headroom at ss_cold. At both ends of the range, at ss_cold on nominal devices, the three DC inputs of section 4 converted to their ideal codes and the multiply-by-two gain error read 0.0136 % (0.8 V) and 0.0141 % (1.0 V), against 0.04 %, and the input-referred offset at most 0.0026 LSB (rows `input_cm_codes`, `input_cm_gain` and `input_cm_offset` in the CI run of dd5e22d).
 
 ## 4 Electrical characteristics
 
-The figures in this section come from the CI run of 60cf277 on 2026-12-23, `.ci/run` in a fresh clone, which ran `signoff run` on both sign-off configurations, unless a row names another run. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 125 C, 1.98 V, resistors and capacitors low). Min and max cover the three corners and, where a row runs with mismatch, 8 fixed mismatch seeds at each corner. Typical is the tt corner on nominal devices where the row has such a run, and otherwise the median of the 8 tt seeds. Every model run means the three corners on nominal devices and the 24 seeds, 27 runs. "Extracted" marks a bench that holds the drawn MX2 stage as extracted, with the other blocks as transistor-level schematics with estimated wire loads. "Model" marks the real-number model, whose parameters come from transistor runs at the same corner and seed.
+The figures in this section come from the CI run of dd5e22d on 2026-12-23, `.ci/run` in a fresh clone, which ran `signoff run` on both sign-off configurations, unless a row names another run. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 125 C, 1.98 V, resistors and capacitors low). Min and max cover the three corners and, where a row runs with mismatch, 8 fixed mismatch seeds at each corner. Typical is the tt corner on nominal devices where the row has such a run, and otherwise the median of the 8 tt seeds. Every model run means the three corners on nominal devices and the 24 seeds, 27 runs. "Extracted" marks a bench that holds the drawn MX2 stage as extracted, with the other blocks as transistor-level schematics with estimated wire loads. "Model" marks the real-number model, whose parameters come from transistor runs at the same corner and seed.
 
 The converter's characteristics are listed in the following table.
 
@@ -61,18 +61,18 @@ The converter's characteristics are listed in the following table.
 | Resolution | | | 10 | | bit | |
 | Conversion rate | CLK 4 MHz | | 62.5 | | kS/s | |
 | Latency, sampling instant to CODE | | | 20 | | CLK periods | |
-| Offset error, magnitude | 24 seeds | 0.001 | 0.008 | 0.018 | LSB | extracted, `mx2_gain` |
+| Offset error, magnitude | 24 seeds | 0.000 | 0.009 | 0.020 | LSB | extracted, `mx2_gain` |
 | Offset drift, -40 to 125 C | tt, 8 seeds, `make drift` at 973c9fa | 0.001 | 0.005 | 0.009 | LSB | extracted, `mx2_gain` |
-| Offset error | every model run | -0.08 | -0.05 | 0.08 | LSB | model |
-| Gain error, full scale | every model run | -0.073 | 0.000 | 0.020 | % | model |
-| Gain error of the multiply-by-two | 24 seeds | 0.0125 | 0.0133 | 0.0195 | % | extracted, `mx2_gain` |
-| DNL | every model run | 0.30 | 0.45 | 0.55 | LSB | model |
-| INL | every model run | 0.24 | 0.35 | 0.58 | LSB | model |
+| Offset error | every model run | -0.08 | -0.05 | 0.05 | LSB | model |
+| Gain error, full scale | every model run | -0.083 | -0.010 | 0.029 | % | model |
+| Gain error of the multiply-by-two | 24 seeds | 0.0124 | 0.0133 | 0.0177 | % | extracted, `mx2_gain` |
+| DNL | every model run | 0.30 | 0.35 | 0.50 | LSB | model |
+| INL | every model run | 0.24 | 0.32 | 0.52 | LSB | model |
 | Missing codes | every model run | | 0 | 0 | | model |
-| SNDR | 31.2 kHz, 0.78 V amplitude, every model run | 57.77 | 59.57 | 60.55 | dB | model |
+| SNDR | 31.2 kHz, 0.78 V amplitude, every model run | 57.74 | 59.61 | 60.54 | dB | model |
 | Input noise | estimate from .noise | 0.169 | 0.240 | 0.343 | LSB rms | extracted |
 | Comparator threshold error | 24 seeds | 1.0 | 5.0 | 11.0 | mV | schematic |
-| Analog power | mid-scale input | 1.469 | 1.694 | 1.968 | mW | extracted, `converter` |
+| Analog power | mid-scale input | 1.468 | 1.693 | 1.966 | mW | extracted, `converter` |
 | OTA start-up after the supply ramp | nominal devices | 0.467 | 0.565 | 0.588 | us | extracted, `ota_startup` |
 | First code after power-up, right | ss_cold, 4 seeds, `make power-up` at 9dbdc65 | | | 6.25 | us after the supply is up | extracted, `converter` |
 
@@ -100,7 +100,7 @@ The plot is made by `make plots` (scripts/datasheet_plots.py) from the ramp reco
 
 ## 7 Spectrum
 
-The spectrum below is that of the same model run, a coherent sine of 1023 cycles in 2048 samples (31.2 kHz at 62.5 kS/s) at 0.78 V amplitude. Its SNDR is 57.97 dB. Over every model run the SNDR lies between 57.77 and 60.55 dB, where ideal 10-bit quantization gives 62.0 dB, and the sampled noise takes most of the difference.
+The spectrum below is that of the same model run, a coherent sine of 1023 cycles in 2048 samples (31.2 kHz at 62.5 kS/s) at 0.78 V amplitude. Its SNDR is 57.98 dB. Over every model run the SNDR lies between 57.74 and 60.54 dB, where ideal 10-bit quantization gives 62.0 dB, and the sampled noise takes most of the difference.
 
 ![Spectrum near Nyquist](spectrum.png)
 
@@ -108,13 +108,13 @@ The plot is made by the same script from the sine record of that run.
 
 ## 8 Power
 
-The analog power of one conversion at mid-scale input is given in the following table. It counts VDDA and both reference pins and leaves out the controller, which the benches simulate as logic.
+The analog power of one conversion at mid-scale input is given in the following table. It counts VDDA and both reference pins and leaves out the controller, which the benches simulate as logic, and the cell that drives CLK.
 
 | Corner | Power (mW) |
 |---|---|
-| tt (27 C, 1.8 V) | 1.694 |
-| ss_cold (-40 C, 1.62 V) | 1.469 |
-| ff_hot (125 C, 1.98 V) | 1.968 |
+| tt (27 C, 1.8 V) | 1.693 |
+| ss_cold (-40 C, 1.62 V) | 1.468 |
+| ff_hot (125 C, 1.98 V) | 1.966 |
 
 The specification limits the analog power at the typical corner to 3 mW.
 
@@ -137,7 +137,7 @@ The test bus shows the signals in the following table on TBP and TBN. SEL is app
 
 Each bus pin sits behind about 400 kohm of res_high_po and may carry at most 10 pF of pad, protection and probe. A selected bus then loads the residue and the taps by at most 2 uA and changes no code, and the pins settle with a time constant of about 4 us. The bus shows levels, and residues with the clock slowed down.
 
-No input, reference or clock pin may rise above VDDA + 0.3 V, because the p+ junctions of the PMOS switches at VREFP and at the input would forward-bias into their n-wells. Within that limit a pin may lead VDDA during power-up. With VREFP, VREFN, VINP and VINN each 0.3 V above VDDA until it reached its level, the largest current into VREFP was 0.060 mA and into VINP 0.017 mA at ff_hot, against 1 mA (rows `ramp_lead_vrefp_current` and `ramp_lead_vinp_current` in the CI run of 60cf277), and the code at mid-scale was exact.
+No input, reference or clock pin may rise above VDDA + 0.3 V, because the p+ junctions of the PMOS switches at VREFP and at the input would forward-bias into their n-wells. Within that limit a pin may lead VDDA during power-up. With VREFP, VREFN, VINP and VINN each 0.3 V above VDDA until it reached its level, the largest current into VREFP was 0.060 mA and into VINP 0.017 mA at ff_hot, against 1 mA (rows `ramp_lead_vrefp_current` and `ramp_lead_vinp_current` in the CI run of dd5e22d), and the code at mid-scale was exact.
 
 After power-up, RSTN must be held for two rising edges of CLK. With the supply ramped in 0.5 us, CLK started as the supply reached its level and RSTN released 0.4 us later, the first code at mid-scale was exact in all 4 mismatch seeds at ss_cold (`make power-up` at 9dbdc65). It appeared 5.85 us after RSTN and 6.25 us after the supply was up, and the S/H took its sample 1.24 us after the supply was up.
 
@@ -150,7 +150,7 @@ The following items are open, each with its figure in `signoff/pending`.
 | OTA output common mode under mismatch | 2 of 24 seeds settle just outside the 10 mV band about VCMO (10.73 mV at ss_cold seed 6 and 10.35 mV at ss_cold seed 5). Their start-up to their own final common mode is within 0.62 us, as for every seed. |
 | Input noise | The estimate reaches 0.343 LSB rms at ff_hot against the specification's stretch goal of 0.3 LSB. |
 | Layout | Only the MX2 stage is drawn. The S/H, comparators, phase generator, bias, test bus, top level and pads are simulated as schematics with estimated wire loads, and the controller is routed alone. |
-| Linearity on transistors | DNL, INL and SNDR come from the model. The transistors convert three DC inputs and two over-range inputs at each corner, and the model's first residue agrees with theirs within 0.31 mV on nominal devices and within 0.65 mV over the 24 seeds. |
+| Linearity on transistors | DNL, INL and SNDR come from the model. The transistors convert three DC inputs and two over-range inputs at each corner, and the model's first residue agrees with theirs within 0.26 mV on nominal devices and within 0.87 mV over the 24 seeds. |
 
 The controller's SEL synchronizer has no reset, so RSTN must be held for at least two rising edges of CLK (section 2).
 

@@ -10,3 +10,5 @@ Three attempts to pay for it elsewhere failed. Each was run side by side with th
 3. Device bypass (option bypass=1) in the converter deck at tt. It took 0.75 times the time, but the mid-scale code read 521 in place of 520 and the held input moved by 0.77 mV. Gear integration took 1.6 times as long, and abstol of 1e-10 or 1e-9 left the iteration count unchanged.
 
 Not tried: reusing the loop bench's operating point across its seven AC sweeps. Each sweep solves the operating point again, with gmin stepping at ss_cold (224 s for that run in the second CI run). This is the next place to look, worth up to about 6 CPU-minutes.
+
+A fourth CI run, of dd5e22d, took 151.4 CPU-minutes, after the phase generator and converter benches began to clock CLK through a sky130_fd_sc_hd__clkbuf_4 (the note on the clock pin). The mid-scale converter deck at tt with the cell and the same deck with the former 50 ohm source, run in turn three times each, took 1.03 times the CPU time with the cell (median; 1.005 to 1.23 pair by pair) and 4208 against 4215 timepoints. The cell thus adds about 1.5 CPU-minutes over the converter's 47 runs, and the rest of the rise over 29503c9 lies within the spread of the three earlier runs.
