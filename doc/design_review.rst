@@ -554,7 +554,7 @@ the controller's constraints name as the driver of its clock.
      - Test or run
    * - D1
      - The buffered clock's node clk was the CLK pin, so two inverters
-       latched it, and a clkbuf_4 could not clock the converter at ss_cold.
+       latched it and a clkbuf_4 could not clock ss_cold.
      - high
      - Inner node for the buffered clock; the benches clock CLK through a
        clkbuf_4.

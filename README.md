@@ -97,7 +97,7 @@ The terms were separated by runs that vary one of them, all on nominal devices.
 | schematic stage | 0.0112 % | the same with `--schematic` |
 | extracted stage with its 6 fF of coupling to XN, XP, FA and FB removed | 0.0073 % | scratch copy of that deck |
 
-The largest term is the wiring capacitance between the summing nodes, the Cf top plates and the nets beside them (Cs and Cf bottom plates, VCMI and the reset line), about 0.015 %. Capacitance from these nodes to ground cancels in the four phases, but coupling to a node that moves with the residue does not. On that three-clock bench the longer phases took 0.005 % off at ss_cold, but most of it was the step into P1 that the bench made and the converter does not; on the present bench the longer phases changed the error by at most 0.0021 % at every crossing (section 2.4), so settling is a minor term. The finite gain of OTA2 (A0 of at least 98 dB over the swing at every corner, from `ota_loop`) gives under 0.004 %. With mismatch the CI run of dd5e22d gave 0.0124 to 0.0147 % at tt, 0.0127 to 0.0149 % at ss_cold and 0.0165 to 0.0177 % at ff_hot. The CI run of 60cf277, with the phase generator before the mend of its clock input (doc/failures, the note on the clock pin), gave 0.0125 to 0.0146 %, 0.0125 to 0.0158 % and 0.0173 to 0.0195 %. Run side by side at ff_hot with samples 1 and 2, whose S/H and loop offsets agreed within 4 uV, the mend moved the d = 0 region from 0.0182 and 0.0195 % to 0.0174 and 0.0172 % and the other regions by at most 0.0005 %, and on nominal devices it moved the worst region by at most 0.0003 % at both input common modes. The cause of the larger shift under mismatch was not run down. The CI run of 9dbdc65, before the summing-node switches lost the metal 1 beside the output wiring (section 2.5), gave 0.0168 to 0.0202 %, 0.0163 to 0.0193 % and 0.0218 to 0.0243 %. The earlier bench took its first pair 0.5 us after the supply ramp, while the summing nodes and Cf top plates were still returning from floating through the ramp, and on the same samples that pair alone read 0.0027 to 0.0242 % at ss_cold. The excess of the earlier ss_cold figure (0.0286 %) over the other corners was therefore the bench's and not the wiring's. The bench now starts the clock after the ramp with the stage in acquisition and takes its first input when the ladder taps and both output common modes are within 15 uV, and a copy with the pairs in another order read every pair within 0.0013 %, the scatter of the bench's reltol of 2e-4 (doc/failures, the note on the first pair). The design target of half the limit, 0.02 %, is now met at every corner and seed; ff_hot, where the coupling term is largest, keeps the least margin.
+The largest term is the wiring capacitance between the summing nodes, the Cf top plates and the nets beside them (Cs and Cf bottom plates, VCMI and the reset line), about 0.015 %. Capacitance from these nodes to ground cancels in the four phases, but coupling to a node that moves with the residue does not. On that three-clock bench the longer phases took 0.005 % off at ss_cold, but most of it was the step into P1 that the bench made and the converter does not; on the present bench the longer phases changed the error by at most 0.0021 % at every crossing (section 2.4), so settling is a minor term. The finite gain of OTA2 (A0 of at least 98 dB over the swing at every corner, from `ota_loop`) gives under 0.004 %. With mismatch the CI run of dd5e22d gave 0.0124 to 0.0147 % at tt, 0.0127 to 0.0149 % at ss_cold and 0.0165 to 0.0177 % at ff_hot; how the mend of the clock input moved the ff_hot seeds is in doc/failures, the note on the clock pin. The CI run of 9dbdc65, before the summing-node switches lost the metal 1 beside the output wiring (section 2.5), gave 0.0168 to 0.0202 %, 0.0163 to 0.0193 % and 0.0218 to 0.0243 %. The earlier bench took its first pair 0.5 us after the supply ramp, while the summing nodes and Cf top plates were still returning from floating through the ramp, and on the same samples that pair alone read 0.0027 to 0.0242 % at ss_cold. The excess of the earlier ss_cold figure (0.0286 %) over the other corners was therefore the bench's and not the wiring's. The bench now starts the clock after the ramp with the stage in acquisition and takes its first input when the ladder taps and both output common modes are within 15 uV, and a copy with the pairs in another order read every pair within 0.0013 %, the scatter of the bench's reltol of 2e-4 (doc/failures, the note on the first pair). The design target of half the limit, 0.02 %, is now met at every corner and seed; ff_hot, where the coupling term is largest, keeps the least margin.
 
 ### 2.2 Offset
 
@@ -176,7 +176,7 @@ The summing-node switches are single nfet_01v8_lvt devices of 1 um at 0.6 V, 2.5
 
 ### 2.7 Run time
 
-Every run is one ngspice thread. The following table gives the time between the start and the end of each run (a deck's run.sp and run.log, a command bench's command.log.cmd and command.log), printed by `scripts/bench_times.py` at the end of the CI run of dd5e22d, `.ci/run` with CI=true in a fresh clone with shared/ copied beside it and an empty HOME, on 8 cores. It is wall time with at most eight runs at once on 8 cores, so it is close to each run's CPU time. That CI run took 151.4 CPU-minutes, as `scripts/run_tests.sh` prints it at its end, against the project's present budget of 150. Three earlier CI runs, of 60cf277, 034e71e and 29503c9, on benches whose CLK came from an ideal source through 50 ohm, took 144.9, 157.2 and 136.5 CPU-minutes with every sign-off row and fault printing the same. The machine's load thus moves the total by up to 15 %. A converter run at tt with the clock cell took 1.03 times the CPU time of the same deck without it (the median of three pairs run in turn, 1.005 to 1.23), with 4208 timepoints against 4215. Two of the four runs missed the budget, and the margin stands open in `signoff/pending` (row `ci_cpu`). On a 2-core machine the run is about an hour and a quarter of CI.
+Every run is one ngspice thread. The following table gives the time between the start and the end of each run (a deck's run.sp and run.log, a command bench's command.log.cmd and command.log), printed by `scripts/bench_times.py` at the end of the CI run of dd5e22d, `.ci/run` with CI=true in a fresh clone with shared/ copied beside it and an empty HOME, on 8 cores. It is wall time with at most eight runs at once on 8 cores, so it is close to each run's CPU time. That CI run took 151.4 CPU-minutes, as `scripts/run_tests.sh` prints it at its end, against the project's present budget of 150, which stands open in `signoff/pending` (row `ci_cpu`, with the earlier runs and the cost of the clock cell in doc/failures, the note on the CI budget). On a 2-core machine the run is about an hour and a quarter of CI.
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
@@ -212,7 +212,7 @@ Weighted by the old run counts (20 converter runs, 24 each of comparator and mx2
 
 ## 3 Use
 
-Two commands do all the set-up on a fresh machine of this kind. The first builds the controller and the drawn stage and runs one conversion on transistors at the typical corner for each of three DC inputs, near codes 128, 520 and 960, printing each code with its ideal code (52 s in all on 8 cores in a fresh clone of commit e7cfb7b with an empty HOME, set-up included); the second builds the drawn stage and runs the project's tests and the sign-off.
+Two commands do all the set-up on a fresh machine of this kind. The first builds the controller and the drawn stage and runs one conversion on transistors at the typical corner for each of three DC inputs, near codes 128, 520 and 960, printing each code with its ideal code (63 s in all on 8 cores in a fresh clone of commit d04fe39 with an empty HOME, set-up included); the second builds the drawn stage and runs the project's tests and the sign-off.
 
 ```
 make convert
