@@ -137,7 +137,8 @@ Xw   LINE VSSA wire
 * ================================================================== device under test
 * The same phase generator twice, with the enables at the two ends of
 * the controller's output delay. d_cosim cannot run at zero delay, so
-* 0.1 ns stands for an immediate controller.
+* 0.1 ns after the edge at the clock cell's input stands for an
+* immediate controller.
 .subckt loaded_phasegen CLOCK DECP DECN MID VDDC VDDA VSSA params: delay=2n
 Xenables enacq enp2 enp4 enlat enp13 enp1 encross enable_source delay={delay}
 Xdecisions latch DECP DECN dp dn VSSA decision_source
