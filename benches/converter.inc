@@ -64,8 +64,8 @@ Rinn  inn_src vinn 100
 Iibias 0 ibias pwl(0 0 {tramp} 10u)
 
 * CLK comes from the cell that the controller's constraints name as the
-* driver of its clock. Its supply follows VDDA but stays out of the
-* analog power.
+* driver of its clock. The supply of the controller's cells follows VDDA
+* but stays out of the analog power.
 Vclkcell vclkcell 0 pwl(0 0 {tramp} {vdd})
 Vclk     clk_src 0 pulse(0 {vdd} {tclock} 1n 1n 124n 250n)
 Xclkcell clk_src 0 0 vclkcell vclkcell clk sky130_fd_sc_hd__clkbuf_4
@@ -92,15 +92,18 @@ actl [d_clk d_rstn d_dp d_dn d_sel1 d_sel0]
 +  d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid] controller
 .model to_pin dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 
-Rea   ea   enacq 1k
-Rep2  ep2  enp2  1k
-Rep4  ep4  enp4  1k
-Rel   el   enlat 1k
-Rep13 ep13 enp13 1k
-Rep1  ep1  enp1  1k
-Rex   ex   encross 1k
-Res1  es1  sela1 1k
-Res0  es0  sela0 1k
+* The enables leave through the cell that the routed controller places
+* on them. En_p13, tied high there by a conb_1, takes the same delay cell
+* here, so that it follows the controller's logic.
+Xcea   ea   0 0 vclkcell vclkcell enacq   sky130_fd_sc_hd__clkdlybuf4s15_1
+Xcep2  ep2  0 0 vclkcell vclkcell enp2    sky130_fd_sc_hd__clkdlybuf4s15_1
+Xcep4  ep4  0 0 vclkcell vclkcell enp4    sky130_fd_sc_hd__clkdlybuf4s15_1
+Xcel   el   0 0 vclkcell vclkcell enlat   sky130_fd_sc_hd__clkdlybuf4s15_1
+Xcep13 ep13 0 0 vclkcell vclkcell enp13   sky130_fd_sc_hd__clkdlybuf4s15_1
+Xcep1  ep1  0 0 vclkcell vclkcell enp1    sky130_fd_sc_hd__clkdlybuf4s15_1
+Xcex   ex   0 0 vclkcell vclkcell encross sky130_fd_sc_hd__clkdlybuf4s15_1
+Res1   es1  sela1 1k
+Res0   es0  sela0 1k
 
 acode [d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid]
 + [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid] to_pin

@@ -5,8 +5,8 @@ OLAN-doubler phase generator on the 4 MHz clock
 .option num_threads=1
 
 * ================================================================== supplies
-* The clock cells have a supply of their own at the VDDA level, so the
-* power figure is the phase generator's alone.
+* The clock and enable cells have a supply of their own at the VDDA
+* level, so the power figure is the phase generator's alone.
 Vsupply_p vdda_p 0 {vdd}
 Vsupply_l vdda_l 0 {vdd}
 Vsupply_c vdda_c 0 {vdd}
@@ -26,12 +26,15 @@ Vclock clock 0 pulse(0 {vdd} 10n 1n 1n 124n 250n)
 *   k = 11, 12   acquisition
 * The phi2 enables change at the rising clock edge plus delay, and the
 * phi1 enables at the falling edge plus delay, with 0.5 ns edges, both
-* counted at the clock cell's input.
+* counted from the clock cell's input to the enable cells' inputs.
 * ENP13 is held high and ENP1 is low only for the phi1 of P3, as the
 * controller drives them. MX_RST, CS_IN and CF_CM are then on in every
 * phi1, CF_X in every phi1 but that of P3, and MX_RST passes from phi1
 * early to phi2 early in acquisition.
-.subckt enable_source ENACQ ENP2 ENP4 ENLAT ENP13 ENP1 ENCROSS params: delay=2n
+* Each pin is driven by the cell that the routed controller places on
+* it: a clkdlybuf4s15_1 on every enable and the HI side of a conb_1 on
+* ENP13, which the controller holds high.
+.subckt enable_source ENACQ ENP2 ENP4 ENLAT ENP13 ENP1 ENCROSS VDDC params: delay=2n
 Vacq  acq_src  0 pwl(0 {vdd} {510.5n+delay} {vdd} {511n+delay} 0
 +                    {2510.5n+delay} 0 {2511n+delay} {vdd})
 Vp2   p2_src   0 pwl(0 0
@@ -52,19 +55,18 @@ Vlat  lat_src  0 pwl(0 0
 +                    {1510.5n+delay} 0 {1511n+delay} {vdd} {1760.5n+delay} {vdd} {1761n+delay} 0
 +                    {2010.5n+delay} 0 {2011n+delay} {vdd} {2260.5n+delay} {vdd} {2261n+delay} 0
 +                    {2510.5n+delay} 0 {2511n+delay} {vdd} {2760.5n+delay} {vdd} {2761n+delay} 0)
-Vp13  p13_src  0 dc {vdd}
 Vp1   p1_src   0 pwl(0 {vdd}
 +                    {635.5n+delay} {vdd} {636n+delay} 0 {885.5n+delay} 0 {886n+delay} {vdd}
 +                    {1135.5n+delay} {vdd} {1136n+delay} 0 {1385.5n+delay} 0 {1386n+delay} {vdd}
 +                    {1635.5n+delay} {vdd} {1636n+delay} 0 {1885.5n+delay} 0 {1886n+delay} {vdd}
 +                    {2135.5n+delay} {vdd} {2136n+delay} 0 {2385.5n+delay} 0 {2386n+delay} {vdd})
-Racq  acq_src  ENACQ 1k
-Rp2   p2_src   ENP2  1k
-Rp4   p4_src   ENP4  1k
-Rlat  lat_src  ENLAT 1k
-Rp13  p13_src  ENP13 1k
-Rp1   p1_src   ENP1  1k
-Rx    x_src    ENCROSS 1k
+Xacq  acq_src 0 0 VDDC VDDC ENACQ   sky130_fd_sc_hd__clkdlybuf4s15_1
+Xp2   p2_src  0 0 VDDC VDDC ENP2    sky130_fd_sc_hd__clkdlybuf4s15_1
+Xp4   p4_src  0 0 VDDC VDDC ENP4    sky130_fd_sc_hd__clkdlybuf4s15_1
+Xlat  lat_src 0 0 VDDC VDDC ENLAT   sky130_fd_sc_hd__clkdlybuf4s15_1
+Xp1   p1_src  0 0 VDDC VDDC ENP1    sky130_fd_sc_hd__clkdlybuf4s15_1
+Xx    x_src   0 0 VDDC VDDC ENCROSS sky130_fd_sc_hd__clkdlybuf4s15_1
+Xp13  0 0 VDDC VDDC ENP13 p13_low   sky130_fd_sc_hd__conb_1
 Xwacq ENACQ 0 wire
 Xwp2  ENP2  0 wire
 Xwp4  ENP4  0 wire
@@ -140,7 +142,7 @@ Xw   LINE VSSA wire
 * 0.1 ns after the edge at the clock cell's input stands for an
 * immediate controller.
 .subckt loaded_phasegen CLOCK DECP DECN MID VDDC VDDA VSSA params: delay=2n
-Xenables enacq enp2 enp4 enlat enp13 enp1 encross enable_source delay={delay}
+Xenables enacq enp2 enp4 enlat enp13 enp1 encross VDDC enable_source delay={delay}
 Xdecisions latch DECP DECN dp dn VSSA decision_source
 
 * CLK comes from the cell that the controller's constraints name as the
@@ -198,12 +200,22 @@ foreach unit prompt late
     save x{$unit}.{$line}
   end
   save x{$unit}.xdut.phi1e x{$unit}.xdut.phi2e x{$unit}.clock_pin
+  foreach enable acq p2 p4 lat cross p13 p1
+    save x{$unit}.xdut.{$enable}
+  end
+  foreach enable acq p2 p4 lat x p1
+    save x{$unit}.xenables.{$enable}_src
+  end
 end
 
 * Only edges matter, so the step may grow to 2 ns between them and
-* reltol is relaxed from the configuration's 1e-4. At tt that moved
-* every timing figure by under 5 ps.
+* reltol is relaxed from the configuration's 1e-4. Chgtol is cut to
+* 1 fC, below the charge of a latch's storage node, which the step
+* control would otherwise ignore: an enable latch then flipped in the
+* step that took a phase edge elsewhere. At tt and ff_hot every timing
+* figure came within 2 ps of a run at 1e-4 and 0.1 ns.
 option reltol=1e-3
+option chgtol=1e-15
 option klu
 tran 0.1n 3220n 0 2n
 
@@ -540,6 +552,36 @@ foreach unit prompt late
 end
 let clock_swing_pct = 100*clock_swing/supply
 
+* latched enables at mid-phase of the phase they gate, against the level
+* that their cell was given; ENP13's cell is tied high
+set latched = ( acq p2 p4 lat cross p13 p1 )
+set sources = ( acq p2 p4 lat x p13 p1 )
+compose gated_phase values 2 2 2 2 2 1 1
+let enable_level = 10
+foreach unit prompt late
+  let i = 0
+  while i < 7
+    let index = i + 1
+    set latch = $latched[$&index]
+    set source = $sources[$&index]
+    let y1 = v(x{$unit}.xdut.{$latch})[1,npoints-1]
+    if i = 5
+      let want1 = 0*y1 + supply
+    else
+      let want1 = v(x{$unit}.xenables.{$source}_src)[1,npoints-1]
+    end
+    let h = gated_phase[i]
+    while h < nhalves
+      let level = vecmax(s{$&h}*y1 - (1 - s{$&h})*10)
+      let want = vecmax(s{$&h}*want1 - (1 - s{$&h})*10) gt half
+      let enable_level = min(enable_level, want*level + (1 - want)*(supply - level))
+      let h = h + 2
+    end
+    let i = i + 1
+  end
+end
+let enable_level_pct = 100*enable_level/supply
+
 * ================================================================== figures
 * Every figure needs its edges to exist. A design that loses a line
 * prints no timing figure, so the run fails.
@@ -580,6 +622,7 @@ end
 let power_mw = power*1e3
 echo "power_mw = $&power_mw"
 echo "clock_swing_pct = $&clock_swing_pct"
+echo "enable_level_pct = $&enable_level_pct"
 echo "decode_errors = $&decode_errors"
 echo "logic_errors = $&logic_errors"
 .endc

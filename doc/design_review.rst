@@ -540,8 +540,9 @@ the budget of 150, and that of 29503c9 in 136.5; the margin stands open in
 7 Drive of the phase generator's pins
 =====================================
 
-The finding below came from clocking the converter through the cell that
-the controller's constraints name as the driver of its clock.
+The findings below came from driving the phase generator's pins from the
+cells that the controller's constraints and its routed netlist place on
+them.
 
 .. list-table:: Pin-drive findings
    :header-rows: 1
@@ -559,3 +560,10 @@ the controller's constraints name as the driver of its clock.
      - Inner node for the buffered clock; the benches clock CLK through a
        clkbuf_4.
      - Row ``phase_clock_cell``.
+   * - D2
+     - The enable latches' always-on keeper beat a clkdlybuf4s15_1 at
+       ss_cold, so the latches kept their state.
+     - high
+     - Keeper clocked off while transparent; the benches drive the
+       enables through the routed cells.
+     - Row ``phase_enable_cells``.
