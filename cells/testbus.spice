@@ -69,7 +69,8 @@ XMtien BUSN off VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 * 400 kohm. The bus is for levels and a slowed clock (4 us into 10 pF).
 * With 40 kohm the load lowered OTA2's gain over a phase enough to give
 * 0.042 % gain error with the residue selected; 400 kohm gave 0.0069 %,
-* against 0.0065 % deselected, and draws at most 2 uA from a tap.
+* against 0.0065 % deselected. A pin charging from VSSA draws the
+* selected level over 400 kohm.
 XRBP BUSP TBP VSSA sky130_fd_pr__res_high_po w=0.35 l=400
 XRBN BUSN TBN VSSA sky130_fd_pr__res_high_po w=0.35 l=400
 

@@ -251,7 +251,7 @@ The converter's pins are listed in the following table.
 
 No input, reference or clock pin may rise above VDDA + 0.3 V, because the p+ junctions of the PMOS switches at VREFP and at the input would forward-bias into their n-wells. Every bench ramps each pin with VDDA, and the converter's own rows hold the ramp currents into VREFP and VINP under 1 mA.
 
-The test bus carries the signals in the following table. With SEL = 00 both bus pins are tied to VSSA. Each pin sits behind about 400 kohm of res_high_po, so a selected bus loads the residue and the taps by at most 2 uA, and the pins settle with a time constant of about 4 us into 10 pF. The bus shows levels, and residues with the clock slowed down. With 40 kohm the load had raised the gain error to 0.042 % with the residue selected.
+The test bus carries the signals in the following table. With SEL = 00 both bus pins are tied to VSSA. Each pin sits behind about 400 kohm of res_high_po, and the pins settle with a time constant of about 4 us into 10 pF. While a pin charges from VSSA after a select, it draws the selected level over about 400 kohm from the residue or the tap, and that current decays with the same time constant. The bus shows levels, and residues with the clock slowed down. With 40 kohm the load had raised the gain error to 0.042 % with the residue selected.
 
 | SEL | TBP | TBN |
 |---|---|---|

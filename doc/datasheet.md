@@ -135,7 +135,7 @@ The test bus shows the signals in the following table on TBP and TBN. SEL is app
 | 10 | Y1P (S/H output) | Y1N |
 | 11 | VCMO | VCMI |
 
-Each bus pin sits behind about 400 kohm of res_high_po and may carry at most 10 pF of pad, protection and probe. A selected bus then loads the residue and the taps by at most 2 uA and changes no code, and the pins settle with a time constant of about 4 us. The bus shows levels, and residues with the clock slowed down.
+Each bus pin sits behind about 400 kohm of res_high_po and may carry at most 10 pF of pad, protection and probe, so the pins settle with a time constant of about 4 us. While a pin charges from VSSA after a select, it draws the selected level over about 400 kohm from the residue or the tap, and that current decays with the same time constant. A selected bus changes no code. The bus shows levels, and residues with the clock slowed down.
 
 No input, reference or clock pin may rise above VDDA + 0.3 V, because the p+ junctions of the PMOS switches at VREFP and at the input would forward-bias into their n-wells. Within that limit a pin may lead VDDA during power-up. With VREFP, VREFN, VINP and VINN each 0.3 V above VDDA until it reached its level, the largest current into VREFP was 0.060 mA and into VINP 0.017 mA at ff_hot, against 1 mA (rows `ramp_lead_vrefp_current` and `ramp_lead_vinp_current` in the CI run of dd5e22d), and the code at mid-scale was exact.
 
