@@ -210,12 +210,11 @@ end
 
 * Only edges matter, so the step may grow to 2 ns between them and
 * reltol is relaxed from the configuration's 1e-4. Chgtol is cut to
-* 1 fC, below the charge of a latch's storage node, which the step
-* control would otherwise ignore: an enable latch then flipped in the
-* step that took a phase edge elsewhere. At tt and ff_hot every timing
-* figure came within 2 ps of a run at 1e-4 and 0.1 ns.
+* 0.1 fC, well below the charge swing of a latch's storage node, which
+* the step control would otherwise ignore: an enable latch then flipped
+* in the step that took a phase edge elsewhere.
 option reltol=1e-3
-option chgtol=1e-15
+option chgtol=1e-16
 option klu
 tran 0.1n 3220n 0 2n
 

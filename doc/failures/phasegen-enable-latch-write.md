@@ -6,4 +6,4 @@ With the pins driven by those cells, the phase generator bench on the unmended n
 
 The keeper is now clocked. A series nfet gated by GB and a series pfet gated by G open the feedback while the latch is transparent, so the input only charges the storage node. The enables are still latched in the other phase. The phase generator bench and both converter decks drive the enables through clkdlybuf4s15_1 cells, and the bench ties ENP13 to a conb_1 as the routed netlist does. The converter decks give en_p13 a delay cell as well, so that it follows the controller's logic. The row `phase_enable_cells` holds the latched enables at 90 % of the supply or more.
 
-On the mended netlist the latched-enable level read 99.996, 99.999 and 99.973 % at tt, ss_cold and ff_hot, the non-overlap 4.32, 6.53 and 3.31 ns and the early-phase lead 2.30, 3.60 and 1.73 ns, with no logic, decode or pulse error (the same command on the working tree with the bench's final solver settings, which also gave 0.0 % on the unmended netlist at ss_cold). The whole converter at ss_cold, with every enable from a delay cell, converted -0.599219, 0.013281 and 0.700781 V to 128, 520 and 960, the ideal codes (`make convert CORNER=ss_cold`). The note on the latch flip in the phase generator bench gives the solver setting that these runs needed.
+On the mended netlist the latched-enable level read 99.999, 99.9998 and 99.975 % at tt, ss_cold and ff_hot, the non-overlap 4.32, 6.54 and 3.31 ns and the early-phase lead 2.30, 3.60 and 1.73 ns, with no logic, decode or pulse error (the same command on the working tree with the bench's final solver settings). The final bench on the unmended netlist read 0.0 % at ss_cold, with 230 logic and 16 decode errors. The whole converter at ss_cold, with every enable from a delay cell, converted -0.599219, 0.013281 and 0.700781 V to 128, 520 and 960, the ideal codes (`make convert CORNER=ss_cold`). The note on the latch flip in the phase generator bench gives the solver setting that these runs needed.
