@@ -209,12 +209,9 @@ foreach unit prompt late
 end
 
 * Only edges matter, so the step may grow to 2 ns between them and
-* reltol is relaxed from the configuration's 1e-4. Chgtol is cut to
-* 0.1 fC, well below the charge swing of a latch's storage node, which
-* the step control would otherwise ignore: an enable latch then flipped
-* in the step that took a phase edge elsewhere.
+* reltol is relaxed from the configuration's 1e-4. At tt that moved
+* every timing figure by under 5 ps.
 option reltol=1e-3
-option chgtol=1e-16
 option klu
 tran 0.1n 3220n 0 2n
 

@@ -64,18 +64,18 @@ XMN Y A VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42
 XMP Y A VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rising edge sets the strobe
 .ends phasegen_delay
 
-* Static latch, transparent while G is high. The feedback is clocked
-* and opens while the latch is transparent, so the input only charges
-* the storage node, and a drive-1 output cell writes it at every corner.
+* Static latch, transparent while G is high. The input gate overdrives
+* the long keeper, so it is driven from a buffer inside the cell, and
+* the enable pin sees one gate whatever cell drives it.
 .subckt phasegen_latch D G GB Q QB VDDA VSSA
-XMTN D G  mem VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ full swing with the pfet
-XMTP D GB mem VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ full swing with the nfet
+Xbuf1 D    dbar  VDDA VSSA phasegen_inv wn=0.42 wp=1  $ one gate on the pin
+Xbuf2 dbar write VDDA VSSA phasegen_inv wn=1 wp=2.4   $ beats the keeper at ss_cold
+XMTN write G  mem VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ beats the feedback
+XMTP write GB mem VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ beats the feedback
 XMFN QB mem VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives three gates
 XMFP QB mem VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, drives three gates
-XMKN mem QB keepn VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds against leakage only
-XMCN keepn GB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while transparent
-XMKP mem QB keepp VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds against leakage only
-XMCP keepp G VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while transparent
+XMKN mem QB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+XMKP mem QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
 XMON Q QB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static output
 XMOP Q QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, static output
 .ends phasegen_latch

@@ -564,6 +564,6 @@ them.
      - The enable latches' always-on keeper beat a clkdlybuf4s15_1 at
        ss_cold, so the latches kept their state.
      - high
-     - Keeper clocked off while transparent; the benches drive the
-       enables through the routed cells.
+     - A buffer inside the latch drives its gate; the benches drive
+       the enables through the routed cells.
      - Row ``phase_enable_cells``.
