@@ -136,7 +136,7 @@ The OTA2 noise that the S/H samples in P4 is the largest term, followed by the O
 
 ### 2.4 Crossings
 
-`make crossings` runs each block's shortest bench once at the corners that the specification's ranges allow beyond the three of CI, on nominal devices with the extracted stage. The table below gives each bench's latest run. The ota_loop and mx2_gain rows come from `signoff sim crossings/olan_doubler.toml ota_loop` and `... mx2_gain` on the files of commit 2c0ae05 (2026-12-23), with the drawn stage as it is now and the loop bench's present servo. The phasegen row comes from `signoff sim crossings/olan_doubler.toml phasegen` on the files of commit a93e6e6, with CLK from a sky130_fd_sc_hd__clkbuf_4 and the enables from the cells that the routed controller places on them. The CLK swing read 100 % of the supply and the latched enables 99.97 % or more at every crossing. The ota_startup, comparator and converter rows come from the runs of 2026-12-22 and commit da08eb2 (Magic's netlist with merged fingers for the last three runs of that day), before the last changes of the drawn stage, and were not run again.
+`make crossings` runs each block's shortest bench once at the corners that the specification's ranges allow beyond the three of CI, on nominal devices with the extracted stage. The table below gives each bench's latest run. The ota_loop and mx2_gain rows come from `signoff sim crossings/olan_doubler.toml ota_loop` and `... mx2_gain` on the files of commit 2c0ae05 (2026-12-23), with the drawn stage as it is now and the loop bench's present servo. The phasegen row comes from `signoff sim crossings/olan_doubler.toml phasegen` on the files of commit 9f4eb37, with CLK from a sky130_fd_sc_hd__clkbuf_4 and the enables from the cells that the routed controller places on them. The CLK swing read 100 % of the supply and the latched enables 99.87 % or more at every crossing. The ota_startup, comparator and converter rows come from the runs of 2026-12-22 and commit da08eb2 (Magic's netlist with merged fingers for the last three runs of that day), before the last changes of the drawn stage, and were not run again.
 
 | Bench | ss, 125 C, 1.62 V | ff, 125 C, 1.62 V | ff, -40 C, 1.98 V | ss, -40 C, 1.62 V, R and C low | ff, 125 C, 1.98 V, R and C high |
 |---|---|---|---|---|---|
@@ -145,7 +145,7 @@ The OTA2 noise that the S/H samples in P4 is the largest term, followed by the O
 | ota_loop, loop gain / PM / CM PM | 90.7 dB / 67.5 / 64.2 deg | 91.3 dB / 74.9 / 63.2 deg | 102.8 dB / 84.0 / 66.2 deg | 97.1 dB / 63.0 / 65.4 deg | 94.7 dB / 83.0 / 68.2 deg |
 | ota_startup (us) | 0.548 | 0.557 | 0.613 | 0.616 | 0.693 |
 | comparator threshold error (mV) | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
-| phasegen non-overlap / lead (ns), short pulses | 4.03 / 2.21, 0 | 4.23 / 2.20, 0 | 4.56 / 2.37, 0 | 3.97 / 2.20, 0 | 5.74 / 2.98, 0 |
+| phasegen non-overlap / lead (ns), short pulses | 4.02 / 2.19, 0 | 4.22 / 2.19, 0 | 4.56 / 2.36, 0 | 3.97 / 2.18, 0 | 5.74 / 2.97, 0 |
 | converter, code at 520 | 520 | 520 | 520 | 520 | 520 |
 
 Every run met its row. The loop bench at ss, -40 C, 1.62 V with passives low found no operating point until its servos were limited by x/(1+|x|) in place of a steep tanh (doc/failures, the note on the loop bench at that crossing); the other loop figures are those of the earlier runs to within 0.1 dB and 0.3 degree. The comparator's threshold error reads at the resolution of its 2 mV ramp step. The gain errors fell by 0.003 to 0.006 % against the earlier drawing, whose figures at the same crossings were 0.0168 to 0.0227 %, after the summing-node switches lost the metal 1 beside the output wiring (section 2.5).
