@@ -20,31 +20,31 @@ A sample-and-hold (S/H) holds the input, the doubler (MX2) forms the residue 2V 
 
 ## 2 Results
 
-Every figure below names its source. "Extracted" means the drawn MX2 stage (OTA2, its switches, Cs and Cf) as extracted by Magic with capacitance, inside a bench whose other blocks are transistor-level schematics with estimated wire loads. "Schematic" means transistor-level SPICE of every block, and "model" the real-number model of section 7, whose parameters come from transistor runs (with the extracted stage) at the same corner and seed. Unless a row says otherwise, the figures come from the CI run of dd5e22d on 2026-12-23 (the CI run of a9d1c36, whose decks differ only in a comment, printed every figure the same), `.ci/run` in a fresh clone with the stock ngspice on 8 cores, which ran `signoff run` on both configurations and ended SIGNOFF PASS for the drawn stage (`signoff/mx2.toml`) and SIGNOFF OPEN for the converter (`signoff/olan_doubler.toml`), whose failing items all stand in `signoff/pending`. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 125 C, 1.98 V, resistors and capacitors low). Rows with samples use 8 fixed mismatch seeds at each corner. The sign-off's own table calls every converter row "on the schematic", because the other blocks of each bench are not drawn, also where the bench holds the extracted stage. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum.
+Every figure below names its source. "Extracted" means the drawn MX2 stage (OTA2, its switches, Cs and Cf) as extracted by Magic with capacitance, inside a bench whose other blocks are transistor-level schematics with estimated wire loads. "Schematic" means transistor-level SPICE of every block, and "model" the real-number model of section 7, whose parameters come from transistor runs (with the extracted stage) at the same corner and seed. Unless a row says otherwise, the figures come from the CI run of 81b27bc on 2026-12-23, `.ci/run` in a fresh clone with the stock ngspice on 8 cores, which ran `signoff run` on both configurations and ended SIGNOFF PASS for the drawn stage (`signoff/mx2.toml`) and SIGNOFF OPEN for the converter (`signoff/olan_doubler.toml`), whose failing items all stand in `signoff/pending`. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 125 C, 1.98 V, resistors and capacitors low). Rows with samples use 8 fixed mismatch seeds at each corner. The sign-off's own table calls every converter row "on the schematic", because the other blocks of each bench are not drawn, also where the bench holds the extracted stage. The datasheet (doc/datasheet.md) gives the same figures as minimum, typical and maximum.
 
 The rows of the specification are listed in the following table. Margin is the distance of the worst value from the limit.
 
 | Row | Limit | Worst | Where | Margin | Source | Status |
 |---|---|---|---|---|---|---|
-| Multiply-by-two gain error | at most 0.04 % | 0.01774 % | ff_hot sample 8 | 0.02226 % | extracted | met |
+| Multiply-by-two gain error | at most 0.04 % | 0.01862 % | ff_hot sample 6 | 0.02138 % | extracted | met |
 | OTA DC loop gain | at least 80 dB | 90.29 dB | ff_hot | 10.29 dB | extracted | met |
 | Comparator threshold error | at most 40 mV | 11.01 mV | ff_hot sample 7 | 28.99 mV | schematic | met |
 | Codes for three DC inputs, every corner | at most 2 LSB | 0 LSB | every run | 2 LSB | extracted | met |
 | Codes at the typical corner | at most 2 LSB | 0 LSB | every run | 2 LSB | extracted | met |
-| Analog power at typical | at most 3 mW | 1.693 mW | tt | 1.307 mW | extracted | met |
-| DNL with 8 seeds | at most 0.9 LSB | 0.50 LSB | ff_hot sample 4 | 0.40 LSB | model | met |
+| Analog power at typical | at most 3 mW | 1.694 mW | tt | 1.306 mW | extracted | met |
+| DNL with 8 seeds | at most 0.9 LSB | 0.55 LSB | ff_hot sample 4 | 0.35 LSB | model | met |
 | Missing codes with 8 seeds | at most 0 | 0 | every run | 0 | model | met |
 | INL | at most 1 LSB | 0.3662 LSB | ff_hot | 0.6338 LSB | model | met |
-| Model residue against the transistors | at most 1 mV | 0.2507 mV | ss_cold | 0.7493 mV | model and extracted | met |
+| Model residue against the transistors | at most 1 mV | 0.2179 mV | ss_cold | 0.7821 mV | model and extracted | met |
 | Controller bench failures | at most 0 | 0 | no corner | 0 | model | met |
 | Unknown outputs after reset | at most 0 | 0 | no corner | 0 | gate netlist and RTL | met |
 | Controller setup slack | at least 0 ns | 6.727 ns | flow corners | 6.727 ns | routed | met |
 | Controller hold slack | at least 0 ns | 0.199 ns | flow corners | 0.199 ns | routed | met |
 | Controller routing violations | at most 0 | 0 | | 0 | routed | met |
-| SNDR near Nyquist (stretch) | at least 57 dB | 58.04 dB | ff_hot | 1.04 dB | model | met (stretch) |
+| SNDR near Nyquist (stretch) | at least 57 dB | 58.07 dB | ff_hot | 1.07 dB | model | met (stretch) |
 | Input noise, an estimate from .noise (stretch) | at most 0.3 LSB | 0.3432 LSB | ff_hot | -0.0432 LSB | extracted | missed (stretch) |
 
-The model rows with samples also print INL and the residue error for each seed. Over the 24 seeds the INL reached 0.517 LSB (ff_hot sample 1) and the residue error 0.868 mV (ss_cold sample 6), against the rows' nominal figures above.
+The model rows with samples also print INL and the residue error for each seed. Over the 24 seeds the INL reached 0.567 LSB (ff_hot sample 1) and the residue error 0.617 mV (ss_cold sample 7), against the rows' nominal figures above.
 
 Stability, start-up and the project's own rows are listed in the following table.
 
@@ -55,31 +55,32 @@ Stability, start-up and the project's own rows are listed in the following table
 | OTA start-up, nominal | at most 2 us | 0.5880 us | ss_cold | 1.412 us | extracted | met |
 | OTA start-up with 8 seeds | at most 2 us | 0.6132 us | ss_cold sample 2 | 1.387 us | extracted | met |
 | OTA output common mode with 8 seeds | at most 10 mV | 10.73 mV | ss_cold sample 6 | -0.73 mV | extracted | open: also 10.35 mV at ss_cold sample 5 |
-| Converter input-referred offset with 8 seeds | at most 4 LSB | 0.02015 LSB | ss_cold sample 3 | 3.980 LSB | extracted | met |
+| Converter input-referred offset with 8 seeds | at most 4 LSB | 0.02077 LSB | ss_cold sample 3 | 3.979 LSB | extracted | met |
 | Mid-scale code with 4 seeds, ss_cold and ff_hot | at most 2 LSB | 0 LSB | every run | 2 LSB | extracted | met |
 | Inputs 0.1 V beyond full scale | at most 0 LSB | 0 LSB | every run | 0 LSB | extracted | met |
 | Comparator decisions at rail-level inputs | at most 0 | 0 | every run | 0 | schematic | met |
 | Mid-scale code, controller delay 0.1 and 10 ns | at most 0 LSB | 0 LSB | ff_hot, both delays | 0 LSB | extracted | met |
 | Mid-scale code, SEL stepped to 01, 10, 11 | at most 0 LSB | 0 LSB | tt, 15 steps | 0 LSB | extracted | met |
 | Mid-scale code, residue on the bus into 10 pF | at most 0 LSB | 0 LSB | tt | 0 LSB | extracted | met |
-| Held input and residues against an undisturbed copy, controller delay 0.1 and 10 ns | at most 0.15 mV | 0.001686 mV | ff_hot, 10 ns | 0.1483 mV | extracted | met |
-| The same, SEL stepped to 01, 10, 11 | at most 0.15 mV | 0.05160 mV | tt, to 11 at 0.8 us | 0.09840 mV | extracted | met |
-| The same, residue on the bus into 10 pF | at most 0.15 mV | 0.005172 mV | tt | 0.1448 mV | extracted | met |
-| Y2 outside the doublings, highest | at most 1.35 V | 0.9503 V | ss_cold vin=0.700781 | 0.3997 V | extracted | met |
+| Held input and residues against an undisturbed copy, controller delay 0.1 and 10 ns | at most 0.15 mV | 0.002717 mV | ff_hot, 10 ns | 0.1473 mV | extracted | met |
+| The same, SEL stepped to 01, 10, 11 | at most 0.15 mV | 0.04315 mV | tt, to 11 at 0.8 us | 0.1069 mV | extracted | met |
+| The same, residue on the bus into 10 pF | at most 0.15 mV | 0.004970 mV | tt | 0.1450 mV | extracted | met |
+| Y2 outside the doublings, highest | at most 1.35 V | 0.9502 V | ss_cold vin=0.700781 | 0.3998 V | extracted | met |
 | Y2 outside the doublings, lowest | at least 0.45 V | 0.8562 V | ss_cold vin=0.700781 | 0.4062 V | extracted | met |
 | Ramp current into VREFP | at most 1 mA | 0.01932 mA | ff_hot vin=0.013281 | 0.9807 mA | extracted | met |
-| Ramp current into VINP | at most 1 mA | 0.0008945 mA | ff_hot vin=0.700781 | 0.9991 mA | extracted | met |
+| Ramp current into VINP | at most 1 mA | 0.0008943 mA | ff_hot vin=0.700781 | 0.9991 mA | extracted | met |
 | Ramp current into VREFP, pins leading VDDA by 0.3 V | at most 1 mA | 0.06022 mA | ff_hot | 0.9398 mA | extracted | met |
-| Ramp current into VINP, pins leading VDDA by 0.3 V | at most 1 mA | 0.01690 mA | ff_hot | 0.9831 mA | extracted | met |
+| Ramp current into VINP, pins leading VDDA by 0.3 V | at most 1 mA | 0.01688 mA | ff_hot | 0.9831 mA | extracted | met |
 | Codes at input common mode 0.8 and 1.0 V, three inputs | at most 2 LSB | 0 LSB | ss_cold, every run | 2 LSB | extracted | met |
-| Gain error at input common mode 0.8 and 1.0 V | at most 0.04 % | 0.01410 % | ss_cold, 1.0 V | 0.02590 % | extracted | met |
-| Input-referred offset at input common mode 0.8 and 1.0 V | at most 4 LSB | 0.002580 LSB | ss_cold, 0.8 V | 3.997 LSB | extracted | met |
+| Gain error at input common mode 0.8 and 1.0 V | at most 0.04 % | 0.01445 % | ss_cold, 1.0 V | 0.02555 % | extracted | met |
+| Input-referred offset at input common mode 0.8 and 1.0 V | at most 4 LSB | 0.002432 LSB | ss_cold, 0.8 V | 3.998 LSB | extracted | met |
 | Phase non-overlap | at least 3 ns | 3.301 ns | ff_hot | 0.301 ns | schematic | met |
 | Early-phase lead | at least 1.5 ns | 1.722 ns | ff_hot | 0.222 ns | schematic | met |
 | Switch-line pulses shorter than a phase | at most 0 | 0 | every run | 0 | schematic | met |
 | Reference decode errors | at most 0 | 0 | every run | 0 | schematic | met |
 | Switch-line logic errors | at most 0 | 0 | every run | 0 | schematic | met |
 | CLK pin swing at mid-phase, driven by a sky130_fd_sc_hd__clkbuf_4 | at least 90 % | 100 % | every run | 10 % | schematic | met |
+| Latched enables at mid-phase, pins driven by the routed controller's cells | at least 90 % | 99.93 % | ff_hot | 9.93 % | schematic | met |
 | Drawn stage alone on bench phases, gain error (signoff/mx2.toml) | at most 0.04 % | 0.01945 % | ff_hot | 0.02055 % | extracted | met |
 
 The four planted faults were each caught in that run: the CF_X line on the main phase by the early-phase lead, the tenth decision taken one edge early by the controller bench, the S/H's OTA on the VCMI tap by the model's residue agreement (1.31 mV at ff_hot, above 1 mV at two of the three corners), and a CF_X gate on MXRST in the drawing by LVS. The OTA start-up rows take the time to within 10 mV of each start's own final common mode, and the common-mode row judges that final value against VCMO.
@@ -97,11 +98,11 @@ The terms were separated by runs that vary one of them, all on nominal devices.
 | schematic stage | 0.0112 % | the same with `--schematic` |
 | extracted stage with its 6 fF of coupling to XN, XP, FA and FB removed | 0.0073 % | scratch copy of that deck |
 
-The largest term is the wiring capacitance between the summing nodes, the Cf top plates and the nets beside them (Cs and Cf bottom plates, VCMI and the reset line), about 0.015 %. Capacitance from these nodes to ground cancels in the four phases, but coupling to a node that moves with the residue does not. On that three-clock bench the longer phases took 0.005 % off at ss_cold, but most of it was the step into P1 that the bench made and the converter does not; on the present bench the longer phases changed the error by at most 0.0021 % at every crossing (section 2.4), so settling is a minor term. The finite gain of OTA2 (A0 of at least 98 dB over the swing at every corner, from `ota_loop`) gives under 0.004 %. With mismatch the CI run of dd5e22d gave 0.0124 to 0.0147 % at tt, 0.0127 to 0.0149 % at ss_cold and 0.0165 to 0.0177 % at ff_hot; how the mend of the clock input moved the ff_hot seeds is in doc/failures, the note on the clock pin. The CI run of 9dbdc65, before the summing-node switches lost the metal 1 beside the output wiring (section 2.5), gave 0.0168 to 0.0202 %, 0.0163 to 0.0193 % and 0.0218 to 0.0243 %. The earlier bench took its first pair 0.5 us after the supply ramp, while the summing nodes and Cf top plates were still returning from floating through the ramp, and on the same samples that pair alone read 0.0027 to 0.0242 % at ss_cold. The excess of the earlier ss_cold figure (0.0286 %) over the other corners was therefore the bench's and not the wiring's. The bench now starts the clock after the ramp with the stage in acquisition and takes its first input when the ladder taps and both output common modes are within 15 uV, and a copy with the pairs in another order read every pair within 0.0013 %, the scatter of the bench's reltol of 2e-4 (doc/failures, the note on the first pair). The design target of half the limit, 0.02 %, is now met at every corner and seed; ff_hot, where the coupling term is largest, keeps the least margin.
+The largest term is the wiring capacitance between the summing nodes, the Cf top plates and the nets beside them (Cs and Cf bottom plates, VCMI and the reset line), about 0.015 %. Capacitance from these nodes to ground cancels in the four phases, but coupling to a node that moves with the residue does not. On that three-clock bench the longer phases took 0.005 % off at ss_cold, but most of it was the step into P1 that the bench made and the converter does not; on the present bench the longer phases changed the error by at most 0.0021 % at every crossing (section 2.4), so settling is a minor term. The finite gain of OTA2 (A0 of at least 98 dB over the swing at every corner, from `ota_loop`) gives under 0.004 %. With mismatch the CI run of 81b27bc gave 0.0123 to 0.0186 % over the 24 samples, the largest at ff_hot sample 6; how the mend of the clock input moved the ff_hot seeds is in doc/failures, the note on the clock pin. The CI run of 9dbdc65, before the summing-node switches lost the metal 1 beside the output wiring (section 2.5), gave 0.0168 to 0.0202 %, 0.0163 to 0.0193 % and 0.0218 to 0.0243 %. The earlier bench took its first pair 0.5 us after the supply ramp, while the summing nodes and Cf top plates were still returning from floating through the ramp, and on the same samples that pair alone read 0.0027 to 0.0242 % at ss_cold. The excess of the earlier ss_cold figure (0.0286 %) over the other corners was therefore the bench's and not the wiring's. The bench now starts the clock after the ramp with the stage in acquisition and takes its first input when the ladder taps and both output common modes are within 15 uV, and a copy with the pairs in another order read every pair within 0.0013 %, the scatter of the bench's reltol of 2e-4 (doc/failures, the note on the first pair). The design target of half the limit, 0.02 %, is now met at every corner and seed; ff_hot, where the coupling term is largest, keeps the least margin.
 
 ### 2.2 Offset
 
-The loop is reversed once (section 5), so the offsets of both OTAs cancel. With v_in the S/H's offset on its input path, v_l and v_x its offsets on the straight and crossed loop paths, and m the loop offset of one doubling, the first cycle adds m - v_x to the residue and every later cycle -(m + v_l), so the input-referred offset is v_in + (m - v_x)/2 - (m + v_l)(1/2 - 2^-9). That leaves the difference between the S/H's input path and the mean of its loop paths, plus 2^-9 of the loop offset. `mx2_gain` reads each term on transistors for every sample: v_in from Y1 in P1 against the input source, v_l and v_x from the residue that the S/H holds in the phi1 after each P4 (the d = 0 pair crossed, the other four inputs straight), and m from the d = 0 pair's residue. In the CI run the S/H offsets reached 3.99 mV and the loop offset -13.96 mV, while the input-referred offset stayed at 0.0202 LSB or less over the 24 samples (ss_cold sample 3), against the design target of 1 LSB and the project's row of 4 LSB. The three S/H offsets of a sample agree within 25 uV, because the summing-node switch that sets the sampling instant is the same for every path and only the source impedance at its turn-off differs.
+The loop is reversed once (section 5), so the offsets of both OTAs cancel. With v_in the S/H's offset on its input path, v_l and v_x its offsets on the straight and crossed loop paths, and m the loop offset of one doubling, the first cycle adds m - v_x to the residue and every later cycle -(m + v_l), so the input-referred offset is v_in + (m - v_x)/2 - (m + v_l)(1/2 - 2^-9). That leaves the difference between the S/H's input path and the mean of its loop paths, plus 2^-9 of the loop offset. `mx2_gain` reads each term on transistors for every sample: v_in from Y1 in P1 against the input source, v_l and v_x from the residue that the S/H holds in the phi1 after each P4 (the d = 0 pair crossed, the other four inputs straight), and m from the d = 0 pair's residue. In the CI run of dd5e22d the S/H offsets reached 3.99 mV and the loop offset -13.96 mV, and in that of 81b27bc the input-referred offset stayed at 0.0208 LSB or less over the 24 samples (ss_cold sample 3), against the design target of 1 LSB and the project's row of 4 LSB. The three S/H offsets of a sample agree within 25 uV, because the summing-node switch that sets the sampling instant is the same for every path and only the source impedance at its turn-off differs.
 
 The whole converter shows the same on transistors. With mismatch it converted the mid-scale input (vin = 13.281 mV, code 520) exactly in all 8 runs of the `mismatch_codes` row (4 samples at ss_cold and at ff_hot), where before the reversal 6 of 8 such runs converted 4 to 9 LSB high. That input lies 0.25 LSB below the upper edge of its code, so an offset between -0.75 and +0.25 LSB still gives the same code.
 
@@ -176,24 +177,24 @@ The summing-node switches are single nfet_01v8_lvt devices of 1 um at 0.6 V, 2.5
 
 ### 2.7 Run time
 
-Every run is one ngspice thread. The following table gives the time between the start and the end of each run (a deck's run.sp and run.log, a command bench's command.log.cmd and command.log), printed by `scripts/bench_times.py` at the end of the CI run of dd5e22d, `.ci/run` with CI=true in a fresh clone with shared/ copied beside it and an empty HOME, on 8 cores. It is wall time with at most eight runs at once on 8 cores, so it is close to each run's CPU time. That CI run took 151.4 CPU-minutes, as `scripts/run_tests.sh` prints it at its end, against the project's present budget of 150, which stands open in `signoff/pending` (row `ci_cpu`, with the earlier runs and the cost of the clock cell in doc/failures, the note on the CI budget). On a 2-core machine the run is about an hour and a quarter of CI.
+Every run is one ngspice thread. The following table gives the time between the start and the end of each run (a deck's run.sp and run.log, a command bench's command.log.cmd and command.log), printed by `scripts/bench_times.py` at the end of the CI run of 81b27bc, `.ci/run` with CI=true in a fresh clone with shared/ copied beside it and an empty HOME, on 8 cores. It is wall time with at most eight runs at once on 8 cores, so it is close to each run's CPU time. That CI run took 177.3 CPU-minutes, as `scripts/run_tests.sh` prints it at its end, against the project's present budget of 150, which stands open in `signoff/pending` (row `ci_cpu`, with the earlier runs and the cost of the clock cell in doc/failures, the note on the CI budget). On a 2-core machine the run is about an hour and a half of CI.
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| comparator | 24 | 7 | 158 |
-| controller | 1 | 0 | 0 |
-| converter | 30 | 66 | 1317 |
-| converter_pair | 17 | 121 | 1841 |
-| flow | 1 | 86 | 86 |
-| model | 27 | 83 | 1845 |
-| mx2_gain | 26 | 106 | 2365 |
-| noise | 3 | 24 | 51 |
-| ota_loop | 3 | 206 | 396 |
-| ota_startup | 27 | 20 | 322 |
-| phasegen | 3 | 70 | 194 |
-| reset | 1 | 10 | 10 |
+| comparator | 24 | 10 | 171 |
+| controller | 1 | 1 | 1 |
+| converter | 30 | 72 | 1607 |
+| converter_pair | 17 | 189 | 2593 |
+| flow | 1 | 102 | 102 |
+| model | 27 | 88 | 2036 |
+| mx2_gain | 26 | 119 | 2462 |
+| noise | 3 | 31 | 63 |
+| ota_loop | 3 | 208 | 406 |
+| ota_startup | 27 | 19 | 386 |
+| phasegen | 3 | 102 | 277 |
+| reset | 1 | 11 | 11 |
 
-The bench table sums to 8585 s (143 CPU-minutes). The rest of the 151.4 CPU-minutes is the stage's own configuration (DRC, LVS, extraction and its short bench), the four planted faults and the project's own tests. The CI run of a9d1c36, the last of this version, took 174.3 CPU-minutes and its table summed to 9943 s. Bench by bench it took 0.98 to 1.35 times as long as the run of dd5e22d, the unchanged benches among the slowest (ota_loop 1.28, mx2_gain 1.23), so the difference was the machine's load and not the decks. The same table summed to 7814 s in the CI run of 29503c9, 8295 s in that of 60cf277 and 8966 s in that of 034e71e, where converter_pair took 1944 s and mx2_gain 2421 s. Against the CI run of 85cca6f (110.5 CPU-minutes), the 18 exact-code cases of the controller delay, the SEL steps and the test bus run on `converter_pair`, which simulates the converter twice. Each of its runs takes the same timepoints as a plain converter run with about 2.5 times the device-loading time, about 2.7 plain runs in all. `converter` adds the pins leading VDDA at ff_hot and the six runs at both ends of the input common mode at ss_cold, `mx2_gain` adds the two common-mode runs, and `model` adds its feedback deck, which alone took 2.1 s at tt. In `converter_pair` the controller keeps a d_cosim delay of 2 ns and reads a copy of CLK that leads by 2 ns less the controller delay, so the case at 0.1 ns runs at the coarse solver settings. The deck before and after that change, started together under /usr/bin/time at ff_hot, took 5.2 times as long before (doc/failures, the note on the converter pair). The attempts to win the budget back elsewhere, and why each was turned down, are in doc/failures, the note on the CI budget.
+The bench table sums to 10115 s (169 CPU-minutes). The rest of the 177.3 CPU-minutes is the stage's own configuration (DRC, LVS, extraction and its short bench), the four planted faults and the project's own tests. The enables of the phase generator, the converter and the converter pair now come through the cells that the routed controller places on them, and each enable latch carries two inverters more. Started together with the decks of d2a4a13 at tt under /usr/bin/time on this machine, the new decks took 1.34 times the user CPU time of the old for `phasegen`, 1.13 times for the `converter` runs at vin = 13.281 mV and 1.10 times for the `converter_pair` runs at a controller delay of 10 ns. In the CI run the same benches took 1.43, 1.22 and 1.41 times as long as in that of dd5e22d, and unchanged benches also ran longer (ota_loop 1.03, ota_startup 1.20), so the rest of the rise is the machine's load, as in the CI run of a9d1c36, whose decks differed from those of dd5e22d only in a comment and which took 174.3 CPU-minutes. The same table summed to 7814 s in the CI run of 29503c9, 8295 s in that of 60cf277, 8966 s in that of 034e71e and 8585 s in that of dd5e22d. Against the CI run of 85cca6f (110.5 CPU-minutes), the 18 exact-code cases of the controller delay, the SEL steps and the test bus run on `converter_pair`, which simulates the converter twice. Each of its runs takes the same timepoints as a plain converter run with about 2.5 times the device-loading time, about 2.7 plain runs in all. `converter` adds the pins leading VDDA at ff_hot and the six runs at both ends of the input common mode at ss_cold, `mx2_gain` adds the two common-mode runs, and `model` adds its feedback deck, which alone took 2.1 s at tt. In `converter_pair` the controller keeps a d_cosim delay of 2 ns and reads a copy of CLK that leads by 2 ns less the controller delay, so the case at 0.1 ns runs at the coarse solver settings. The deck before and after that change, started together under /usr/bin/time at ff_hot, took 5.2 times as long before (doc/failures, the note on the converter pair). The attempts to win the budget back elsewhere, and why each was turned down, are in doc/failures, the note on the CI budget.
 
 The four benches that the CI cost rested on were timed against the landed version of the first transistor-level landing (commit 47052ea), one run of each at tt, in one sitting on this machine with /usr/bin/time and nothing else running. Each old run was started together with its new counterpart on a core of its own (taskset), and the new run was repeated until the old one ended, so both met the same load; the ratio is the old CPU time over the mean of the new runs. The following table gives the result for commit da08eb2.
 
@@ -304,28 +305,28 @@ The bench `model` (`model/run_model.py`) runs five short decks at its corner and
 
 The residue figure compares the noiseless model with the transistors after the first doubling on four other inputs of the same run (plus and minus 0.5 and 0.79 V, residues up to 0.78 V). DNL, INL and missing codes come from a ramp over plus and minus 0.835 V with 20 hits a code, and SNDR from a sine of 1023 cycles in 2048 samples at 0.78 V amplitude, both measured by `measure/linearity.py`.
 
-The following table gives the figures of the model bench in the CI run of dd5e22d, one run at each corner on nominal devices and 8 mismatch seeds at each corner. CPU time is that of the command and its children (printed as cpu_s), with up to eight runs at once on 8 cores. The five decks took 39 to 44 s of each nominal run (cpu_decks_s).
+The following table gives the figures of the model bench in the CI run of 81b27bc, one run at each corner on nominal devices and 8 mismatch seeds at each corner. CPU time is that of the command and its children (printed as cpu_s), with up to eight runs at once on 8 cores. The five decks took 53 to 60 s of each nominal run (cpu_decks_s).
 
 | Run | Residue error (mV) | DNL (LSB) | INL (LSB) | Missing codes | SNDR (dB) | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt | 0.073 | 0.350 | 0.318 | 0 | 59.61 | 63 |
-| tt, 8 seeds | 0.022 to 0.253 | 0.301 to 0.400 | 0.309 to 0.500 | 0 | 59.20 to 59.61 | 70 to 82 |
-| ss_cold | 0.251 | 0.300 | 0.271 | 0 | 60.39 | 66 |
-| ss_cold, 8 seeds | 0.074 to 0.868 | 0.300 to 0.351 | 0.244 to 0.452 | 0 | 60.32 to 60.54 | 63 to 75 |
-| ff_hot | 0.235 | 0.400 | 0.366 | 0 | 58.04 | 66 |
-| ff_hot, 8 seeds | 0.158 to 0.343 | 0.400 to 0.500 | 0.295 to 0.517 | 0 | 57.74 to 58.19 | 61 to 69 |
+| tt | 0.176 | 0.350 | 0.318 | 0 | 59.60 | 88 |
+| tt, 8 seeds | 0.035 to 0.242 | 0.301 to 0.400 | 0.282 to 0.414 | 0 | 59.17 to 59.56 | 63 to 82 |
+| ss_cold | 0.218 | 0.300 | 0.271 | 0 | 60.39 | 87 |
+| ss_cold, 8 seeds | 0.096 to 0.617 | 0.300 to 0.350 | 0.246 to 0.353 | 0 | 60.32 to 60.57 | 71 to 75 |
+| ff_hot | 0.214 | 0.400 | 0.366 | 0 | 58.07 | 79 |
+| ff_hot, 8 seeds | 0.107 to 0.529 | 0.400 to 0.550 | 0.323 to 0.567 | 0 | 57.73 to 58.12 | 66 to 87 |
 
 The feedback factors and the phase time that the same runs took from their decks are given below. Over the 8 seeds of a corner the factors moved by under 0.002 and the phase time by about 1 ns. Before they were measured, the model used 0.85, 0.45 and 115 ns at every corner.
 
 | Corner | S/H hold factor | Doubler factor | Phase time (ns) |
 |---|---|---|---|
-| tt | 0.777 | 0.422 | 117.8 |
-| ss_cold | 0.803 | 0.430 | 114.4 |
+| tt | 0.777 | 0.422 | 118.0 |
+| ss_cold | 0.803 | 0.430 | 114.5 |
 | ff_hot | 0.746 | 0.411 | 119.7 |
 
 `make model-halved` runs the model at tt once with the phase time halved (MODEL_PHASE_SCALE=0.5), outside CI, to show how far its figures rest on the settling terms. On the files of commit 2c0ae05 the phase time went from 117.9 to 58.9 ns, the residue error from 0.193 to 0.233 mV, the INL from 0.350 to 0.391 LSB and the SNDR from 59.57 to 59.56 dB (`signoff sim signoff/olan_doubler.toml model --corner tt --samples 0`, with and without the halving). With the doubler's 5.1 ns time constant the linear settling error of a full phase is about 1e-10 of a step. In the model's equations slewing at 38 V/us takes up to about 20 ns of the phase first, so in the halved phase about 39 ns remain for the linear part, an error of about 5e-4 of the linear step (an estimate from the equations, not a separate run); the figures move, so the settling terms are seen.
 
-The DNL and INL of these records are set mostly by the sampled noise, about 0.24 LSB rms at the input at tt from the .noise terms. With 20 hits a code, that noise moves each transition of the record by an estimated 0.08 LSB rms, and the worst of 1022 codes reads 0.30 to 0.50 LSB. The same ramp on the noiseless parameter files of the nominal folders of the CI run of fd80a03, before the loop reversal, rerun outside CI with vvp and `measure/linearity.py`, gave a DNL of 0.050 LSB and an INL of 0.049 to 0.069 LSB at the three corners.
+The DNL and INL of these records are set mostly by the sampled noise, about 0.24 LSB rms at the input at tt from the .noise terms. With 20 hits a code, that noise moves each transition of the record by an estimated 0.08 LSB rms, and the worst of 1022 codes reads 0.30 to 0.55 LSB. The same ramp on the noiseless parameter files of the nominal folders of the CI run of fd80a03, before the loop reversal, rerun outside CI with vvp and `measure/linearity.py`, gave a DNL of 0.050 LSB and an INL of 0.049 to 0.069 LSB at the three corners.
 
 ### 7.1 Threshold tolerance
 

@@ -48,11 +48,11 @@ The converter is specified over the conditions in the following table.
 | VREFP, VREFN | | 1.3, 0.5 | | V |
 | Bias current into IBIAS | | 10 | | uA |
 
-The input common mode sets where the S/H's summing nodes sit after the first hold, which moves them by about 0.8 (VCMO - VIN_CM), and OTA1's tail has the least headroom at ss_cold. At both ends of the range, at ss_cold on nominal devices, the three DC inputs of section 4 converted to their ideal codes and the multiply-by-two gain error read 0.0136 % (0.8 V) and 0.0141 % (1.0 V), against 0.04 %, and the input-referred offset at most 0.0026 LSB (rows `input_cm_codes`, `input_cm_gain` and `input_cm_offset` in the CI run of dd5e22d).
+The input common mode sets where the S/H's summing nodes sit after the first hold, which moves them by about 0.8 (VCMO - VIN_CM), and OTA1's tail has the least headroom at ss_cold. At both ends of the range, at ss_cold on nominal devices, the three DC inputs of section 4 converted to their ideal codes and the multiply-by-two gain error read at most 0.0145 % (1.0 V), against 0.04 %, and the input-referred offset at most 0.0024 LSB (0.8 V) (rows `input_cm_codes`, `input_cm_gain` and `input_cm_offset` in the CI run of 81b27bc).
 
 ## 4 Electrical characteristics
 
-The figures in this section come from the CI run of dd5e22d on 2026-12-23, `.ci/run` in a fresh clone, which ran `signoff run` on both sign-off configurations, unless a row names another run. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 125 C, 1.98 V, resistors and capacitors low). Min and max cover the three corners and, where a row runs with mismatch, 8 fixed mismatch seeds at each corner. Typical is the tt corner on nominal devices where the row has such a run, and otherwise the median of the 8 tt seeds. Every model run means the three corners on nominal devices and the 24 seeds, 27 runs. "Extracted" marks a bench that holds the drawn MX2 stage as extracted, with the other blocks as transistor-level schematics with estimated wire loads. "Model" marks the real-number model, whose parameters come from transistor runs at the same corner and seed.
+The figures in this section come from the CI run of 81b27bc on 2026-12-23, `.ci/run` in a fresh clone, which ran `signoff run` on both sign-off configurations, unless a row names another run. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 125 C, 1.98 V, resistors and capacitors low). Min and max cover the three corners and, where a row runs with mismatch, 8 fixed mismatch seeds at each corner. Typical is the tt corner on nominal devices where the row has such a run, and otherwise the median of the 8 tt seeds. Every model run means the three corners on nominal devices and the 24 seeds, 27 runs. "Extracted" marks a bench that holds the drawn MX2 stage as extracted, with the other blocks as transistor-level schematics with estimated wire loads. "Model" marks the real-number model, whose parameters come from transistor runs at the same corner and seed.
 
 The converter's characteristics are listed in the following table.
 
@@ -61,18 +61,18 @@ The converter's characteristics are listed in the following table.
 | Resolution | | | 10 | | bit | |
 | Conversion rate | CLK 4 MHz | | 62.5 | | kS/s | |
 | Latency, sampling instant to CODE | | | 20 | | CLK periods | |
-| Offset error, magnitude | 24 seeds | 0.000 | 0.009 | 0.020 | LSB | extracted, `mx2_gain` |
+| Offset error, magnitude | 24 seeds | 0.000 | 0.009 | 0.021 | LSB | extracted, `mx2_gain` |
 | Offset drift, -40 to 125 C | tt, 8 seeds, `make drift` at 973c9fa | 0.001 | 0.005 | 0.009 | LSB | extracted, `mx2_gain` |
 | Offset error | every model run | -0.08 | -0.05 | 0.05 | LSB | model |
-| Gain error, full scale | every model run | -0.083 | -0.010 | 0.029 | % | model |
-| Gain error of the multiply-by-two | 24 seeds | 0.0124 | 0.0133 | 0.0177 | % | extracted, `mx2_gain` |
-| DNL | every model run | 0.30 | 0.35 | 0.50 | LSB | model |
-| INL | every model run | 0.24 | 0.32 | 0.52 | LSB | model |
+| Gain error, full scale | every model run | -0.073 | -0.010 | 0.020 | % | model |
+| Gain error of the multiply-by-two | 24 seeds | 0.0123 | 0.0134 | 0.0186 | % | extracted, `mx2_gain` |
+| DNL | every model run | 0.30 | 0.35 | 0.55 | LSB | model |
+| INL | every model run | 0.25 | 0.32 | 0.57 | LSB | model |
 | Missing codes | every model run | | 0 | 0 | | model |
-| SNDR | 31.2 kHz, 0.78 V amplitude, every model run | 57.74 | 59.61 | 60.54 | dB | model |
+| SNDR | 31.2 kHz, 0.78 V amplitude, every model run | 57.73 | 59.60 | 60.57 | dB | model |
 | Input noise | estimate from .noise | 0.169 | 0.240 | 0.343 | LSB rms | extracted |
 | Comparator threshold error | 24 seeds | 1.0 | 5.0 | 11.0 | mV | schematic |
-| Analog power | mid-scale input | 1.468 | 1.693 | 1.966 | mW | extracted, `converter` |
+| Analog power | mid-scale input | 1.469 | 1.694 | 1.972 | mW | extracted, `converter` |
 | OTA start-up after the supply ramp | nominal devices | 0.467 | 0.565 | 0.588 | us | extracted, `ota_startup` |
 | First code after power-up, right | ss_cold, 4 seeds, `make power-up` at 9dbdc65 | | | 6.25 | us after the supply is up | extracted, `converter` |
 
@@ -100,7 +100,7 @@ The plot is made by `make plots` (scripts/datasheet_plots.py) from the ramp reco
 
 ## 7 Spectrum
 
-The spectrum below is that of the same model run, a coherent sine of 1023 cycles in 2048 samples (31.2 kHz at 62.5 kS/s) at 0.78 V amplitude. Its SNDR is 57.98 dB. Over every model run the SNDR lies between 57.74 and 60.54 dB, where ideal 10-bit quantization gives 62.0 dB, and the sampled noise takes most of the difference.
+The spectrum below is that of the same model run, a coherent sine of 1023 cycles in 2048 samples (31.2 kHz at 62.5 kS/s) at 0.78 V amplitude. Its SNDR is 58.01 dB. Over every model run the SNDR lies between 57.73 and 60.57 dB, where ideal 10-bit quantization gives 62.0 dB, and the sampled noise takes most of the difference.
 
 ![Spectrum near Nyquist](spectrum.png)
 
@@ -108,13 +108,13 @@ The plot is made by the same script from the sine record of that run.
 
 ## 8 Power
 
-The analog power of one conversion at mid-scale input is given in the following table. It counts VDDA and both reference pins and leaves out the controller, which the benches simulate as logic, and the cell that drives CLK.
+The analog power of one conversion at mid-scale input is given in the following table. It counts VDDA and both reference pins and leaves out the controller, which the benches simulate as logic, and the cells that drive CLK and the enables.
 
 | Corner | Power (mW) |
 |---|---|
-| tt (27 C, 1.8 V) | 1.693 |
-| ss_cold (-40 C, 1.62 V) | 1.468 |
-| ff_hot (125 C, 1.98 V) | 1.966 |
+| tt (27 C, 1.8 V) | 1.694 |
+| ss_cold (-40 C, 1.62 V) | 1.469 |
+| ff_hot (125 C, 1.98 V) | 1.972 |
 
 The specification limits the analog power at the typical corner to 3 mW.
 
