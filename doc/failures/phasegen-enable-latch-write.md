@@ -8,4 +8,4 @@ The first mend clocked the keeper, with a series nfet gated by GB and a series p
 
 The latch is now as before, with a buffer of two inverters inside the cell between the pin and the transmission gate. The pin sees one minimum gate, and the second inverter (W=1/2.4) overpowers the keeper at ss_cold. The enables are still latched in the other phase. The phase generator bench and both converter decks drive the enables through clkdlybuf4s15_1 cells, and the bench ties ENP13 to a conb_1 as the routed netlist does. The converter decks give en_p13 a delay cell as well, so that it follows the controller's logic. The row `phase_enable_cells` holds the latched enables at 90 % of the supply or more. At the default solver settings, the residue deck of ss_cold samples 1, 3 and 5 gave every residue within 0.07 mV of the CI run before the change.
 
-A side run outside CI, `signoff sim signoff/olan_doubler.toml converter_pair --corner tt --at ctl_delay=10e-9` on the files of d2a4a13 (enables from ideal sources through 1 kohm, latch without the buffer), read an input shift of 18.65 mV against the row's 0.15 mV, with every code exact; the same command on the files of 7c4af15 read at most 0.044 mV. CI runs the 10 ns delay at ff_hot only. The cause in the older netlist was not traced.
+A side run outside CI, `signoff sim signoff/olan_doubler.toml converter_pair --corner tt --at ctl_delay=10e-9` on the files of d2a4a13 (enables from ideal sources through 1 kohm, latch without the buffer), read an input shift of 18.65 mV against the row's 0.15 mV, with every code exact; the same command on the decks of 81b27bc read at most 0.044 mV. CI runs the 10 ns delay at ff_hot only. The cause in the older netlist was not traced.
