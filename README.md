@@ -194,7 +194,7 @@ Every run is one ngspice thread. The following table gives the time between the 
 | phasegen | 3 | 102 | 277 |
 | reset | 1 | 11 | 11 |
 
-The bench table sums to 10115 s (169 CPU-minutes). The rest of the 177.3 CPU-minutes is the stage's own configuration (DRC, LVS, extraction and its short bench), the four planted faults and the project's own tests. The enables of the phase generator, the converter and the converter pair now come through the cells that the routed controller places on them, and each enable latch carries two inverters more. Started together with the decks of d2a4a13 at tt under /usr/bin/time on this machine, the new decks took 1.34 times the user CPU time of the old for `phasegen`, 1.13 times for the `converter` runs at vin = 13.281 mV and 1.10 times for the `converter_pair` runs at a controller delay of 10 ns. In the CI run the same benches took 1.43, 1.22 and 1.41 times as long as in that of dd5e22d, and unchanged benches also ran longer (ota_loop 1.03, ota_startup 1.20), so the rest of the rise is the machine's load, as in the CI run of a9d1c36, whose decks differed from those of dd5e22d only in a comment and which took 174.3 CPU-minutes. The same table summed to 7814 s in the CI run of 29503c9, 8295 s in that of 60cf277, 8966 s in that of 034e71e and 8585 s in that of dd5e22d. Against the CI run of 85cca6f (110.5 CPU-minutes), the 18 exact-code cases of the controller delay, the SEL steps and the test bus run on `converter_pair`, which simulates the converter twice. Each of its runs takes the same timepoints as a plain converter run with about 2.5 times the device-loading time, about 2.7 plain runs in all. `converter` adds the pins leading VDDA at ff_hot and the six runs at both ends of the input common mode at ss_cold, `mx2_gain` adds the two common-mode runs, and `model` adds its feedback deck, which alone took 2.1 s at tt. In `converter_pair` the controller keeps a d_cosim delay of 2 ns and reads a copy of CLK that leads by 2 ns less the controller delay, so the case at 0.1 ns runs at the coarse solver settings. The deck before and after that change, started together under /usr/bin/time at ff_hot, took 5.2 times as long before (doc/failures, the note on the converter pair). The attempts to win the budget back elsewhere, and why each was turned down, are in doc/failures, the note on the CI budget.
+The bench table sums to 10115 s (169 CPU-minutes). The rest of the 177.3 CPU-minutes is the stage's own configuration (DRC, LVS, extraction and its short bench), the four planted faults and the project's own tests. The enables of the phase generator, the converter and the converter pair now come through the cells that the routed controller places on them, and each enable latch carries two inverters more. Started together with the decks of d2a4a13 at tt under /usr/bin/time on this machine, the new decks took 1.34 times the user CPU time of the old for `phasegen`, 1.13 times for the `converter` runs at vin = 13.281 mV and 1.10 times for the `converter_pair` runs at a controller delay of 10 ns. In the CI run the same benches took 1.43, 1.22 and 1.41 times as long as in that of dd5e22d, and unchanged benches also ran longer (ota_loop 1.03, ota_startup 1.20), so the rest of the rise is the machine's load, as in the CI run of a9d1c36, whose decks differed from those of dd5e22d only in a comment and which took 174.3 CPU-minutes. The CI run of 642f86e, whose decks are those of 81b27bc, printed every figure the same and took 146.7 CPU-minutes, its table summing to 8326 s. The same table summed to 7814 s in the CI run of 29503c9, 8295 s in that of 60cf277, 8966 s in that of 034e71e and 8585 s in that of dd5e22d. Against the CI run of 85cca6f (110.5 CPU-minutes), the 18 exact-code cases of the controller delay, the SEL steps and the test bus run on `converter_pair`, which simulates the converter twice. Each of its runs takes the same timepoints as a plain converter run with about 2.5 times the device-loading time, about 2.7 plain runs in all. `converter` adds the pins leading VDDA at ff_hot and the six runs at both ends of the input common mode at ss_cold, `mx2_gain` adds the two common-mode runs, and `model` adds its feedback deck, which alone took 2.1 s at tt. In `converter_pair` the controller keeps a d_cosim delay of 2 ns and reads a copy of CLK that leads by 2 ns less the controller delay, so the case at 0.1 ns runs at the coarse solver settings. The deck before and after that change, started together under /usr/bin/time at ff_hot, took 5.2 times as long before (doc/failures, the note on the converter pair). The attempts to win the budget back elsewhere, and why each was turned down, are in doc/failures, the note on the CI budget.
 
 The four benches that the CI cost rested on were timed against the landed version of the first transistor-level landing (commit 47052ea), one run of each at tt, in one sitting on this machine with /usr/bin/time and nothing else running. Each old run was started together with its new counterpart on a core of its own (taskset), and the new run was repeated until the old one ended, so both met the same load; the ratio is the old CPU time over the mean of the new runs. The following table gives the result for commit da08eb2.
 
