@@ -14,4 +14,5 @@ Not tried: reusing the loop bench's operating point across its seven AC sweeps. 
 A fourth CI run, of dd5e22d, took 151.4 CPU-minutes, after the phase generator and converter benches began to clock CLK through a sky130_fd_sc_hd__clkbuf_4 (the note on the clock pin). The mid-scale converter deck at tt with the cell and the same deck with the former 50 ohm source, run in turn three times each, took 1.03 times the CPU time with the cell (median; 1.005 to 1.23 pair by pair) and 4208 against 4215 timepoints. The cell thus adds about 1.5 CPU-minutes over the converter's 47 runs, and the rest of the rise over 29503c9 lies within the spread of the three earlier runs. A fifth CI run, of a9d1c36, whose decks differ from those of dd5e22d only in a comment, printed every figure the same and took 174.3 CPU-minutes. Bench by bench it took 0.98 to 1.35 times as long, with the unchanged ota_loop and mx2_gain at 1.28 and 1.23, so the load on the host moved that run.
 
 A sixth CI run, of 81b27bc, took 177.3 CPU-minutes, after the phase generator, converter and converter-pair benches began to drive the enables through the cells that the routed controller places on them and each enable latch gained a two-inverter write buffer (the note on the enable latches not written by the controller's output cells). The decks of 81b27bc and of d2a4a13, started together at tt under /usr/bin/time, took 1.34 times the user CPU time for `phasegen`, 1.13 times for the `converter` runs at vin = 13.281 mV and 1.10 times for the `converter_pair` runs at a controller delay of 10 ns. In the CI run those benches took 1.43, 1.22 and 1.41 times as long as in that of dd5e22d, and the unchanged ota_startup 1.20 times, so load again took part of the total.
+
 A seventh CI run, of 642f86e, whose decks are those of 81b27bc, printed every figure the same and took 146.7 CPU-minutes, its bench table summing to 8326 s against 10115 s, so the same decks have now taken 146.7 and 177.3 CPU-minutes.
