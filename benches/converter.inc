@@ -95,13 +95,18 @@ actl [d_clk d_rstn d_dp d_dn d_sel1 d_sel0]
 * The enables leave through the cell that the routed controller places
 * on them. En_p13, tied high there by a conb_1, takes the same delay cell
 * here, so that it follows the controller's logic.
-Xcea   ea   0 0 vclkcell vclkcell enacq   sky130_fd_sc_hd__clkdlybuf4s15_1
-Xcep2  ep2  0 0 vclkcell vclkcell enp2    sky130_fd_sc_hd__clkdlybuf4s15_1
-Xcep4  ep4  0 0 vclkcell vclkcell enp4    sky130_fd_sc_hd__clkdlybuf4s15_1
-Xcel   el   0 0 vclkcell vclkcell enlat   sky130_fd_sc_hd__clkdlybuf4s15_1
-Xcep13 ep13 0 0 vclkcell vclkcell enp13   sky130_fd_sc_hd__clkdlybuf4s15_1
-Xcep1  ep1  0 0 vclkcell vclkcell enp1    sky130_fd_sc_hd__clkdlybuf4s15_1
-Xcex   ex   0 0 vclkcell vclkcell encross sky130_fd_sc_hd__clkdlybuf4s15_1
+.subckt enable_cells ACQ P2 P4 LAT P13 P1 CROSS
++ ENACQ ENP2 ENP4 ENLAT ENP13 ENP1 ENCROSS VDDC
+Xacq   ACQ   0 0 VDDC VDDC ENACQ   sky130_fd_sc_hd__clkdlybuf4s15_1
+Xp2    P2    0 0 VDDC VDDC ENP2    sky130_fd_sc_hd__clkdlybuf4s15_1
+Xp4    P4    0 0 VDDC VDDC ENP4    sky130_fd_sc_hd__clkdlybuf4s15_1
+Xlat   LAT   0 0 VDDC VDDC ENLAT   sky130_fd_sc_hd__clkdlybuf4s15_1
+Xp13   P13   0 0 VDDC VDDC ENP13   sky130_fd_sc_hd__clkdlybuf4s15_1
+Xp1    P1    0 0 VDDC VDDC ENP1    sky130_fd_sc_hd__clkdlybuf4s15_1
+Xcross CROSS 0 0 VDDC VDDC ENCROSS sky130_fd_sc_hd__clkdlybuf4s15_1
+.ends enable_cells
+Xcells ea ep2 ep4 el ep13 ep1 ex
++ enacq enp2 enp4 enlat enp13 enp1 encross vclkcell enable_cells
 Res1   es1  sela1 1k
 Res0   es0  sela0 1k
 

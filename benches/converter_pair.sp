@@ -70,13 +70,8 @@ Xclk2  clk_src2 0 0 vclkcell vclkcell clk2 sky130_fd_sc_hd__clkbuf_4
 Ctbp2  tbp2 0 10p
 Ctbn2  tbn2 0 10p
 
-Xcra   ra   0 0 vclkcell vclkcell enacq2   sky130_fd_sc_hd__clkdlybuf4s15_1
-Xcrp2  rp2  0 0 vclkcell vclkcell enp2_2   sky130_fd_sc_hd__clkdlybuf4s15_1
-Xcrp4  rp4  0 0 vclkcell vclkcell enp4_2   sky130_fd_sc_hd__clkdlybuf4s15_1
-Xcrl   rl   0 0 vclkcell vclkcell enlat2   sky130_fd_sc_hd__clkdlybuf4s15_1
-Xcrp13 rp13 0 0 vclkcell vclkcell enp13_2  sky130_fd_sc_hd__clkdlybuf4s15_1
-Xcrp1  rp1  0 0 vclkcell vclkcell enp1_2   sky130_fd_sc_hd__clkdlybuf4s15_1
-Xcrx   rx   0 0 vclkcell vclkcell encross2 sky130_fd_sc_hd__clkdlybuf4s15_1
+Xcells2 ra rp2 rp4 rl rp13 rp1 rx
++ enacq2 enp2_2 enp4_2 enlat2 enp13_2 enp1_2 encross2 vclkcell enable_cells
 
 XREF vinp2 vinn2 vrefp2 vrefn2 ibias2 clk2
 + enacq2 enp2_2 enp4_2 enlat2 enp13_2 enp1_2 encross2 vssa vssa dp2 dn2 tbp2 tbn2 vdda vssa

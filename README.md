@@ -213,7 +213,7 @@ Weighted by the old run counts (20 converter runs, 24 each of comparator and mx2
 
 ## 3 Use
 
-Two commands do all the set-up on a fresh machine of this kind. The first builds the controller and the drawn stage and runs one conversion on transistors at the typical corner for each of three DC inputs, near codes 128, 520 and 960, printing each code with its ideal code (63 s in all on 8 cores in a fresh clone of commit d04fe39 with an empty HOME, set-up included); the second builds the drawn stage and runs the project's tests and the sign-off.
+Two commands do all the set-up on a fresh machine of this kind. The first builds the controller and the drawn stage and runs one conversion on transistors at the typical corner for each of three DC inputs, near codes 128, 520 and 960, printing each code with its ideal code (52 s in all on 8 cores in a fresh clone of commit 072dfc2 with an empty HOME, set-up included); the second builds the drawn stage and runs the project's tests and the sign-off.
 
 ```
 make convert
