@@ -177,24 +177,24 @@ The summing-node switches are single nfet_01v8_lvt devices of 1 um at 0.6 V, 2.5
 
 ### 2.7 Run time
 
-Every run is one ngspice thread. The following table gives the time between the start and the end of each run (a deck's run.sp and run.log, a command bench's command.log.cmd and command.log), printed by `scripts/bench_times.py` at the end of the CI run of 81b27bc, `.ci/run` with CI=true in a fresh clone with shared/ copied beside it and an empty HOME, on 8 cores. It is wall time with at most eight runs at once on 8 cores, so it is close to each run's CPU time. That CI run took 177.3 CPU-minutes, as `scripts/run_tests.sh` prints it at its end, against the project's present budget of 150, which stands open in `signoff/pending` (row `ci_cpu`, with the earlier runs and the cost of the clock cell in doc/failures, the note on the CI budget). On a 2-core machine the run is about an hour and a half of CI.
+Every run is one ngspice thread. The following table gives the time between the start and the end of each run (a deck's run.sp and run.log, a command bench's command.log.cmd and command.log), printed by `scripts/bench_times.py` at the end of the CI run of 3521557, `.ci/run` with CI=true in a fresh clone with shared/ copied beside it and an empty HOME, on 8 cores. It is wall time with at most eight runs at once on 8 cores, so it is close to each run's CPU time. That CI run took 158.8 CPU-minutes, as `scripts/run_tests.sh` prints it at its end, against the project's present budget of 150, which stands open in `signoff/pending` (row `ci_cpu`, with the earlier runs and the cost of the clock cell in doc/failures, the note on the CI budget). On a 2-core machine the run is about an hour and twenty minutes of CI.
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| comparator | 24 | 10 | 171 |
-| controller | 1 | 1 | 1 |
-| converter | 30 | 72 | 1607 |
-| converter_pair | 17 | 189 | 2593 |
-| flow | 1 | 102 | 102 |
-| model | 27 | 88 | 2036 |
-| mx2_gain | 26 | 119 | 2462 |
-| noise | 3 | 31 | 63 |
-| ota_loop | 3 | 208 | 406 |
-| ota_startup | 27 | 19 | 386 |
-| phasegen | 3 | 102 | 277 |
-| reset | 1 | 11 | 11 |
+| comparator | 24 | 9 | 173 |
+| controller | 1 | 0 | 0 |
+| converter | 30 | 64 | 1375 |
+| converter_pair | 17 | 165 | 2279 |
+| flow | 1 | 91 | 91 |
+| model | 27 | 74 | 1840 |
+| mx2_gain | 26 | 103 | 2321 |
+| noise | 3 | 19 | 45 |
+| ota_loop | 3 | 200 | 399 |
+| ota_startup | 27 | 15 | 291 |
+| phasegen | 3 | 77 | 220 |
+| reset | 1 | 10 | 10 |
 
-The bench table sums to 10115 s (169 CPU-minutes). The rest of the 177.3 CPU-minutes is the stage's own configuration (DRC, LVS, extraction and its short bench), the four planted faults and the project's own tests. The enables of the phase generator, the converter and the converter pair now come through the cells that the routed controller places on them, and each enable latch carries two inverters more. Started together with the decks of d2a4a13 at tt under /usr/bin/time on this machine, the new decks took 1.34 times the user CPU time of the old for `phasegen`, 1.13 times for the `converter` runs at vin = 13.281 mV and 1.10 times for the `converter_pair` runs at a controller delay of 10 ns. In the CI run the same benches took 1.43, 1.22 and 1.41 times as long as in that of dd5e22d, and unchanged benches also ran longer (ota_loop 1.03, ota_startup 1.20), so the rest of the rise is the machine's load, as in the CI run of a9d1c36, whose decks differed from those of dd5e22d only in a comment and which took 174.3 CPU-minutes. The CI run of 642f86e, whose decks are those of 81b27bc, printed every figure the same and took 146.7 CPU-minutes, its table summing to 8326 s. The same table summed to 7814 s in the CI run of 29503c9, 8295 s in that of 60cf277, 8966 s in that of 034e71e and 8585 s in that of dd5e22d. Against the CI run of 85cca6f (110.5 CPU-minutes), the 18 exact-code cases of the controller delay, the SEL steps and the test bus run on `converter_pair`, which simulates the converter twice. Each of its runs takes the same timepoints as a plain converter run with about 2.5 times the device-loading time, about 2.7 plain runs in all. `converter` adds the pins leading VDDA at ff_hot and the six runs at both ends of the input common mode at ss_cold, `mx2_gain` adds the two common-mode runs, and `model` adds its feedback deck, which alone took 2.1 s at tt. In `converter_pair` the controller keeps a d_cosim delay of 2 ns and reads a copy of CLK that leads by 2 ns less the controller delay, so the case at 0.1 ns runs at the coarse solver settings. The deck before and after that change, started together under /usr/bin/time at ff_hot, took 5.2 times as long before (doc/failures, the note on the converter pair). The attempts to win the budget back elsewhere, and why each was turned down, are in doc/failures, the note on the CI budget.
+The bench table sums to 9044 s (150.7 CPU-minutes), so the benches alone are over the budget. The rest of the 158.8 CPU-minutes is the stage's own configuration (DRC, LVS, extraction and its short bench), the four planted faults and the project's own tests. The enables of the phase generator, the converter and the converter pair now come through the cells that the routed controller places on them, and each enable latch carries two inverters more. Started together with the decks of d2a4a13 at tt under /usr/bin/time on this machine, the new decks took 1.34 times the user CPU time of the old for `phasegen`, 1.13 times for the `converter` runs at vin = 13.281 mV and 1.10 times for the `converter_pair` runs at a controller delay of 10 ns. The same decks, which print every figure the same, took 177.3 CPU-minutes in the CI run of 81b27bc (table 10115 s), 146.7 in that of 642f86e (8326 s) and 158.8 in this one, so the machine's load moves the total by up to a fifth; the CI run of a9d1c36, whose decks differed from those of dd5e22d only in a comment, likewise took 174.3 CPU-minutes against 151.4. The same table summed to 7814 s in the CI run of 29503c9, 8295 s in that of 60cf277, 8966 s in that of 034e71e and 8585 s in that of dd5e22d. Against the CI run of 85cca6f (110.5 CPU-minutes), the 18 exact-code cases of the controller delay, the SEL steps and the test bus run on `converter_pair`, which simulates the converter twice. Each of its runs takes the same timepoints as a plain converter run with about 2.5 times the device-loading time, about 2.7 plain runs in all. `converter` adds the pins leading VDDA at ff_hot and the six runs at both ends of the input common mode at ss_cold, `mx2_gain` adds the two common-mode runs, and `model` adds its feedback deck, which alone took 2.1 s at tt. In `converter_pair` the controller keeps a d_cosim delay of 2 ns and reads a copy of CLK that leads by 2 ns less the controller delay, so the case at 0.1 ns runs at the coarse solver settings. The deck before and after that change, started together under /usr/bin/time at ff_hot, took 5.2 times as long before (doc/failures, the note on the converter pair). The attempts to win the budget back elsewhere, and why each was turned down, are in doc/failures, the note on the CI budget.
 
 The four benches that the CI cost rested on were timed against the landed version of the first transistor-level landing (commit 47052ea), one run of each at tt, in one sitting on this machine with /usr/bin/time and nothing else running. Each old run was started together with its new counterpart on a core of its own (taskset), and the new run was repeated until the old one ended, so both met the same load; the ratio is the old CPU time over the mean of the new runs. The following table gives the result for commit da08eb2.
 

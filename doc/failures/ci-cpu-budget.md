@@ -16,3 +16,5 @@ A fourth CI run, of dd5e22d, took 151.4 CPU-minutes, after the phase generator a
 A sixth CI run, of 81b27bc, took 177.3 CPU-minutes, after the phase generator, converter and converter-pair benches began to drive the enables through the cells that the routed controller places on them and each enable latch gained a two-inverter write buffer (the note on the enable latches not written by the controller's output cells). The decks of 81b27bc and of d2a4a13, started together at tt under /usr/bin/time, took 1.34 times the user CPU time for `phasegen`, 1.13 times for the `converter` runs at vin = 13.281 mV and 1.10 times for the `converter_pair` runs at a controller delay of 10 ns. In the CI run those benches took 1.43, 1.22 and 1.41 times as long as in that of dd5e22d, and the unchanged ota_startup 1.20 times, so load again took part of the total.
 
 A seventh CI run, of 642f86e, whose decks are those of 81b27bc, printed every figure the same and took 146.7 CPU-minutes, its bench table summing to 8326 s against 10115 s, so the same decks have now taken 146.7 and 177.3 CPU-minutes.
+
+An eighth CI run, of 3521557, whose decks differ from those of 642f86e only in that the converter pair takes its enable cells from the same subcircuit as the converter, printed every figure the same and took 158.8 CPU-minutes, with a bench table of 9044 s.
